@@ -1,0 +1,26 @@
+Kanrix low-gain compression from -50 to -34 dBm
+* =============================================================================
+* compression.sp     low-gain conversion gain at two RF levels
+* =============================================================================
+
+.include ../circuits/kanrix.spice
+.include stimulus.spice
+
+.control
+set num_threads=1
+alterparam lg=1
+alterparam rf_dbm=-50
+reset
+save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch v(xdut.xcore.rf)
+
+tran 10p 250n 0 10p
+linearize
+wrdata compression_50.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd) v(xdut.xcore.rf)
+
+alterparam rf_dbm=-34
+reset
+tran 10p 250n 0 10p
+linearize
+wrdata compression_34.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd) v(xdut.xcore.rf)
+.endc
+.end

@@ -1,0 +1,25 @@
+Kanrix conversion gain, gain step, quadrature and power
+* =============================================================================
+* conversion.sp      conversion gain in both modes at -60 dBm
+* =============================================================================
+
+.include ../circuits/kanrix.spice
+.include stimulus.spice
+
+.control
+set num_threads=1
+save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
+
+* high-gain mode
+tran 10p 250n 0 10p
+linearize
+wrdata conversion_hg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
+
+* low-gain mode
+alterparam lg=1
+reset
+tran 10p 250n 0 10p
+linearize
+wrdata conversion_lg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
+.endc
+.end

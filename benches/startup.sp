@@ -1,0 +1,123 @@
+Kanrix bias start-up
+* =============================================================================
+* startup.sp          bias start-up after a cold supply ramp
+* =============================================================================
+
+.include ../circuits/kanrix.spice
+
+* -----------------------------------------------------------------------------
+* Supply, pins and the held LO and RF
+* -----------------------------------------------------------------------------
+vsup    vdd      0        pwl(0 0 1u {vdd})
+venable enraw    0        pulse(0 {vdd} 2u 1n 1n 20u 40u)
+renable enraw    enable   1k
+vlg     lgraw    0        0
+rlg     lgraw    low_gain 1k
+vrf     rfraw    0        0
+rrf     rfraw    rfin     50
+vloip   loipraw  0        0
+vloin   loinraw  0        0
+vloqp   loqpraw  0        0
+vloqn   loqnraw  0        0
+rloip   loipraw  lo_ip    50
+rloin   loinraw  lo_in    50
+rloqp   loqpraw  lo_qp    50
+rloqn   loqnraw  lo_qn    50
+
+* Forced start. Held at zero in the natural run and raised to 10 uA for the second.
+ikick   0        vbn      pulse(0 0 2u 1n 1n 1u 40u)
+
+* -----------------------------------------------------------------------------
+* Front end
+* -----------------------------------------------------------------------------
+* The blocks are wired as in circuits/kanrix.spice, but at bench level, so that
+* the kick source reaches the loop node vbn and viref reads the LNA reference.
+xbias   enable iref_bias vbn vbp vrfb vlo vcm vdd 0  bias
+viref   iref_bias iref_lna 0
+xlna    rfin lna_in gate source lna_out iref_lna vdd 0  lna
+xlg     lna_in  gate     coil  l=9.0n
+xls     source  0        coil  l=1.05n
+xld     vdd     lna_out  coil  l=10.4n
+xcore   lna_out vrfb vbn vbp vlo vlo vlo vlo lo_ip lo_in lo_qp lo_qn low_gain
++       mix_ip mix_in mix_qp mix_qn vdd 0  core
+xhp_i   mix_ip mix_in if_ip if_in vcm 0  highpass
+xhp_q   mix_qp mix_qn if_qp if_qn vcm 0  highpass
+cif_ip  if_ip  0  1p
+cif_in  if_in  0  1p
+cif_qp  if_qp  0  1p
+cif_qn  if_qn  0  1p
+
+* -----------------------------------------------------------------------------
+* Runs and figure
+* -----------------------------------------------------------------------------
+* Gear integration, because trapezoidal steps ring on i(viref) while vrfb charges.
+.option method=gear
+
+.control
+set num_threads=1
+save i(viref) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+
+* Readings are taken on a 10 ns grid: index 700 is 7 us, 5 us after enable.
+* Each starts from a failing value, so a probe that cannot be read gives no figure.
+
+* natural start
+tran 10n 10u 0 20n
+linearize
+let natural_iref  = 0
+let natural_end   = 0
+let natural_start = 1e3
+let natural_iref  = i(viref)[700]*1e6
+let natural_end   = i(viref)[1000]*1e6
+let natural_start = @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id][1000]*1e6
+set natural_iref  = "$&natural_iref"
+set natural_end   = "$&natural_end"
+set natural_start = "$&natural_start"
+
+* forced start
+alter @ikick[pulse] = [ 0 10u 2u 1n 1n 1u 40u ]
+tran 10n 10u 0 20n
+linearize
+let iref   = 0
+let iend   = 0
+let istart = 1e3
+let iref   = i(viref)[700]*1e6
+let iend   = i(viref)[1000]*1e6
+let istart = @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id][1000]*1e6
+
+let natural_iref  = $natural_iref
+let natural_end   = $natural_end
+let natural_start = $natural_start
+echo "iref_natural_ua = $&natural_iref"
+echo "iref_ua = $&iref"
+echo "startup_natural_ua = $&natural_start"
+echo "startup_forced_ua = $&istart"
+
+* checks
+let forced_ok  = 0
+let natural_ok = 0
+let release_ok = 0
+let forced_ok  = abs(iref - 20) le 8
+let natural_ok = abs(natural_start) lt 0.01*abs(natural_end)
+let release_ok = abs(istart) lt 0.01*abs(iend)
+let all_ok     = forced_ok*natural_ok*release_ok
+if forced_ok = 0
+  echo "no figure: forced-start current $&iref uA lies outside 12 to 28 uA"
+end
+let unread    = (natural_start ge 1e3) | (istart ge 1e3)
+if unread = 1
+  echo "no figure: the start-up device current could not be read"
+else
+  if natural_ok = 0
+    echo "no figure: start-up branch holds $&natural_start uA against $&natural_end uA after the natural start"
+  end
+  if release_ok = 0
+    echo "no figure: start-up branch holds $&istart uA against $&iend uA after the forced start"
+  end
+end
+if all_ok = 1
+  let ratio = natural_iref/iref
+  echo "current_ratio = $&ratio"
+end
+.endc
+
+.end

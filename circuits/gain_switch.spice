@@ -1,0 +1,43 @@
+* =============================================================================
+* gain_switch.spice  mixer-input bias resistor with low-gain shunt
+* =============================================================================
+
+.subckt gain_switch rf vrfb low_gain vdd vss
+
+* -----------------------------------------------------------------------------
+* Bias resistor
+* -----------------------------------------------------------------------------
+* 450 ohm, same width as the mixer loads
+Xrb      rf     vrfb   vss         sky130_fd_pr__res_high_po  w=2.85 l=2.7
+
+* -----------------------------------------------------------------------------
+* Shunt switch
+* -----------------------------------------------------------------------------
+* Msw is referenced to vss through Csw instead of sitting across R_B. With its
+* source on vrfb (near 1.0 V at ss_cold) the gate drive vdd - vrfb stays under
+* the lvt threshold, and no width reaches a 12 dB step there.
+
+* 5.8 pF, 5.2 pF at cap low, 13 ohm at 2.44 GHz
+Xcsw     rf     shunt              sky130_fd_pr__cap_mim_m3_1 w=54   l=54
+
+* R_on 34 ohm at ss_cold with 0.93 V overdrive, 36 ohm at tt
+Xsw      shunt  gate   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+
+* -----------------------------------------------------------------------------
+* Gate driver
+* -----------------------------------------------------------------------------
+Xin_n    mode_n low_gain vss vss   sky130_fd_pr__nfet_01v8    w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+Xin_p    mode_n low_gain vdd vdd   sky130_fd_pr__pfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+Xdrv_n   gate   mode_n   vss vss   sky130_fd_pr__nfet_01v8    w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+Xdrv_p   gate   mode_n   vdd vdd   sky130_fd_pr__pfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+* 20 um, 2 vias
+Cw_shunt   shunt   vss  12f
+* 15 um, 2 vias
+Cw_gate    gate    vss  12f
+Cw_mode_n  mode_n  vss  11f
+
+.ends gain_switch

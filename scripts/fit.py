@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+# =============================================================================
+# fit.py             IF and RF tone fits for transient benches
+# =============================================================================
+"""Least-squares tone fits for the Kanrix transient benches.
+
+    python3 scripts/fit.py conversion DIR
+    python3 scripts/fit.py compression DIR
+    python3 scripts/fit.py enable DIR
+
+DIR holds the ngspice wrdata files that the bench wrote (DIR defaults to
+$SIGNOFF_DIR). Figures are printed as 'name = value'. Any missing, empty or
+garbled file ends the run with a non-zero exit and no figure.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+RF_HZ = 2.441e9
+IF_HZ = 20e6
+
+# fit window of the 250 ns runs
+SETTLE_S = 50e-9
+WINDOW_S = 200e-9
+
+# wake-up fit window opens 1.0 us after the enable edge at 20 ns
+WAKE_START_S = 1.02e-6
+
+# vectors written by the decks, each after its own time column
+COLUMNS = ("rfin", "if_ip", "if_in", "if_qp", "if_qn", "isupply")
+
+
+class FitError(Exception):
+    pass
+
+
+# =============================================================================
+# Tone fit
+# =============================================================================
+
+def fit_tone(time, signal, frequency, start, stop):
+    """Fit offset + slope*t + a*cos(wt) + b*sin(wt) over [start, stop].
+
+    Returns (amplitude, phase_deg, offset) with signal ~ amplitude*cos(wt + phase).
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise FitError("time and signal differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise FitError("waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time does not increase")
+
+    pick = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    if time[0] > start + 1e-12 or time[-1] < stop - 1e-12:
+        raise FitError(f"waveform spans {time[0]:.3g} to {time[-1]:.3g} s, fit needs {start:.3g} to {stop:.3g} s")
+    t = time[pick]
+    if t.size < 8 * frequency * (stop - start) + 8:
+        raise FitError(f"{t.size} samples are too few for a {frequency:.4g} Hz fit")
+
+    omega = 2 * math.pi * frequency
+    centre = t - 0.5 * (start + stop)
+    basis = np.column_stack([np.ones_like(t), centre, np.cos(omega * t), np.sin(omega * t)])
+    coefficients, *_ = np.linalg.lstsq(basis, signal[pick], rcond=None)
+    offset, _slope, cosine, sine = coefficients
+    amplitude = math.hypot(cosine, sine)
+    phase = math.degrees(math.atan2(-sine, cosine))
+    return amplitude, phase, offset
+
+
+def wrap_degrees(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def db(ratio):
+    if ratio <= 0:
+        raise FitError("a gain of zero has no value in dB")
+    return 20 * math.log10(ratio)
+
+
+# =============================================================================
+# Waveform files
+# =============================================================================
+
+def read_wave(path, columns=COLUMNS):
+    """Read a wrdata file: a scale column before each vector."""
+    if not os.path.isfile(path):
+        raise FitError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise FitError(f"{path}: unreadable ({error})") from None
+    if data.size == 0:
+        raise FitError(f"{path}: empty")
+    if data.shape[1] != 2 * len(columns):
+        raise FitError(f"{path}: {data.shape[1]} columns, expected {2 * len(columns)}")
+    time = data[:, 0]
+    for k in range(1, len(columns)):
+        if not np.allclose(data[:, 2 * k], time):
+            raise FitError(f"{path}: scale of column {columns[k]} differs from the first")
+    wave = {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}
+    wave["time"] = time
+    for name in ("i", "q"):
+        if f"if_{name}p" in wave:
+            wave[f"if_{name}"] = wave[f"if_{name}p"] - wave[f"if_{name}n"]
+            wave[f"cm_{name}"] = 0.5 * (wave[f"if_{name}p"] + wave[f"if_{name}n"])
+    return wave
+
+
+def channel_gains(wave, start, stop):
+    """Conversion gain of I and Q (linear) and the phase by which Q leads I."""
+    rf_amplitude, _, _ = fit_tone(wave["time"], wave["rfin"], RF_HZ, start, stop)
+    if rf_amplitude <= 0:
+        raise FitError("no RF tone at the port")
+    fits = {name: fit_tone(wave["time"], wave[f"if_{name}"], IF_HZ, start, stop) for name in ("i", "q")}
+    gains = {name: fits[name][0] / rf_amplitude for name in fits}
+    lead = wrap_degrees(fits["q"][1] - fits["i"][1])
+    return gains, lead, rf_amplitude
+
+
+def mean_over(wave, name, start, stop):
+    pick = (wave["time"] >= start) & (wave["time"] <= stop)
+    return float(np.mean(wave[name][pick]))
+
+
+def worst_by_magnitude(values):
+    """The value of largest magnitude; on a tie the first."""
+    return max(values, key=abs)
+
+
+# =============================================================================
+# Benches
+# =============================================================================
+
+def window(wave):
+    start = wave["time"][0] + SETTLE_S
+    return start, start + WINDOW_S
+
+
+def conversion(folder):
+    high = read_wave(os.path.join(folder, "conversion_hg.txt"))
+    low = read_wave(os.path.join(folder, "conversion_lg.txt"))
+    start, stop = window(high)
+    gains_high, lead, rf_amplitude = channel_gains(high, start, stop)
+    gains_low, _, _ = channel_gains(low, *window(low))
+
+    supply = abs(mean_over(high, "isupply", start, stop))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise FitError("SIGNOFF_VDD is not a voltage, so supply power is unknown") from None
+
+    figures = {}
+    for name in ("i", "q"):
+        figures[f"gain_hg_{name}_db"] = db(gains_high[name])
+        figures[f"gain_lg_{name}_db"] = db(gains_low[name])
+        figures[f"step_{name}_db"] = figures[f"gain_hg_{name}_db"] - figures[f"gain_lg_{name}_db"]
+    figures["gain_hg_db"] = min(figures["gain_hg_i_db"], figures["gain_hg_q_db"])
+    figures["gain_lg_db"] = min(figures["gain_lg_i_db"], figures["gain_lg_q_db"])
+    figures["step_db"] = min(figures["step_i_db"], figures["step_q_db"])
+    figures["iq_phase_deg"] = lead
+    figures["iq_gain_error_db"] = figures["gain_hg_q_db"] - figures["gain_hg_i_db"]
+    figures["rf_port_mv"] = 1e3 * rf_amplitude
+    figures["power_mw"] = 1e3 * vdd * supply
+    return figures
+
+
+def compression(folder):
+    columns = COLUMNS + ("rf_node",)
+    small = read_wave(os.path.join(folder, "compression_50.txt"), columns)
+    large = read_wave(os.path.join(folder, "compression_34.txt"), columns)
+    gains_small, _, _ = channel_gains(small, *window(small))
+    gains_large, _, _ = channel_gains(large, *window(large))
+    swing, _, _ = fit_tone(large["time"], large["rf_node"], RF_HZ, *window(large))
+    figures = {"rf_swing_34_mv": 1e3 * swing}
+    for name in ("i", "q"):
+        figures[f"gain_50_{name}_db"] = db(gains_small[name])
+        figures[f"gain_34_{name}_db"] = db(gains_large[name])
+        figures[f"delta_{name}_db"] = figures[f"gain_34_{name}_db"] - figures[f"gain_50_{name}_db"]
+    figures["delta_db"] = worst_by_magnitude([figures["delta_i_db"], figures["delta_q_db"]])
+    return figures
+
+
+def enable(folder):
+    reference = read_wave(os.path.join(folder, "enable_ref.txt"))
+    wake = read_wave(os.path.join(folder, "enable_wake.txt"))
+    start, stop = window(reference)
+    gains_reference, _, _ = channel_gains(reference, start, stop)
+    wake_start, wake_stop = WAKE_START_S, WAKE_START_S + WINDOW_S
+    gains_wake, _, _ = channel_gains(wake, wake_start, wake_stop)
+    figures = {}
+    for name in ("i", "q"):
+        figures[f"gain_delta_{name}_db"] = db(gains_wake[name]) - db(gains_reference[name])
+        settled = mean_over(reference, f"cm_{name}", start, stop)
+        figures[f"cm_error_{name}_mv"] = 1e3 * (mean_over(wake, f"cm_{name}", wake_start, wake_stop) - settled)
+    figures["gain_delta_db"] = worst_by_magnitude([figures["gain_delta_i_db"], figures["gain_delta_q_db"]])
+    figures["cm_error_mv"] = worst_by_magnitude([figures["cm_error_i_mv"], figures["cm_error_q_mv"]])
+    return figures
+
+
+BENCHES = {"conversion": conversion, "compression": compression, "enable": enable}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("fit: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except FitError as error:
+        print(f"fit: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,194 @@
+# =============================================================================
+# test_fit.py        tests of the transient tone fits
+# =============================================================================
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import fit  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+STEP = 10e-12
+
+
+def tone(time, amplitude, phase_deg, frequency, offset=0.0, slope=0.0):
+    return offset + slope * time + amplitude * np.cos(2 * math.pi * frequency * time + math.radians(phase_deg))
+
+
+def write_wave(path, start, stop, rf_mv, gain_i, gain_q, lead_deg=90.0, current_ma=2.0,
+               cm_i=0.9, cm_q=0.9, step=STEP, rf_node_mv=None):
+    """A wrdata file as the decks write it: RF at the port and the two IF outputs."""
+    time = np.arange(start, stop + step / 2, step)
+    rf = 1e-3 * rf_mv
+    if_i = tone(time, rf * gain_i, 30.0, fit.IF_HZ, slope=2e4)
+    if_q = tone(time, rf * gain_q, 30.0 + lead_deg, fit.IF_HZ, slope=-1e4)
+    columns = [
+        tone(time, rf, 10.0, fit.RF_HZ),
+        cm_i + 0.5 * if_i + 0.01,
+        cm_i - 0.5 * if_i + 0.01,
+        cm_q + 0.5 * if_q - 0.02,
+        cm_q - 0.5 * if_q - 0.02,
+        np.full_like(time, -1e-3 * current_ma),
+    ]
+    if rf_node_mv is not None:
+        columns.append(0.9 + tone(time, 1e-3 * rf_node_mv, 75.0, fit.RF_HZ))
+    data = np.column_stack([item for column in columns for item in (time, column)])
+    np.savetxt(path, data, fmt="%.9e")
+
+
+def run(bench, folder, vdd="1.8"):
+    environment = dict(os.environ, SIGNOFF_VDD=vdd)
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "fit.py"), bench, str(folder)],
+                          capture_output=True, text=True, env=environment)
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+# =============================================================================
+# Tone fit
+# =============================================================================
+
+def test_tone_amplitude_and_phase():
+    time = np.arange(0, 250e-9, STEP)
+    signal = tone(time, 0.25, 40.0, fit.IF_HZ, offset=0.3, slope=5e5)
+    amplitude, phase, offset = fit.fit_tone(time, signal, fit.IF_HZ, 50e-9, 250e-9 - STEP)
+    assert amplitude == pytest.approx(0.25, rel=1e-3)
+    assert phase == pytest.approx(40.0, abs=0.1)
+    assert offset == pytest.approx(0.3 + 5e5 * 150e-9, abs=1e-3)
+
+
+def test_tone_ignores_carrier_feedthrough():
+    time = np.arange(0, 250e-9, STEP)
+    signal = tone(time, 0.01, -20.0, fit.IF_HZ) + tone(time, 0.05, 0.0, 2.421e9)
+    amplitude, phase, _ = fit.fit_tone(time, signal, fit.IF_HZ, 50e-9, 250e-9 - STEP)
+    assert amplitude == pytest.approx(0.01, rel=1e-2)
+    assert phase == pytest.approx(-20.0, abs=0.5)
+
+
+def test_tone_window_outside_waveform_fails():
+    time = np.arange(0, 100e-9, STEP)
+    with pytest.raises(fit.FitError):
+        fit.fit_tone(time, tone(time, 1, 0, fit.IF_HZ), fit.IF_HZ, 50e-9, 250e-9)
+
+
+# =============================================================================
+# Benches
+# =============================================================================
+
+def conversion_case(folder, gain_i_hg, gain_q_hg, gain_i_lg, gain_q_lg, lead=90.0):
+    write_wave(folder / "conversion_hg.txt", 0, 250e-9, 0.632, gain_i_hg, gain_q_hg, lead_deg=lead)
+    write_wave(folder / "conversion_lg.txt", 0, 250e-9, 0.632, gain_i_lg, gain_q_lg, lead_deg=lead)
+
+
+def test_conversion_known_gains(tmp_path):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
+    result = run("conversion", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["gain_hg_db"] == pytest.approx(20.0, abs=0.02)
+    assert values["gain_lg_db"] == pytest.approx(0.0, abs=0.02)
+    assert values["step_db"] == pytest.approx(20.0, abs=0.03)
+    assert values["iq_phase_deg"] == pytest.approx(90.0, abs=0.2)
+    assert values["rf_port_mv"] == pytest.approx(0.632, rel=1e-3)
+    assert values["power_mw"] == pytest.approx(3.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("lead", [90.0, -90.0])
+def test_conversion_phase_sign(tmp_path, lead):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0, lead=lead)
+    values = figures(run("conversion", tmp_path).stdout)
+    assert values["iq_phase_deg"] == pytest.approx(lead, abs=0.2)
+
+
+@pytest.mark.parametrize("gains", [(10.0, 5.0, 1.0, 2.0), (5.0, 10.0, 2.0, 1.0)])
+def test_conversion_picks_worst_channel(tmp_path, gains):
+    conversion_case(tmp_path, *gains)
+    values = figures(run("conversion", tmp_path).stdout)
+    assert values["gain_hg_db"] == pytest.approx(20 * math.log10(5.0), abs=0.02)
+    assert values["step_db"] == pytest.approx(20 * math.log10(2.5), abs=0.03)
+    sign = 1 if gains[1] > gains[0] else -1
+    assert values["iq_gain_error_db"] == pytest.approx(sign * 20 * math.log10(2.0), abs=0.03)
+
+
+@pytest.mark.parametrize("order", [(0.89, 1.0), (1.0, 0.89)])
+def test_compression_picks_worst_channel(tmp_path, order):
+    write_wave(tmp_path / "compression_50.txt", 0, 250e-9, 2.0, 1.0, 1.0, rf_node_mv=2.0)
+    write_wave(tmp_path / "compression_34.txt", 0, 250e-9, 12.6, order[0], order[1], rf_node_mv=12.0)
+    values = figures(run("compression", tmp_path).stdout)
+    assert values["delta_db"] == pytest.approx(20 * math.log10(0.89), abs=0.02)
+    assert values["rf_swing_34_mv"] == pytest.approx(12.0, rel=1e-2)
+
+
+def test_compression_without_rf_node_fails(tmp_path):
+    write_wave(tmp_path / "compression_50.txt", 0, 250e-9, 2.0, 1.0, 1.0)
+    write_wave(tmp_path / "compression_34.txt", 0, 250e-9, 12.6, 1.0, 1.0)
+    result = run("compression", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_enable_gain_and_common_mode(tmp_path):
+    write_wave(tmp_path / "enable_ref.txt", 0, 250e-9, 0.632, 10.0, 10.0)
+    write_wave(tmp_path / "enable_wake.txt", 0, 1.25e-6, 0.632, 10.0, 9.0, cm_i=0.89, cm_q=0.95)
+    values = figures(run("enable", tmp_path).stdout)
+    assert values["gain_delta_db"] == pytest.approx(20 * math.log10(0.9), abs=0.02)
+    assert values["cm_error_mv"] == pytest.approx(50.0, abs=0.1)
+    assert values["cm_error_i_mv"] == pytest.approx(-10.0, abs=0.1)
+
+
+# =============================================================================
+# Bad input
+# =============================================================================
+
+def test_missing_file_fails(tmp_path):
+    write_wave(tmp_path / "conversion_hg.txt", 0, 250e-9, 0.632, 10.0, 10.0)
+    result = run("conversion", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_empty_file_fails(tmp_path):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
+    (tmp_path / "conversion_lg.txt").write_text("")
+    result = run("conversion", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("case", ["garbled_wave.txt", "short_columns.txt"])
+def test_garbled_file_fails(tmp_path, case):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
+    shutil.copy(os.path.join(CASES, case), tmp_path / "conversion_hg.txt")
+    result = run("conversion", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_truncated_run_fails(tmp_path):
+    write_wave(tmp_path / "conversion_hg.txt", 0, 120e-9, 0.632, 10.0, 10.0)
+    write_wave(tmp_path / "conversion_lg.txt", 0, 250e-9, 0.632, 1.0, 1.0)
+    result = run("conversion", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_missing_supply_voltage_fails(tmp_path):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
+    result = run("conversion", tmp_path, vdd="")
+    assert result.returncode != 0
+    assert result.stdout == ""
