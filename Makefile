@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := conversion compression match noise startup enable
+BENCHES := conversion compression match noise stability startup enable
 
-.PHONY: all build gmid typical test pytest signoff pending clean
+.PHONY: all build gmid typical crossings test pytest signoff pending clean
 
 all: build
 
@@ -29,6 +29,21 @@ typical: build
 	@for bench in $(BENCHES); do \
 		$(SIGNOFF) sim signoff/kanrix.toml $$bench --corner tt || exit 1; \
 	done
+
+# -----------------------------------------------------------------------------
+# Crossing corners, outside CI
+# -----------------------------------------------------------------------------
+CROSSINGS := ss_cold_rc_high ff_hot_low_rc_low ff_hot_low_rc_high tt_low_supply tt_high_supply
+CROSSING_BENCHES := conversion compression match noise stability startup
+
+crossings: build
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		( for corner in $(CROSSINGS); do \
+			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner; \
+		done > build/crossings/$$bench.log 2>&1 ) & \
+	done; wait
+	@grep -h "^row" build/crossings/*.log
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

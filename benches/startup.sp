@@ -3,7 +3,7 @@ Kanrix bias start-up
 * startup.sp          bias start-up after a cold supply ramp
 * =============================================================================
 
-.include ../circuits/kanrix.spice
+.include frontend.spice
 
 * -----------------------------------------------------------------------------
 * Supply, pins and the held LO and RF
@@ -26,26 +26,6 @@ rloqn   loqnraw  lo_qn    50
 
 * Forced start. Held at zero in the natural run and raised to 10 uA for the second.
 ikick   0        vbn      pulse(0 0 2u 1n 1n 1u 40u)
-
-* -----------------------------------------------------------------------------
-* Front end
-* -----------------------------------------------------------------------------
-* The blocks are wired as in circuits/kanrix.spice, but at bench level, so that
-* the kick source reaches the loop node vbn and viref reads the LNA reference.
-xbias   enable iref_bias vbn vbp vrfb vlo vcm vdd 0  bias
-viref   iref_bias iref_lna 0
-xlna    rfin lna_in gate source lna_out iref_lna vdd 0  lna
-xlg     lna_in  gate     coil  l=9.0n
-xls     source  0        coil  l=1.05n
-xld     vdd     lna_out  coil  l=10.4n
-xcore   lna_out vrfb vbn vbp vlo vlo vlo vlo lo_ip lo_in lo_qp lo_qn low_gain
-+       mix_ip mix_in mix_qp mix_qn vdd 0  core
-xhp_i   mix_ip mix_in if_ip if_in vcm 0  highpass
-xhp_q   mix_qp mix_qn if_qp if_qn vcm 0  highpass
-cif_ip  if_ip  0  1p
-cif_in  if_in  0  1p
-cif_qp  if_qp  0  1p
-cif_qn  if_qn  0  1p
 
 * -----------------------------------------------------------------------------
 * Runs and figure

@@ -41,9 +41,9 @@ xmkickoff kick       disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.4
 * -----------------------------------------------------------------------------
 * LNA reference current
 * -----------------------------------------------------------------------------
-* 18.5 uA at tt, 13.5 uA (ff_cold) to 26.5 uA (ss_hot). The mirror is 0.74 of the
+* 18 uA at tt, 12.6 uA (ff_cold) to 26.7 uA (ss_hot). The mirror is 0.78 of the
 * loop rather than 0.8, so the constant-gm spread stays within 40% of 20 uA.
-xmpiref   iref_lna   pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=14.8  l=1     nf=1  ad=4.292   as=4.292   pd=30.18  ps=30.18
+xmpiref   iref_lna   pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=15.5  l=1     nf=1  ad=4.495   as=4.495   pd=31.58  ps=31.58
 
 * -----------------------------------------------------------------------------
 * vbp reference

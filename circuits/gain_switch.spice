@@ -20,8 +20,8 @@ Xrb      rf     vrfb   vss         sky130_fd_pr__res_high_po  w=2.85 l=2.7
 * 5.8 pF, 5.2 pF at cap low, 13 ohm at 2.44 GHz
 Xcsw     rf     shunt              sky130_fd_pr__cap_mim_m3_1 w=54   l=54
 
-* R_on 34 ohm at ss_cold with 0.93 V overdrive, 36 ohm at tt
-Xsw      shunt  gate   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+* R_on 23 ohm at ss_cold, 37 ohm at ss_hot, 24 ohm at tt
+Xsw      shunt  gate   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8  pd=31.74 ps=42.32
 
 * -----------------------------------------------------------------------------
 * Gate driver

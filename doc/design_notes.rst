@@ -79,3 +79,69 @@ tried.
 At W = 10 um Msw gave 68 ohm and a 14.0 dB step at ss_cold, which leaves
 little margin at ss_hot, where R_on rises by 1.6 times. W = 20 um gives
 34 ohm at ss_cold and 56 ohm at ss_hot.
+
+2.3 Gain step margin at ss_hot
+------------------------------
+
+The first whole-circuit run gave a gain step of 13.8 dB at ss_hot, where
+R_B is smallest (res low) and R_on of Msw is largest (56 ohm). Msw was
+widened from 20 to 30 um, so R_on is 37 ohm at ss_hot and the step there
+is 16.6 dB. The high-gain gain did not move, because the added drain
+capacitance sits in series with Csw.
+
+3 Bias
+======
+
+3.1 Replica tail slice gave no defined vrfb
+-------------------------------------------
+
+A saturated tail slice fed from a PMOS mirror has no fixed drain voltage,
+and the narrow slice carried about 10% less than its ratio. With the source
+at 0.9 of the slice current vrfb went to 1.48 V at tt, and at 0.7 the core
+tail lost about 20% of its current. The tail slice was replaced by a
+res_high_po under the RF slice. Under constant gm its drop tracks the tail
+overdrive, and vrfb stays within 0.86 to 0.96 V over the corners.
+
+3.2 Constant-gm spread against the forced-start window
+------------------------------------------------------
+
+The reference current follows the resistor and the mobility, and spans 2.1
+to 1 over the four corners. At 20 uA at tt it reached 29.9 uA at ss_hot,
+outside the 40% window that the start-up bench puts round 20 uA, and at
+17.2 uA at tt it fell to 12.04 uA at ff_cold, just inside the window. The
+LNA mirror is now 0.78 of the loop (18 uA at tt), which leaves about 4% of
+margin at each end (12.6 uA at ff_cold, 26.8 uA at ss_hot).
+
+3.3 Long pull-up device at the slow corner
+------------------------------------------
+
+A pfet_01v8 of W = 0.42 um and L = 20 um stops the operating point at the
+ss corner with "Fatal: Pclm negative" from the kit's model bin. The start-up
+pull-up uses L = 15 um.
+
+3.4 Ringing of the reference current in the start-up bench
+----------------------------------------------------------
+
+With trapezoidal integration the reference current alternated between 17
+and 20 uA from step to step while vrfb charged. The start-up bench uses
+Gear integration.
+
+3.5 A start-up bench that passed with its probe missing
+-------------------------------------------------------
+
+With the start-up device removed, a failed assignment left an old value in
+place and the bench still printed a ratio. Every reading now starts from a
+failing value, so a probe that cannot be read gives no figure.
+
+4 Whole front end
+=================
+
+4.1 Wake-up slower than the enable row allows
+---------------------------------------------
+
+The first enable run gave a high-gain gain 1.7 dB low 1.0 us after enable.
+The vrfb replica sourced 12.6 uA into the 10 pF vrfb decoupling, so vrfb
+was still 0.1 V low at the fit window, and the RF pairs and tails with it.
+The vrfb and vlo replicas now run at 50 uA (four times the slices), so
+both settle within 0.6 us of enable and the gain 1.0 us after enable is
+within 0.1 dB of its enabled value. The cost is 0.14 mW.

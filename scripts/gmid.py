@@ -23,9 +23,9 @@ LIBRARY = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
 
 # devices and lengths in use
 DEVICES = {
-    "nfet_01v8":     [0.15, 0.18, 0.25, 0.5, 1.0, 2.0],
-    "nfet_01v8_lvt": [0.15, 0.25, 0.5],
-    "pfet_01v8":     [0.15, 0.25, 0.5, 1.0, 2.0],
+    "nfet_01v8":     [0.15, 0.35, 0.5, 1.0],
+    "nfet_01v8_lvt": [0.15],
+    "pfet_01v8":     [0.15, 1.0],
 }
 
 WIDTH = 10.0

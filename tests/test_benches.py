@@ -6,23 +6,21 @@ import os
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# nets that the bench-level wiring splits with an ammeter
+AMMETERS = {"xbias": {"iref_lna": "iref_bias"}, "xlna": {"lna_out": "lna_pin"}}
 
-def instances(text):
-    """Subcircuit instances of a netlist, joined over continuation lines."""
+
+def elements(text):
+    """Elements of a netlist by name, joined over continuation lines."""
     lines = []
     for line in text.splitlines():
-        if not line.strip() or line.lstrip().startswith("*"):
+        if not line.strip() or line.lstrip().startswith(("*", ".")):
             continue
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    found = {}
-    for line in lines:
-        words = line.lower().split()
-        if words[0].startswith("x"):
-            found[words[0]] = words[1:]
-    return found
+    return {words[0]: words[1:] for words in (line.lower().split() for line in lines)}
 
 
 def read(*parts):
@@ -30,14 +28,19 @@ def read(*parts):
         return handle.read()
 
 
-def test_startup_bench_wires_blocks_as_the_top_level():
+def test_bench_wiring_matches_the_top_level():
     text = read("circuits", "kanrix.spice")
     body = text[text.index(".subckt kanrix"):text.index(".ends kanrix")].split("\n", 1)[1]
-    top = instances(body)
-    bench = instances(read("benches", "startup.sp"))
-    assert top and set(top) == set(bench)
+    top = {name: nets for name, nets in elements(body).items() if name[0] in "xc"}
+    bench = elements(read("benches", "frontend.spice"))
+    assert top
     for name, nets in top.items():
-        expected = ["0" if net == "vss" else net for net in nets]
-        if name == "xbias":
-            expected = ["iref_bias" if net == "iref_lna" else net for net in expected]
-        assert bench[name] == expected, name
+        expected = ["0" if net == "vss" else AMMETERS.get(name, {}).get(net, net) for net in nets]
+        assert bench.get(name) == expected, name
+    extra = {name for name in bench if name[0] in "xc" and not name.startswith("cif_")} - set(top)
+    assert not extra
+
+
+def test_benches_needing_inner_nets_use_the_bench_wiring():
+    for deck in ("startup.sp", "stability.sp"):
+        assert ".include frontend.spice" in read("benches", deck)
