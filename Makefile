@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion compression match noise stability startup enable
 
-.PHONY: all build gmid typical crossings test pytest signoff pending clean
+.PHONY: all build gmid typical crossings unswitched sweep plots test pytest signoff pending clean
 
 all: build
 
@@ -44,6 +44,42 @@ crossings: build
 		done > build/crossings/$$bench.log 2>&1 ) & \
 	done; wait
 	@grep -h "^row" build/crossings/*.log
+
+# -----------------------------------------------------------------------------
+# Front end with the switch removed, for the datasheet
+# -----------------------------------------------------------------------------
+CORNERS := tt ss_hot ss_cold ff_cold
+
+unswitched: build
+	rm -rf build/unswitched
+	mkdir -p build/unswitched
+	cp -r circuits benches scripts signoff build/unswitched/
+	cd build/unswitched && patch -p1 < benches/variants/switch_removed.patch
+	@for bench in conversion compression; do \
+		( cd build/unswitched && for corner in $(CORNERS); do \
+			$(SIGNOFF) sim signoff/kanrix.toml $$bench --corner $$corner; \
+		done > $(CURDIR)/build/unswitched_$$bench.log 2>&1 ) & \
+	done; wait
+	@grep -h "^conversion\|^compression" build/unswitched_*.log
+
+# -----------------------------------------------------------------------------
+# Compression curves in both modes
+# -----------------------------------------------------------------------------
+sweep: build
+	@mkdir -p build/sweep
+	@for corner in $(CORNERS); do \
+		$(SIGNOFF) sim benches/sweeps.toml sweep --corner $$corner; \
+		result=build/signoff/kanrix-sweeps.sim.sweep/spec/sweep/$$corner/sweep.csv; \
+		if [ -f $$result ]; then cp $$result build/sweep/$$corner.csv; \
+		else echo "sweep: no curve at $$corner"; rm -f build/sweep/$$corner.csv; fi; \
+	done
+
+# -----------------------------------------------------------------------------
+# Datasheet plots, from the sweep and one match run at tt
+# -----------------------------------------------------------------------------
+plots:
+	$(SIGNOFF) sim signoff/kanrix.toml match --corner tt
+	$(PYTHON) scripts/plots.py build/sweep build/signoff/kanrix.sim.match/spec/match/tt doc
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

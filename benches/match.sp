@@ -13,6 +13,7 @@ save v(rfin)
 * high-gain mode
 ac lin 201 2.35G 2.55G
 let s11db = db(2*v(rfin) - 1)
+wrdata s11_hg.txt s11db
 meas ac s11_hg_db max s11db from=2.400G to=2.4835G
 set s11_hg = "$&s11_hg_db"
 
@@ -21,6 +22,7 @@ alterparam lg=1
 reset
 ac lin 201 2.35G 2.55G
 let s11db = db(2*v(rfin) - 1)
+wrdata s11_lg.txt s11db
 meas ac s11_lg_db max s11db from=2.400G to=2.4835G
 
 * the high-gain figure is carried as a variable because reset leaves its plot

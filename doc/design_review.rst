@@ -94,4 +94,6 @@ its severity, the fix taken and the run or test that covers it.
      - Each mixer has separate core ports for the bias of its positive and
        negative LO gates (vlo_ip, vlo_in, vlo_qp, vlo_qn), joined to vlo
        at the top level. A core bench offsets them by a static LO voltage.
-     - core port list; iq_model bench (pending)
+     - an AC run of the core alone at tt with ideal bias sources, which
+       gave an rf-to-IF gain of 7e-15 with both LO-gate biases on vlo and
+       3.6 with them 0.3 V apart; iq_model bench (pending)

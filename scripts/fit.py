@@ -7,14 +7,17 @@
     python3 scripts/fit.py conversion DIR
     python3 scripts/fit.py compression DIR
     python3 scripts/fit.py enable DIR
+    python3 scripts/fit.py sweep DIR
 
 DIR holds the ngspice wrdata files that the bench wrote (DIR defaults to
 $SIGNOFF_DIR). Figures are printed as 'name = value'. Any missing, empty or
 garbled file ends the run with a non-zero exit and no figure.
 """
 
+import glob
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -202,7 +205,49 @@ def enable(folder):
     return figures
 
 
-BENCHES = {"conversion": conversion, "compression": compression, "enable": enable}
+def compression_point(powers, gains_db, drop_db=1.0):
+    """Input power where the gain first falls drop_db below its value at the lowest power."""
+    order = np.argsort(powers)
+    powers = np.asarray(powers, dtype=float)[order]
+    gains_db = np.asarray(gains_db, dtype=float)[order]
+    target = gains_db[0] - drop_db
+    for k in range(1, len(powers)):
+        if gains_db[k] <= target:
+            share = (gains_db[k - 1] - target) / (gains_db[k - 1] - gains_db[k])
+            return powers[k - 1] + share * (powers[k] - powers[k - 1])
+    raise FitError(f"the gain stays within {drop_db:g} dB up to {powers[-1]:g} dBm")
+
+
+def sweep(folder):
+    runs = {}
+    for path in glob.glob(os.path.join(folder, "sweep_*.txt")):
+        match = re.fullmatch(r"sweep_(hg|lg)_(-?\d+(?:\.\d+)?)\.txt", os.path.basename(path))
+        if not match:
+            raise FitError(f"{path}: name does not give a mode and a power")
+        runs.setdefault(match.group(1), []).append((float(match.group(2)), path))
+
+    figures = {}
+    rows = []
+    for mode in ("hg", "lg"):
+        if len(runs.get(mode, [])) < 3:
+            raise FitError(f"the {mode} sweep has fewer than three powers")
+        powers, worst = [], []
+        for power, path in sorted(runs[mode]):
+            wave = read_wave(path)
+            gains, _, _ = channel_gains(wave, *window(wave))
+            gain_i, gain_q = db(gains["i"]), db(gains["q"])
+            powers.append(power)
+            worst.append(min(gain_i, gain_q))
+            rows.append(f"{mode},{power:g},{gain_i:.4f},{gain_q:.4f}")
+        figures[f"p1db_{mode}_dbm"] = compression_point(powers, worst)
+        figures[f"gain_{mode}_small_db"] = worst[0]
+
+    with open(os.path.join(folder, "sweep.csv"), "w") as handle:
+        handle.write("mode,rf_dbm,gain_i_db,gain_q_db\n" + "\n".join(rows) + "\n")
+    return figures
+
+
+BENCHES = {"conversion": conversion, "compression": compression, "enable": enable, "sweep": sweep}
 
 
 def main(argv):

@@ -192,3 +192,45 @@ def test_missing_supply_voltage_fails(tmp_path):
     result = run("conversion", tmp_path, vdd="")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# =============================================================================
+# Compression sweep
+# =============================================================================
+
+def sweep_case(folder, mode, gains_i, gains_q, powers=(-60, -50, -40, -36, -32)):
+    for power, gain_i, gain_q in zip(powers, gains_i, gains_q):
+        write_wave(folder / f"sweep_{mode}_{power}.txt", 0, 250e-9, 1.0,
+                   10 ** (gain_i / 20), 10 ** (gain_q / 20))
+
+
+def test_compression_point_interpolates():
+    assert fit.compression_point([-60, -50, -40, -36], [20.0, 20.0, 19.5, 18.5]) == pytest.approx(-38.0)
+
+
+def test_compression_point_without_compression_fails():
+    with pytest.raises(fit.FitError):
+        fit.compression_point([-60, -50, -40], [20.0, 19.9, 19.8])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_sweep_takes_the_worse_channel(tmp_path, swap):
+    compressed = [20.0, 20.0, 19.5, 18.5, 16.0]
+    flat = [20.0, 20.0, 20.0, 20.0, 19.9]
+    gains_i, gains_q = (flat, compressed) if swap else (compressed, flat)
+    sweep_case(tmp_path, "hg", gains_i, gains_q)
+    sweep_case(tmp_path, "lg", [5.0, 5.0, 5.0, 4.5, 3.5], [5.0, 5.0, 5.0, 4.5, 3.5])
+    result = run("sweep", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["p1db_hg_dbm"] == pytest.approx(-38.0, abs=0.1)
+    assert values["p1db_lg_dbm"] == pytest.approx(-34.0, abs=0.1)
+    assert values["gain_hg_small_db"] == pytest.approx(20.0, abs=0.02)
+    assert (tmp_path / "sweep.csv").read_text().count("\n") == 11
+
+
+def test_sweep_missing_mode_fails(tmp_path):
+    sweep_case(tmp_path, "hg", [20.0, 20.0, 19.5, 18.5, 16.0], [20.0, 20.0, 19.5, 18.5, 16.0])
+    result = run("sweep", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
