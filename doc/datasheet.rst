@@ -258,7 +258,9 @@ enable       250 ns and 1.25 us transients                 1.05
 ===========  ============================================  ===========
 
 The whole sign-off run of signoff/kanrix.toml, with both planted faults,
-takes 1 min 48 s of wall time on 8 cores. A 250 ns transient takes about
+takes 1 min 48 s of wall time on 8 cores. The CI entry point on a clean
+clone with an empty HOME, package installs and tests included, took
+2 min 36 s of wall time and 6.5 CPU minutes. A 250 ns transient takes about
 11 CPU seconds, far below the 3 CPU minutes that the plan budgeted.
 
 9.2 Planted faults
