@@ -15,7 +15,7 @@ Xrb      rf     vrfb   vss         sky130_fd_pr__res_high_po  w=2.85 l=2.7
 * -----------------------------------------------------------------------------
 * Msw is referenced to vss through Csw instead of sitting across R_B. With its
 * source on vrfb (near 1.0 V at ss_cold) the gate drive vdd - vrfb stays under
-* the lvt threshold, and no width reaches a 12 dB step there.
+* the lvt threshold, and three sizings missed a 12 dB step there.
 
 * 5.8 pF, 5.2 pF at cap low, 13 ohm at 2.44 GHz
 Xcsw     rf     shunt              sky130_fd_pr__cap_mim_m3_1 w=54   l=54

@@ -100,7 +100,9 @@ and the narrow slice carried about 10% less than its ratio. With the source
 at 0.9 of the slice current vrfb went to 1.48 V at tt, and at 0.7 the core
 tail lost about 20% of its current. The tail slice was replaced by a
 res_high_po under the RF slice. Under constant gm its drop tracks the tail
-overdrive, and vrfb stays within 0.86 to 0.96 V over the corners.
+overdrive. With the replica at 50 uA (note 4.1), the operating point of the
+whole front end puts vrfb at 0.84 V (ff_cold) to 0.94 V (ss_hot and
+ss_cold), 0.88 V at tt, and vlo at 1.13 to 1.34 V.
 
 3.2 Constant-gm spread against the forced-start window
 ------------------------------------------------------
