@@ -5,22 +5,29 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := conversion compression match noise stability startup enable
+BENCHES := conversion compression match noise stability startup enable headroom mode iq_model
 
-.PHONY: all build gmid typical crossings unswitched sweep plots test pytest signoff pending clean
+.PHONY: all build gmid layout typical crossings unswitched sweep plots test pytest signoff pending iq_check clean
 
 all: build
 
 # -----------------------------------------------------------------------------
 # Build
 # -----------------------------------------------------------------------------
-build: gmid
+build: gmid layout
 
 gmid: build/gmid/.done
 
 build/gmid/.done: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py sweep
 	touch $@
+
+# The core's GDS is drawn from the layout script, with the kit's device cells
+# that Magic's generators write under build/devices.
+layout: build/gds/core.gds
+
+build/gds/core.gds: $(wildcard layout/*.py)
+	$(PYTHON) layout/core.py build/gds/core.gds
 
 # -----------------------------------------------------------------------------
 # Every bench at the typical corner
@@ -34,7 +41,7 @@ typical: build
 # Crossing corners, outside CI
 # -----------------------------------------------------------------------------
 CROSSINGS := ss_cold_rc_high ff_hot_low_rc_low ff_hot_low_rc_high tt_low_supply tt_high_supply
-CROSSING_BENCHES := conversion compression match noise stability startup
+CROSSING_BENCHES := conversion compression match noise stability startup headroom
 
 crossings: build
 	@mkdir -p build/crossings
@@ -48,38 +55,45 @@ crossings: build
 # -----------------------------------------------------------------------------
 # Front end with the switch removed, for the datasheet
 # -----------------------------------------------------------------------------
+# The variant has no layout, so both it and the switched front end beside it
+# are simulated from the schematic.
 CORNERS := tt ss_hot ss_cold ff_cold
 
 unswitched: build
 	rm -rf build/unswitched
-	mkdir -p build/unswitched
-	cp -r circuits benches scripts signoff build/unswitched/
-	cd build/unswitched && patch -p1 < benches/variants/switch_removed.patch
-	@for bench in conversion compression; do \
-		( cd build/unswitched && for corner in $(CORNERS); do \
-			$(SIGNOFF) sim signoff/kanrix.toml $$bench --corner $$corner; \
-		done > $(CURDIR)/build/unswitched_$$bench.log 2>&1 ) & \
+	mkdir -p build/unswitched/removed build/unswitched/switched
+	cp -r circuits benches scripts signoff build/unswitched/removed/
+	cp -r circuits benches scripts signoff build/unswitched/switched/
+	cd build/unswitched/removed && patch -p1 < benches/variants/switch_removed.patch
+	@for variant in removed switched; do \
+		for bench in conversion compression; do \
+			( cd build/unswitched/$$variant && \
+			$(SIGNOFF) sim signoff/kanrix.toml $$bench --schematic \
+			> $(CURDIR)/build/unswitched/$${variant}_$$bench.log 2>&1 ) & \
+		done; \
 	done; wait
-	@grep -h "^conversion\|^compression" build/unswitched_*.log
+	@grep -H "^conversion\|^compression" build/unswitched/*.log
 
 # -----------------------------------------------------------------------------
 # Compression curves in both modes
 # -----------------------------------------------------------------------------
+# The corners run side by side in one call, and a corner that gives no curve
+# is reported and leaves no file.
 sweep: build
 	@mkdir -p build/sweep
+	-$(SIGNOFF) sim benches/sweeps.toml sweep
 	@for corner in $(CORNERS); do \
-		$(SIGNOFF) sim benches/sweeps.toml sweep --corner $$corner; \
 		result=build/signoff/kanrix-sweeps.sim.sweep/spec/sweep/$$corner/sweep.csv; \
 		if [ -f $$result ]; then cp $$result build/sweep/$$corner.csv; \
 		else echo "sweep: no curve at $$corner"; rm -f build/sweep/$$corner.csv; fi; \
 	done
 
 # -----------------------------------------------------------------------------
-# Datasheet plots, from the sweep and one match run at tt
+# Datasheet plots, from the sweep, one match run at tt and the drawn core
 # -----------------------------------------------------------------------------
-plots:
+plots: layout
 	$(SIGNOFF) sim signoff/kanrix.toml match --corner tt
-	$(PYTHON) scripts/plots.py build/sweep build/signoff/kanrix.sim.match/spec/match/tt doc
+	$(PYTHON) scripts/plots.py build/sweep build/signoff/kanrix.sim.match/spec/match/tt build/gds/core.gds doc
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -98,6 +112,19 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# I/Q model spread against transient mismatch runs, outside CI
+# -----------------------------------------------------------------------------
+IQ_CHECK := build/iq_check
+
+# A row that fails still leaves its samples, so the comparison goes on, and
+# iq_check.py fails on any sample that printed no figure.
+iq_check: build
+	rm -rf $(IQ_CHECK)
+	-$(SIGNOFF) sim signoff/kanrix.toml iq_model --corner tt --samples 40 -j 2 --out $(IQ_CHECK)/iq_model
+	-$(SIGNOFF) sim signoff/kanrix.toml conversion --corner tt --samples 20 -j 2 --out $(IQ_CHECK)/conversion
+	$(PYTHON) scripts/iq_check.py $(IQ_CHECK)/iq_model/spec/iq_model $(IQ_CHECK)/conversion/spec/conversion
 
 clean:
 	rm -rf build

@@ -11,12 +11,15 @@
 * lg        1 selects the low-gain mode
 * en_start  enable level at the operating point, 1 or 0
 * t_enable  time of the enable edge when en_start = 0
+* lg_step   1 raises low_gain at t_mode
 .param rf_dbm   = -60
 .param rf_on    = 1
 .param lo_on    = 1
 .param lg       = 0
 .param en_start = 1
 .param t_enable = 20n
+.param lg_step  = 0
+.param t_mode   = 1.52u
 
 .param f_rf     = 2.441e9
 .param f_lo     = 2.421e9
@@ -51,7 +54,7 @@ Rlo_qn   lo_qn_s  lo_qn  50
 * -----------------------------------------------------------------------------
 * Mode pins, 1 kohm drive and 1 ns edges
 * -----------------------------------------------------------------------------
-Vlg      lg_s  0         {lg*vdd}
+Vlg      lg_s  0         pwl(0 {lg*vdd} {t_mode} {lg*vdd} {t_mode+1n} {max(lg, lg_step)*vdd})
 Rlg      lg_s  low_gain  1k
 Ven      en_s  0         pwl(0 {en_start*vdd} {t_enable} {en_start*vdd} {t_enable+1n} {vdd})
 Ren      en_s  enable    1k

@@ -61,12 +61,12 @@ xmpvbp    vbp        vbp        vdd        vdd  sky130_fd_pr__pfet_01v8    w=5  
 xmprfb    vrfb       pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=40    l=1     nf=4  ad=5.8     as=7.25    pd=43.16  ps=53.95
 * RF-pair slice (1/4), gm/ID 17, 4.2 uA/um
 xmnrfb    vrfb       vrfb       tail       vss  sky130_fd_pr__nfet_01v8    w=12    l=0.15  nf=4  ad=1.74    as=2.61    pd=14.32  ps=21.48
-* 4 x 13 kohm stand in for the tail slice. A saturated slice fed from a mirror has
+* 4 x 21 kohm stand in for the tail slice. A saturated slice fed from a mirror has
 * no defined drain voltage, while this drop tracks the tail overdrive under constant gm.
-xrtail1   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=12
-xrtail2   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=12
-xrtail3   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=12
-xrtail4   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=12
+xrtail1   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+xrtail2   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+xrtail3   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+xrtail4   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
 
 * -----------------------------------------------------------------------------
 * vlo replica

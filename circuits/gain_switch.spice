@@ -17,11 +17,23 @@ Xrb      rf     vrfb   vss         sky130_fd_pr__res_high_po  w=2.85 l=2.7
 * source on vrfb (near 1.0 V at ss_cold) the gate drive vdd - vrfb stays under
 * the lvt threshold, and three sizings missed a 12 dB step there.
 
-* 5.8 pF, 5.2 pF at cap low, 13 ohm at 2.44 GHz
-Xcsw     rf     shunt              sky130_fd_pr__cap_mim_m3_1 w=54   l=54
+* 5.8 pF as four 27 um units, because the kit's generator stops at 30 um a side.
+* 13 ohm at 2.44 GHz, 5.2 pF at cap low.
+Xcsw_1   rf     shunt              sky130_fd_pr__cap_mim_m3_1 w=27   l=27
+Xcsw_2   rf     shunt              sky130_fd_pr__cap_mim_m3_1 w=27   l=27
+Xcsw_3   rf     shunt              sky130_fd_pr__cap_mim_m3_1 w=27   l=27
+Xcsw_4   rf     shunt              sky130_fd_pr__cap_mim_m3_1 w=27   l=27
 
 * R_on 23 ohm at ss_cold, 37 ohm at ss_hot, 24 ohm at tt
 Xsw      shunt  gate   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8  pd=31.74 ps=42.32
+
+* Bleed to vss, 62 kohm at tt, 0.36 us with Csw. Without it shunt follows rf up
+* at enable, and the first change to low gain then pulls rf and vrfb down and
+* starves the mixers.
+Xbleed_1 shunt   bleed_1 vss       sky130_fd_pr__res_high_po  w=0.35 l=12.5
+Xbleed_2 bleed_1 bleed_2 vss       sky130_fd_pr__res_high_po  w=0.35 l=12.5
+Xbleed_3 bleed_2 bleed_3 vss       sky130_fd_pr__res_high_po  w=0.35 l=12.5
+Xbleed_4 bleed_3 vss     vss       sky130_fd_pr__res_high_po  w=0.35 l=12.5
 
 * -----------------------------------------------------------------------------
 * Gate driver
@@ -30,14 +42,5 @@ Xin_n    mode_n low_gain vss vss   sky130_fd_pr__nfet_01v8    w=1    l=0.15 nf=1
 Xin_p    mode_n low_gain vdd vdd   sky130_fd_pr__pfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 Xdrv_n   gate   mode_n   vss vss   sky130_fd_pr__nfet_01v8    w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 Xdrv_p   gate   mode_n   vdd vdd   sky130_fd_pr__pfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-* 20 um, 2 vias
-Cw_shunt   shunt   vss  12f
-* 15 um, 2 vias
-Cw_gate    gate    vss  12f
-Cw_mode_n  mode_n  vss  11f
 
 .ends gain_switch

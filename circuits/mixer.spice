@@ -33,9 +33,10 @@ Xsw_4    if_n  gate_n drain_n vss  sky130_fd_pr__nfet_01v8 w=8   l=0.15  nf=2  a
 * -----------------------------------------------------------------------------
 * LO coupling and gate bias
 * -----------------------------------------------------------------------------
-* 1 pF, about 30 times the gate node, 0.3 dB of LO loss
-Xclo_p   lo_p  gate_p              sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-Xclo_n   lo_n  gate_n              sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* 1 pF, about 30 times the gate node, 0.3 dB of LO loss. The bottom plate
+* sits on the 50 ohm LO pin.
+Xclo_p   gate_p lo_p               sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xclo_n   gate_n lo_n               sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * 10 kohm, 16 MHz corner with C_lo
 Xrlo_p   vlo_p gate_p vss          sky130_fd_pr__res_high_po  w=0.69 l=20
@@ -47,23 +48,5 @@ Xrlo_n   vlo_n gate_n vss          sky130_fd_pr__res_high_po  w=0.69 l=20
 * 1.5 kohm, 2.85 um wide because the head term dominates their mismatch
 Xload_p  vdd   if_p   vss          sky130_fd_pr__res_high_po  w=2.85 l=12
 Xload_n  vdd   if_n   vss          sky130_fd_pr__res_high_po  w=2.85 l=12
-
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-* 40 um, 2 vias
-Cw_tail    tail    vss  14f
-* 30 um, 2 vias
-Cw_drain_p drain_p vss  13f
-Cw_drain_n drain_n vss  13f
-* 40 um, 3 vias, cross-coupled quad gates
-Cw_gate_p  gate_p  vss  19f
-Cw_gate_n  gate_n  vss  19f
-* 60 um, 3 vias
-Cw_if_p    if_p    vss  21f
-Cw_if_n    if_n    vss  21f
-* 30 um, 1 via
-Cw_lo_p    lo_p    vss  8f
-Cw_lo_n    lo_n    vss  8f
 
 .ends mixer

@@ -18,9 +18,12 @@ the swing at the RF pairs drop together in one step. A constant-gm
 beta-multiplier with start-up biases every block, and the enable pin powers
 everything down except the output common-mode divider.
 
-Every figure in this datasheet comes from the schematic, with junction
-areas on every MOSFET and estimated wire loads, unless a section says
-otherwise. No figure comes from the extracted layout or from the model yet.
+The core, which holds both mixers, the gain switch and their MIM
+capacitors, is drawn and extracted. Unless a section says otherwise, every
+figure comes from the last whole run of ``signoff run signoff/kanrix.toml``,
+in which the core is simulated from its extracted layout and the LNA, bias
+and high-pass from their schematics, with junction areas on every MOSFET and
+estimated wire loads. No figure comes from the model yet.
 
 2 Pins
 ======
@@ -53,7 +56,7 @@ vss         supply     ground
 The sign-off corners below pair slow silicon with low resistance and
 capacitance and fast silicon with high, which is where the conversion gain,
 the gain step and the IF pole are worst. The other pairings are covered by
-the crossing runs of section 9.
+the crossing runs of section 12.3.
 
 =========  =======  ======  ======  ===========
 Corner     Process  Supply  Temp.   Res and cap
@@ -67,38 +70,82 @@ ff_cold    ff       1.98 V  -40 C   high
 4 Electrical characteristics
 ============================
 
-The table below gives every row at every corner, from the last whole run of
-``signoff run signoff/kanrix.toml``. Conversion gain is the fitted
-differential IF amplitude over the fitted RF amplitude at the port, with a
-2.441 GHz tone at -60 dBm and the LO at 2.421 GHz (20 MHz IF), fitted over
-200 ns after 50 ns of settling. Gains and steps are the worse of I and Q.
+4.1 With the core extracted
+---------------------------
+
+The table below gives every row at every corner from the sign-off run, with
+the core extracted. Conversion gain is the fitted differential IF amplitude
+over the fitted RF amplitude at the port, with a 2.441 GHz tone at -60 dBm
+and the LO at 2.421 GHz (20 MHz IF), fitted over 200 ns after 50 ns of
+settling. Gains and steps are the worse of I and Q.
 
 =====================================  ==============  ======  ======  =======  =======
 Row                                    Limit           tt      ss_hot  ss_cold  ff_cold
 =====================================  ==============  ======  ======  =======  =======
-Conversion gain, high gain (dB)        at least 13     24.63   25.72   24.58    23.30
-Conversion gain, low gain (dB)                         4.88    9.15    5.35     1.04
-Gain step (dB)                         at least 12     19.74   16.57   19.23    22.24
-Low-gain gain, -34 less -50 dBm (dB)   within 1        -0.002  -0.006  -0.005   0.006
-rf swing at -34 dBm, low gain (mV)                     6.6     9.9     7.0      4.7
-S11 worst in band, both modes (dB)     at most -9      -20.12  -17.51  -20.10   -18.72
-LNA noise figure, high gain (dB)       at most 6       3.73    4.31    2.96     3.15
-LNA noise figure, low gain (dB)                        5.46    5.70    4.34     4.62
-Supply power, high gain (mW)           at most 4.9     3.33    4.40    2.99     2.55
-Phase by which Q leads I (deg)         85 to 95        89.98   90.00   90.00    89.88
-I/Q gain error, nominal (dB)                           -0.011  -0.002  -0.001   -0.031
+Conversion gain, high gain (dB)        at least 13     25.88   26.83   25.65    24.78
+Conversion gain, low gain (dB)                         4.85    9.16    5.33     1.03
+Gain step (dB)                         at least 12     21.02   17.67   20.32    23.73
+Low-gain gain, -34 less -50 dBm (dB)   within 1        -0.002  -0.005  -0.005   0.008
+rf swing at -34 dBm, low gain (mV)                     6.5     9.8     6.9      4.6
+S11 worst in band, both modes (dB)     at most -9      -20.11  -17.50  -20.09   -19.06
+LNA noise figure, high gain (dB)       at most 6       3.74    4.32    2.97     3.16
+LNA noise figure, low gain (dB)                        5.49    5.72    4.37     4.64
+Supply power, high gain (mW)           at most 4.9     3.39    4.51    3.04     2.61
+Phase by which Q leads I (deg)         85 to 95        89.92   89.99   89.99    89.71
+I/Q gain error, nominal (dB)                           -0.009  -0.003  -0.001   -0.013
 Start-up current ratio                 0.95 to 1.05    1.000   1.000   1.000    1.000
 LNA reference current (uA)                             18.0    26.8    18.3     12.6
 Least LNA port resistance (ohm)        at least 0      0.68    0.75    0.80     0.63
-Gain 1 us after enable, less (dB)      within 1        -0.08
+Mixer tail, Vds less Vdsat (mV)        at least 50     104.7   98.8    79.3     110.5
+Mixer stack, Vds less Vdsat (mV)       at least 50     169.7   137.1   135.4    191.4
+Gain after a mode change, less (dB)    within 1        0.005   0.002   0.001    0.026
+Fall of vrfb at a mode change (mV)     at most 100     8.1     3.0     2.3      17.0
+Gain 1 us after enable, less (dB)      within 1        -0.05
 =====================================  ==============  ======  ======  =======  =======
 
-Supply power is a row at tt alone, and the other corners are printed for
-information. The least port resistance is the real part of the impedance
-seen into rfin and into the LNA output from 0.1 to 20 GHz in both modes.
-Its minimum lies at 20 GHz, where the 100 fF of the pad shunts the port.
-The I/Q gain imbalance with mismatch is not yet measured, because its model
-and the drawn core are not built yet.
+Supply power and the gain after enable are rows at tt alone, and the other
+corners are printed for information. The mixer headroom and mode-change
+rows are the project's own (sections 6 and 8). The least port resistance is
+the real part of the impedance seen into rfin and into the LNA output from
+0.1 to 20 GHz in both modes. Its minimum lies at 20 GHz, where the 100 fF
+of the pad shunts the port. The I/Q gain imbalance with mismatch is given
+in section 9.
+
+4.2 Schematic beside the extracted core
+---------------------------------------
+
+The table below gives the same rows from the schematic of the core, from
+``signoff sim signoff/kanrix.toml BENCH --schematic`` for each bench (the
+headroom and mode rows from the schematic runs of the design notes,
+sections 2.4 and 3.6). The schematic of the core carries no wire loads,
+because they were removed for LVS.
+
+=====================================  ======  ======  =======  =======
+Row (schematic)                        tt      ss_hot  ss_cold  ff_cold
+=====================================  ======  ======  =======  =======
+Conversion gain, high gain (dB)        24.57   25.83   24.71    22.89
+Gain step (dB)                         18.73   15.64   18.33    21.16
+Low-gain gain, -34 less -50 dBm (dB)   -0.002  -0.005  -0.005   0.005
+S11 worst in band, both modes (dB)     -20.12  -17.51  -20.10   -18.79
+LNA noise figure, high gain (dB)       3.74    4.32    2.97     3.16
+Supply power, high gain (mW)           3.39    4.53    3.07     2.59
+Phase by which Q leads I (deg)         90.04   90.01   90.01    90.04
+Start-up current ratio                 1.000   1.000   1.000    1.000
+Mixer tail, Vds less Vdsat (mV)        104.3   99.5    79.8     109.7
+Mixer stack, Vds less Vdsat (mV)       157.6   132.5   126.7    181.4
+Gain after a mode change, less (dB)    0.003   0.001   0.000    0.014
+Fall of vrfb at a mode change (mV)     6.7     2.3     1.7      14.9
+Gain 1 us after enable, less (dB)      -0.05
+=====================================  ======  ======  =======  =======
+
+The extracted core gains 0.9 to 1.9 dB in high-gain mode and 2.0 to 2.6 dB
+of step over its schematic. The tank at lna_out and rf was tuned with the
+estimated wire loads (about 55 fF on rf and the shunt node), which the
+schematic has lost, while the extraction puts about 61 fF on rf and 18 fF
+on lna_out. On the first cut, the conversion bench at tt gave 0.5 dB more
+high-gain gain and 0.5 dB less low-gain gain with the core's wire loads
+than without them, which accounts for about half of the difference in
+step. The rest was not traced.
 
 5 Gain modes
 ============
@@ -109,10 +156,12 @@ and the drawn core are not built yet.
 In high-gain mode the Msw gate is held at vss. Msw is then off, and the LNA
 load is its tank in parallel with R_B (about 450 ohm, res_high_po), which
 also biases rf from vrfb. In low-gain mode the gate goes to vdd and Msw
-shunts rf to vss through Csw (5.8 pF, 13 ohm at 2.44 GHz). Its on
-resistance, from an operating point of Msw alone with 10 mV across it, is
-24 ohm at tt, 37 ohm at ss_hot, 23 ohm at ss_cold and 17 ohm
-at ff_cold. The mode change moves no DC level, because Csw blocks it.
+shunts rf to vss through Csw (5.8 pF as four 27 um MIM units, 13 ohm at
+2.44 GHz). Its on resistance, from an operating point of Msw alone with
+10 mV across it in the first cut, is 24 ohm at tt, 37 ohm at ss_hot, 23 ohm
+at ss_cold and 17 ohm at ff_cold. A bleed resistor of 62 kohm (four
+res_high_po units) holds the node between Csw and Msw at vss, so the mode
+change moves no DC level.
 
 The input match in both modes at tt, from the match bench, is plotted below
 (the band is shaded, and the dotted line is the -9 dB limit).
@@ -122,33 +171,34 @@ The input match in both modes at tt, from the match bench, is plotted below
 5.2 Switched against unswitched
 -------------------------------
 
-The table below sets the front end beside the same circuit with Msw and
-Csw removed, from ``make unswitched`` on the schematic. With the switch
-removed both modes are the high-gain mode.
+The table below sets the front end beside the same circuit with Msw, Csw
+and the bleed resistor removed, from ``make unswitched``. The variant has no
+layout, so both columns come from the schematic. With the switch removed
+both modes are the high-gain mode.
 
 =========  ==================  ===============  ====================  ===============
 Corner     Step, switched      Step, removed    -34 less -50 dBm,     -34 less -50 dBm,
                                                 switched              removed
 =========  ==================  ===============  ====================  ===============
-tt         19.74 dB            0 dB             -0.002 dB             -0.69 dB
-ss_hot     16.57 dB            0 dB             -0.006 dB             -0.59 dB
-ss_cold    19.23 dB            0 dB             -0.005 dB             -0.91 dB
-ff_cold    22.24 dB            0 dB             -0.002 dB             -0.82 dB
+tt         18.73 dB            0 dB             -0.002 dB             -0.54 dB
+ss_hot     15.64 dB            0 dB             -0.005 dB             -0.46 dB
+ss_cold    18.33 dB            0 dB             -0.005 dB             -0.74 dB
+ff_cold    21.16 dB            0 dB             0.005 dB              -0.60 dB
 =========  ==================  ===============  ====================  ===============
 
-Without the switch, rf swings 57 to 62 mV at -34 dBm, against 4.7 to 9.9 mV
+Without the switch, rf swings 52 to 57 mV at -34 dBm, against 4.7 to 10.0 mV
 with it. Note that the high-gain mode of this design is more linear than the
 specification's description of about -42 dBm, so the removed switch still
-holds the -34 dBm point within 1 dB at every corner, with 0.09 dB to spare
+holds the -34 dBm point within 1 dB at every corner, with 0.26 dB to spare
 at ss_cold.
 
 5.3 Compression curves
 ----------------------
 
-The curves below come from ``make sweep``, and the plot is drawn by
-``make plots`` (scripts/plots.py), which also draws the S11 plot of
-section 5.1. The sweep runs one 250 ns transient
-for each RF power in each mode at each sign-off corner on the schematic.
+The curves below come from ``make sweep`` with the core extracted, and the
+plot is drawn by ``make plots`` (scripts/plots.py), which also draws the
+S11 plot of section 5.1 and the layout of section 11. The sweep runs one
+250 ns transient for each RF power in each mode at each sign-off corner.
 The input 1 dB compression point is the available power at the port where
 the worse of I and Q has fallen 1 dB below its value at the lowest power.
 
@@ -160,32 +210,38 @@ The table below gives the compression points read from the same runs.
 Corner     P1dB, high      P1dB, low
            gain            gain
 =========  ==============  ==============
-tt         -33.2 dBm       -14.3 dBm
-ss_hot     -32.3 dBm       -16.6 dBm
-ss_cold    -34.5 dBm       -15.8 dBm
-ff_cold    -34.0 dBm       -11.1 dBm
+tt         -34.2 dBm       -14.3 dBm
+ss_hot     -33.3 dBm       -16.5 dBm
+ss_cold    -35.2 dBm       -15.8 dBm
+ff_cold    -34.9 dBm       -10.5 dBm
 =========  ==============  ==============
 
-The low-gain mode lifts the compression point by 16 to 23 dB. A first
-sweep that stopped at -14 dBm in low-gain mode gave no figure at ff_cold,
-because the gain had not yet fallen 1 dB there, so the low-gain sweep now
-runs to -6 dBm.
+The low-gain mode lifts the compression point by 17 to 24 dB. The
+low-gain sweep runs to -6 dBm, because at ff_cold the gain has not fallen
+1 dB at -14 dBm.
 
-6 Power-down and wake-up
-========================
+6 Power-down, wake-up and mode changes
+======================================
 
 With enable low the front end draws 3.0 uA at tt (2.9 uA at ff_cold and
 3.1 uA at ss_hot), which is the vcm divider, kept alive so that the output
 common mode holds. These currents come from a 20 ns transient of the
-conversion deck with enable held low and the LO and RF off. After enable
-rises, vrfb, vlo and the supply current settle within 0.6 us (a 1.3 us
-transient of the enable deck at tt with the LO and RF off), and in the
-enable bench the high-gain gain 1.0 us after the edge lies 0.08 dB from its
-enabled value. The IF outputs then still sit 92 mV below their settled common mode,
-because the mixer outputs step down as their current returns and the
-high-pass couples the step to the pins. It decays with R_hp C_hp (12 us at
-tt), so the common mode settles to within 1 mV about 55 us after enable,
-which is a hand estimate from these two figures.
+conversion deck of the first cut (schematic) with enable held low and the
+LO and RF off. After enable rises, the high-gain gain 1.0 us after the edge
+lies 0.05 dB from its enabled value in the enable bench. The IF outputs
+then still sit 106 mV below their settled common mode, because the mixer
+outputs step down as their current returns and the high-pass couples the
+step to the pins. It decays with R_hp C_hp (12 us at tt), so the common
+mode settles to within 1 mV about 56 us after enable, which is a hand
+estimate from these two figures.
+
+The mode bench enables the front end in high-gain mode with RF and LO
+running, changes to low gain 1.5 us later and fits the IF 0.5 us after the
+change. The low-gain gain there lies within 0.03 dB of its settled value,
+and vrfb falls by at most 17 mV (ff_cold) after the change. Without the
+bleed resistor vrfb fell by 232 to 258 mV and the mixer tail node by up to
+152 mV, which stopped the mixers for about 0.1 us (design notes, section
+2.4).
 
 7 Start-up
 ==========
@@ -196,15 +252,74 @@ current 5 us after enable, and again after a start forced by a 10 uA, 1 us
 pulse into the loop node vbn. The ratio is printed only when the forced
 current lies within 40% of 20 uA and the start-up device carries less than
 1% of the reference current at the end of both runs. The ratio is 1.000 at
-every corner and crossing, and the start-up device carries at most 15 pA
-(ff, 1.62 V, 105 C).
+every corner and crossing, and the start-up device carries at most 5 pA at
+the sign-off corners (ss_hot).
 
 Because the reference is constant-gm, its current follows the resistor and
 the mobility. It spans 12.6 uA (ff_cold) to 26.8 uA (ss_hot), which leaves
 about 4% of margin against the bench's window at each end.
 
-8 Blocks
-========
+8 Mixer headroom
+================
+
+The headroom bench runs the whole front end for 20 ns with the LO running
+and takes, over the last 15 ns, the least Vds less Vdsat of every device of
+both mixer stacks. It reads node voltages only, and each Vdsat comes from a
+kit device of the same size in the bench whose terminals are driven to the
+mixer device's node voltages, because the extracted core has no device
+names to probe. The tail leaves at least 79.3 mV (ss_cold) and the RF
+pairs, switches and bleed sources at least 135.4 mV (the Q-mixer RF pair
+at ss_cold). vrfb sits at 0.92 V (ff_cold) to 1.08 V (ss_hot), and the tail
+node at 0.19 to 0.30 V.
+
+9 Mismatch
+==========
+
+The I/Q gain imbalance is a row at tt over 40 fixed-seed mismatch samples.
+The iq_model bench runs the extracted core alone for each sample, with the
+bias held by ideal sources at the values of an operating point of the whole
+front end, the LNA replaced by its output admittance, and each output
+loaded by its high-pass and 1 pF. The quads are held fully one way and
+then the other through the LO-gate bias ports (0.3 V apart), and an AC run
+at 20 MHz gives each mixer's rf-to-IF transfer in each state. The model
+(model/iq.py) takes each mixer's gain as 2/pi times the mean of the two
+states' magnitudes and prints 20*log10(G_Q/G_I).
+
+The table below gives the spread of the 40 samples, with the core extracted
+and from its schematic.
+
+===================  ==========  =========  ===========  ==========
+Core                 Mean        Sigma      Worst        Samples
+                                                         within 0.6
+===================  ==========  =========  ===========  ==========
+extracted            0.012 dB    0.097 dB   0.244 dB     40 of 40
+schematic            -0.005 dB   0.092 dB   0.246 dB     40 of 40
+===================  ==========  =========  ===========  ==========
+
+The 0.6 dB limit lies about 6 sigma from the mean of the extracted core. ``make iq_check``
+compares the model's spread with transient runs of the whole front end. It
+runs the conversion bench over 20 mismatch samples at tt and takes the I/Q
+gain error of each (the gain of Q less that of I).
+
+The table below gives both spreads with the core extracted, from one
+``make iq_check`` run, and from an earlier run of the same target on the
+schematic of the core.
+
+===========  =======================  ==========================  =======
+Core         Model, 40 samples        Transient, 20 samples       Ratio of
+             (mean, sigma)            (mean, sigma)               sigmas
+===========  =======================  ==========================  =======
+extracted    0.012 dB, 0.097 dB       -0.063 dB, 0.106 dB         0.92
+schematic    -0.005 dB, 0.092 dB      -0.018 dB, 0.104 dB         0.88
+===========  =======================  ==========================  =======
+
+The two spreads agree within the sampling error of 20 and 40 samples (a
+sigma from 20 samples is known to about 16%). The transient figure also
+carries the mismatch of the LO paths and the quads at a running LO, which
+the static-LO runs see only through the mean of the two states.
+
+10 Blocks
+=========
 
 The main devices of each block are summarised below. Every size carries its
 reason beside it in the block's file under circuits/.
@@ -215,79 +330,142 @@ Block         Main devices
 LNA           M1 nfet_01v8 208.8/0.35 (58 fingers), cascode 122.4/0.15, C_in
               4.0 pF, R_g 10 kohm, Lg 9.0 nH, Ls 1.05 nH, Ld 10.4 nH (Q = 8)
 Bias          beta multiplier with K = 4 and 3.3 kohm res_high_po (25 uA loop
-              at tt), start-up injector, vrfb and vlo replicas at 50 uA,
-              vcm divider of two 150 kohm resistors
-Gain switch   R_B 451 ohm res_high_po, Csw 5.8 pF, Msw nfet_01v8_lvt 30/0.15,
-              two-inverter driver from low_gain
+              at tt), start-up injector, vrfb replica at 50 uA over 4 x 21
+              kohm, vlo replica at 50 uA, vcm divider
+Gain switch   R_B 451 ohm res_high_po, Csw 5.8 pF (four 27 um MIM units), Msw
+              nfet_01v8_lvt 30/0.15, bleed 62 kohm (four res_high_po
+              0.35/12.5 units), two-inverter driver from low_gain
 Mixer         tail 64/0.5 (0.4 mA), RF pair 48/0.15, bleed pfet 50/1 (0.1 mA
               each), quad 8/0.15, C_lo 1 pF, R_lo 10 kohm, R_L 1.5 kohm
               res_high_po 2.85 um wide
-Core          C_c 3 pF, vrfb decoupling 10 pF, gain switch, I and Q mixers
+Core          C_c 2.9 pF (two 27 um units), vrfb decoupling 8.7 pF (six 27 um
+              units), gain switch, I and Q mixers
 High-pass     C_hp 20 pF MIM, R_hp 599 kohm res_xhigh_po (0.69/190)
 ============  ================================================================
 
 The high-pass corner is 13.2 kHz at tt from the values of R_hp and C_hp in
 an operating-point and AC run of the two devices alone. At ss_hot that run
-gives 509 kohm and 17.8 pF (17.5 kHz), but
-it drops the temperature coefficient of res_xhigh_po. With the kit's
-coefficient applied by hand, R_hp is about 424 kohm at 105 C and the corner
-about 21 kHz, under the 25 kHz of the specification. This is a hand
-estimate until the model computes it.
+gives 509 kohm and 17.8 pF (17.5 kHz), but it drops the temperature
+coefficient of res_xhigh_po. With the kit's coefficient applied by hand,
+R_hp is about 424 kohm at 105 C and the corner about 21 kHz, under the
+25 kHz of the specification. This is a hand estimate until the model
+computes it.
 
-9 Verification
-==============
+11 Layout
+=========
 
-9.1 Benches
------------
+The core is drawn by layout/core.py (with the mixer cell of layout/mixer.py)
+in gdstk, from the kit's own device cells that Magic's generators write at
+build time and from transistor rows that the script draws from the kit's
+rules. It measures 250.9 x 115.3 um (28,934 um2), most of it MIM. The
+picture below is drawn by ``make plots`` from build/gds/core.gds.
+
+.. image:: core_layout.png
+
+The mixers are mirror images about the centre line. Between them lie C_c,
+Csw, R_B, Msw, the bleed resistor and the gate driver, so that rf reaches
+both RF pairs by mirrored routes on metal 4. The vrfb decoupling lies on
+the outer side of each mixer, and the ports are labelled on metal at the
+edges (lna_out and the bias lines on the left, the IF outputs at the top,
+the LO, the LO-gate bias and low_gain at the bottom).
+
+The matching structures of each mixer are listed below.
+
+=============  ===============================================================
+Devices        Arrangement
+=============  ===============================================================
+RF pair        one row of 16 fingers in ABBA units (common centroid), with a
+               dummy at each end
+Switching      two rows of four 4 um fingers, Xsw_1 to Xsw_4 in the upper row
+quad           and Xsw_4 to Xsw_1 in the lower, gates cross-coupled between
+               rows, dummies at the row ends
+Loads          four resistors side by side (dummy, if_p, if_n, dummy)
+Bleed sources  two 10-finger rows, one each side of the loads, in n-wells
+               tied to vdd
+LO paths       lo_p and lo_n and the C_lo and R_lo of each side are mirror
+               images (gate_p 56.3 fF against gate_n 56.5 fF in an
+               extraction of the mixer cell alone)
+=============  ===============================================================
+
+``signoff run signoff/core.toml`` gives zero errors in the kit's KLayout
+deck and in Magic's full rules, an LVS match (dummies whose three terminals
+share a net are dropped), and the gain step on the extracted core of
+21.02 dB (tt), 17.67 dB (ss_hot), 20.32 dB (ss_cold) and 23.73 dB
+(ff_cold). The extraction puts about 61 fF on rf and 18 fF on lna_out.
+Magic also reports about 66 fF between the plates of each 27 um MIM unit
+beside the device itself (4.5% of its value), which the extracted benches
+carry and which was not checked against another extractor.
+
+12 Verification
+===============
+
+12.1 Benches
+------------
 
 Every bench is a plain ngspice deck that feeds the RF port from 50 ohm and
-starts from the operating point. The table below gives the CPU time of each
-bench at one corner, measured by running each deck of the last whole sign-off
-run again under /usr/bin/time, six at once on this machine.
+starts from the operating point, except iq_model, which is a command. The
+table below gives the CPU time of each bench at tt with the core
+extracted, measured by running each deck of the last whole sign-off run
+again under /usr/bin/time.
 
-===========  ============================================  ===========
-Bench        Analysis                                      CPU minutes
-===========  ============================================  ===========
-conversion   two 250 ns transients, high and low gain      0.37
-compression  two 250 ns transients, low gain               0.37
-match        AC, 2.35 to 2.55 GHz, both modes              0.01
-noise        .noise at 2.44 GHz, both modes                0.01
-stability    AC, 0.1 to 20 GHz, two ports, both modes      0.01
-startup      two 10 us transients, LO and RF held at 0 V   0.02
-enable       250 ns and 1.25 us transients                 1.05
-===========  ============================================  ===========
+===========  ==================================================  ===========
+Bench        Analysis                                            CPU minutes
+===========  ==================================================  ===========
+conversion   two 250 ns transients, high and low gain            2.72
+compression  two 250 ns transients, low gain                     2.43
+match        AC, 2.35 to 2.55 GHz, both modes                    0.02
+noise        .noise at 2.44 GHz, both modes                      0.02
+stability    AC, 0.1 to 20 GHz, two ports, both modes            0.03
+startup      two 10 us transients, LO and RF held at 0 V         0.08
+headroom     20 ns transient with the LO running                 0.13
+mode         250 ns and 2.22 us transients                       10.96
+enable       250 ns and 1.25 us transients (tt only)             6.67
+iq_model     operating point, two DC and two AC runs, a sample   0.04
+===========  ==================================================  ===========
 
-The whole sign-off run of signoff/kanrix.toml, with both planted faults,
-takes 1 min 48 s of wall time on 8 cores. The CI entry point on a clean
-clone with an empty HOME, package installs and tests included, took
-2 min 36 s of wall time and 6.5 CPU minutes. A 250 ns transient takes about
-11 CPU seconds, far below the 3 CPU minutes that the plan budgeted.
+The extracted core holds each finger as a device of its own, dummies
+included, so a transient costs about seven times its schematic (a 250 ns
+run about 80 CPU seconds against 11). The mode bench at each corner is the
+longest single run and sets the wall time of the sign-off run.
+@@CITIME@@
 
-9.2 Planted faults
-------------------
+12.2 Planted faults
+-------------------
 
 Each fault below is a patch that signoff applies to a copy of the project.
-Both turn their row from met to missed.
+The faults in the core redraw the copy's core (make -B layout) before the
+check runs. Every fault turns its item from met to missed.
 
-=================  ==========================================  ===============
+=================  ==========================================  ==================
 Fault              Slip                                        Must fail
-=================  ==========================================  ===============
-driver_inverted    the driver takes low_gain, not its inverse  spec:gain_step
+=================  ==========================================  ==================
+driver_inverted    the driver's second inverter takes          spec:gain_step
+                   low_gain, not mode_n, in the schematic and
+                   in the layout script
 startup_removed    the start-up injector drain is on a         spec:startup
                    misspelled net
-=================  ==========================================  ===============
+quad_gate_swapped  one finger of a switching-quad device is    lvs of the core
+                   contacted on the wrong LO net in the
+                   layout script
+=================  ==========================================  ==================
 
-9.3 Crossing corners
---------------------
+12.3 Crossing corners
+---------------------
 
-Every bench but the enable run was run once at five crossing corners on the
-schematic, and every row was met. The figures are in the crossing-run
-record (Kanrix crossing-corner runs, section 2).
+Each block's shortest bench (conversion, compression, match, noise,
+stability, startup and headroom) was run once at five crossing corners by
+``make crossings``, on the schematic of the first cut and again with the
+core extracted. Every row was met at every crossing in both runs. The least
+figures of the extracted run are a conversion gain of 23.95 dB and a noise
+figure of 4.76 dB (ff at 1.62 V and 105 C with res and cap high), a step of
+19.00 dB (the same with res and cap low), and a tail margin of 78 mV (ss at
+-40 C with res and cap high). The figures are in the crossing-run record (Kanrix
+crossing-corner runs, sections 2 and 3).
 
-10 Open items
+13 Open items
 =============
 
-The I/Q imbalance row, the model and its agreement row, the drawn and
-extracted core, the high-pass corner row, the remaining two planted faults,
-and the crossing runs on the extracted core are not built yet. Each stands
-in signoff/pending with its reason.
+The model, its agreement row, the stretch rows on low-gain IIP3 and the
+DSB noise figure, the model's IF-pole and high-pass corner rows, and the
+planted fault of the high-pass resistor are not built yet. Each stands in
+signoff/pending with its reason.

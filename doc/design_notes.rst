@@ -3,7 +3,8 @@ Kanrix design notes
 ===================
 
 Each note below records a design failure met while building the front end,
-with its cause and the fix taken. Figures are from schematic runs.
+with its cause and the fix taken. Figures are from schematic runs, and the
+layout notes (section 5) from DRC and LVS runs of the core.
 
 1 LNA
 =====
@@ -89,6 +90,29 @@ widened from 20 to 30 um, so R_on is 37 ohm at ss_hot and the step there
 is 16.6 dB. The high-gain gain did not move, because the added drain
 capacitance sits in series with Csw.
 
+2.4 First change to low gain after enable
+-----------------------------------------
+
+The node between Csw and Msw (shunt) had no DC path in high-gain mode.
+At enable it followed rf up through Csw, and at the first change to low
+gain Msw pulled it to vss, so rf and vrfb shared its charge. The mode
+bench (enable in high gain, change to low gain 1.5 us later) gave a fall
+of vrfb of 232 to 258 mV and of the I-mixer tail node of 115 to 152 mV
+over the four corners, with the tail node down to 8.5 mV at ss_cold, so
+the mixers stopped for about 0.1 us. The gain 0.5 us after the change was
+already within 0.02 dB of its settled value, so the fit alone does not see
+the fault, and the fall of vrfb is now a project row (mode_kick, at most
+100 mV).
+
+A bleed resistor from shunt to vss was added. A first cut of four
+res_high_po units of 0.35 x 25 um was meant as 50 kohm but came out at
+120 kohm, because the narrow resistor is about 1.2 kohm per um. It left
+shunt at 0.18 V at the change at ff_cold (0.83 us decay, slowed by the
+settling of vrfb), and vrfb still fell 55 mV there. The units are now
+12.5 um long (62 kohm at tt), which loads rf by 16 uS beside the 2.2 mS of
+R_B. On the schematic vrfb now falls 1.7 mV (ss_cold) to 14.9 mV
+(ff_cold), and the tail node at most 14.6 mV.
+
 3 Bias
 ======
 
@@ -135,6 +159,32 @@ With the start-up device removed, a failed assignment left an old value in
 place and the bench still printed a ratio. Every reading now starts from a
 failing value, so a probe that cannot be read gives no figure.
 
+3.6 Mixer tail at the edge of saturation
+----------------------------------------
+
+The headroom bench reads the node voltages of each mixer-stack device and
+takes its Vdsat from a shadow device of the same size in the bench. With
+the replica's tail resistors at 4 x 13 kohm it gave a tail Vds less Vdsat
+of -4.4 mV at ss_hot, 13.1 mV at ss_cold, 23.3 mV at tt and 47.1 mV at
+ff_cold, against the 50 mV of the project row. vrfb had been held low for
+the first Msw topology, which no longer depends on it. The resistors were
+lengthened twice, and each step was run at the four corners.
+
+The table below gives the least margins of each attempt.
+
+=========  ======================  ==============  ==============
+Attempt    Replica tail resistors  Tail, least     Stack, least
+=========  ======================  ==============  ==============
+start      4 x 0.35/12             -4.4 mV         215 mV
+1          4 x 0.35/17             54.3 mV         156 mV
+2          4 x 0.35/20             79.8 mV         127 mV
+=========  ======================  ==============  ==============
+
+Attempt 1 met the row by 4 mV at ss_cold, which the extraction and the
+crossings could take away, so attempt 2 was kept. vrfb is now 0.92 V
+(ff_cold) to 1.08 V (ss_hot), and the RF pairs keep at least 127 mV over
+their saturation voltage.
+
 4 Whole front end
 =================
 
@@ -147,3 +197,58 @@ was still 0.1 V low at the fit window, and the RF pairs and tails with it.
 The vrfb and vlo replicas now run at 50 uA (four times the slices), so
 both settle within 0.6 us of enable and the gain 1.0 us after enable is
 within 0.1 dB of its enabled value. The cost is 0.14 mW.
+
+4.2 Inner nets of the extracted core
+------------------------------------
+
+The first headroom run on the extracted core failed its operating point
+with a singular matrix, because its shadow devices sensed nets such as
+xdut.xcore.xmix_i.tail, which the flat extracted core names
+xdut.xcore.xmix_i_tail. signoff does not rename nets in a deck, so the
+headroom and mode benches use the extracted names, and the core's ports
+(the IF nets of the mixers among them) are reached by their names at the
+top level.
+
+5 Layout
+========
+
+5.1 Cuts snapped one by one
+---------------------------
+
+The first via arrays were centred from an off-grid start and each cut was
+snapped on its own. A box exactly one cut and two enclosures wide could
+then hold no cut without an error, and two neighbouring via2 cuts of a
+metal 1 to metal 4 stack landed 0.195 um apart against 0.2 um. Cut arrays
+are now counted in whole grid steps at the exact pitch.
+
+5.2 Size clamp of the kit's generators
+--------------------------------------
+
+Magic's generators clamp a capacitor over 30 um a side and print only
+"Capacitor width must be <= 30.0" on stderr. The first layout script looked
+for the word clamp, which that message does not hold, so an oversized MIM
+would have been drawn at 30 um without an error. The script now stops on
+any "must be <=" or "must be >=" line of the generators, and every MIM of
+the core is a 27 um unit.
+
+5.3 Dummies that LVS keeps
+--------------------------
+
+A dummy finger with its gate on vss and its source and drain shorted was
+merged by LVS in parallel with the device beside it, which then failed on
+size. A dummy is dropped only when its gate, source and drain share one
+net, so every dummy takes the net of its outer diffusion strip on all
+three terminals (if_n in the quad, tail in the RF pair). The resistor
+generator's dummy option draws nothing, so the load dummies are the outer
+two resistors of a four-wide array with both heads on vdd.
+
+5.4 Generated transistors
+-------------------------
+
+A single-finger device from Magic's generator carries an unused gate pad
+of 0.067 um2 of metal 1, under the 0.083 um2 minimum area, so the driver
+devices are generated with that pad left off. With several fingers the
+generator alternates gate contacts top and bottom whatever its options
+say, so Msw is wired from both sides. Four bleed units generated one by one
+could not share a guard ring because of the 0.84 um spacing of the
+high-resistance poly marker, and they are generated as one array of four.

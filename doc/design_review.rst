@@ -6,9 +6,12 @@ Kanrix design review findings
 ==========
 
 The plan was reviewed from the specification and the plan alone, by hand
-calculation with the kit's model cards, before circuit work began. A second
-reading of the plan added finding 9. Each finding below has a failing case,
-its severity, the fix taken and the run or test that covers it.
+calculation with the kit's model cards, before circuit work began (findings
+1 to 8). The first cut was then read as built and given, with the revised
+plan, to one more review by reading and hand calculation (findings 9 to
+14). Finding 15 was met while the core's LO-gate bias was wired. Each
+finding below has a failing case, its severity, the fix taken and the run or
+test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +27,13 @@ its severity, the fix taken and the run or test that covers it.
        mode at ss_cold, so R_on is 135 to 270 ohm and the gain step falls
        to 7 to 11 dB.
      - high
-     - Msw is an nfet_01v8_lvt in its own isolated p-well with the body on
-       vrfb, sized at ss_cold for at most 85 ohm with at least 0.2 V of
-       overdrive. vrfb is kept as low as the mixer stack allows.
-     - gain_step and lg_compression rows at ss_cold
+     - The planned fix (an lvt Msw across R_B with its body on vrfb) gave
+       steps of 1.0, 3.0 and 9.9 dB at ss_cold in three recorded sizings,
+       so the fallback was taken. Msw (nfet_01v8_lvt 30/0.15) shunts rf to
+       vss through Csw (5.8 pF MIM), with its gate swinging from vss to
+       vdd, so its gate drive is the full supply at every corner.
+     - gain_step and lg_compression rows at ss_cold, and the three sizing
+       runs of the design notes (section 2.1)
    * - 2
      - The start-up row gives a ratio of 1 for a dead start-up (both runs
        stuck at zero), for a start-up left on, and for a supply ramp that
@@ -37,7 +43,7 @@ its severity, the fix taken and the run or test that covers it.
        printed only when the forced-start current is within 40% of its
        design value and the start-up branch carries under 1% of the
        reference current.
-     - startup row at every corner, fault startup_removed (pending)
+     - startup row at every corner, fault startup_removed
    * - 3
      - With res high at the slow corners, ss at -40 C with res low gives a
        gain step near 10.5 dB that no CI corner runs.
@@ -52,7 +58,8 @@ its severity, the fix taken and the run or test that covers it.
      - medium
      - R_hp is about 600 kohm, and the model applies the kit's coefficient
        at each corner temperature.
-     - model high-pass corner at ss_hot (pending with the model)
+     - the model's high-pass corner row (pending with the model), and the
+       crossing at ff, 1.62 V, 105 C
    * - 5
      - 1 us after enable the outputs can sit 0.1 to 0.9 V from their bias,
        and the fit removes offset and slope, so the wake-up row passes
@@ -85,6 +92,71 @@ its severity, the fix taken and the run or test that covers it.
        resistors at least 2 um wide.
      - conversion and iq_imbalance rows
    * - 9
+     - A 20 ns transient of the whole front end with the LO running gives
+       the mixer tail a Vds less Vdsat of -6 mV at ss_hot, 10 mV at
+       ss_cold and 20 mV at tt, against the plan's 50 mV, because vrfb was
+       held low for the first Msw topology.
+     - medium
+     - The headroom bench reads node voltages and takes each Vdsat from a
+       shadow device of the same size. vrfb was raised through the
+       replica's tail resistors (4 x 0.35/12 to 4 x 0.35/20). Before, the
+       bench gave -4.4 mV at ss_hot. After, the least tail margin is
+       79.8 mV (ss_cold) on the schematic and 79.3 mV with the core
+       extracted.
+     - project rows tail_headroom and stack_headroom at every corner, on
+       the extracted core
+   * - 10
+     - driver_inverted patched only the block file, which the extraction
+       ignores, and quad_gate_swapped patched the layout script, which
+       nothing ran again, so once the core is drawn neither fault could
+       flip its row.
+     - high
+     - driver_inverted patches both views of the driver (the block file
+       and layout/core.py, so LVS still matches), and both faults carry
+       build = "make build", which draws the copy's core again.
+     - driver_inverted caught on spec:gain_step in signoff/kanrix.toml,
+       quad_gate_swapped caught on lvs in signoff/core.toml
+   * - 11
+     - The extracted core renumbers its devices, so a device probe such as
+       @m.xdut.xcore.xmix_i.xtail...[vdsat] is an ngspice error that voids
+       the run at every corner.
+     - high
+     - No bench reads a device inside the core. The headroom bench drives
+       shadow devices in the bench to the core's node voltages, and the
+       iq_model bench reads AC magnitudes and node voltages.
+     - headroom and iq_model benches running on the extracted core
+   * - 12
+     - The node between Csw and Msw has no DC path in high-gain mode. After
+       enable it follows rf up, and the first change to low gain pulls rf
+       and vrfb down, which starves the mixers for 0.1 to 0.15 us.
+     - medium
+     - A bleed resistor of 62 kohm (four res_high_po units) from that node
+       to vss. The mode bench (enable in high gain, low gain 1.5 us later)
+       gave, before the fix, a fall of vrfb of 232 to 258 mV and a gain
+       0.5 us after the change within 0.02 dB of its settled value, so the
+       fall of vrfb is now a row of its own. After the fix vrfb falls at
+       most 14.9 mV on the schematic and 17.0 mV with the core
+       extracted.
+     - project rows mode_change (within 1 dB) and mode_kick (at most
+       100 mV) at every corner, run before and after the bleed resistor
+   * - 13
+     - Magic's generator clamps cap_mim_m3_1 at 30 um a side and says so
+       only on stderr, so Csw, C_c and the vrfb decoupling would come out
+       near 1.84 pF each and fail LVS.
+     - low
+     - Every MIM of the core is split into 27 um units in both the
+       schematic and the layout, and the layout script stops when Magic
+       reports a clamp.
+     - lvs of the core
+   * - 14
+     - The review table still gave the isolated p-well Msw as the fix of
+       finding 1, and scripts/plots.py imports matplotlib, which nothing
+       installed, so make plots failed on a fresh machine.
+     - low
+     - This table states the fix taken. .ci/run installs matplotlib and
+       gdstk and the README lists them.
+     - this table, and make plots on a clean clone
+   * - 15
      - DC and AC runs of the core cannot see mixer gain, because C_lo
        blocks DC at every LO pin and one vlo port biases every quad gate.
        With zero LO the RF-pair signal currents cancel at each output, so
@@ -96,4 +168,5 @@ its severity, the fix taken and the run or test that covers it.
        at the top level. A core bench offsets them by a static LO voltage.
      - an AC run of the core alone at tt with ideal bias sources, which
        gave an rf-to-IF gain of 7e-15 with both LO-gate biases on vlo and
-       3.6 with them 0.3 V apart; iq_model bench (pending)
+       3.6 with them 0.3 V apart, and the iq_model bench, which uses these
+       ports

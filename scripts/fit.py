@@ -7,6 +7,7 @@
     python3 scripts/fit.py conversion DIR
     python3 scripts/fit.py compression DIR
     python3 scripts/fit.py enable DIR
+    python3 scripts/fit.py mode DIR
     python3 scripts/fit.py sweep DIR
 
 DIR holds the ngspice wrdata files that the bench wrote (DIR defaults to
@@ -31,6 +32,9 @@ WINDOW_S = 200e-9
 
 # wake-up fit window opens 1.0 us after the enable edge at 20 ns
 WAKE_START_S = 1.02e-6
+
+# mode-change fit window opens 0.5 us after the low_gain edge at 1.52 us
+MODE_START_S = 2.02e-6
 
 # vectors written by the decks, each after its own time column
 COLUMNS = ("rfin", "if_ip", "if_in", "if_qp", "if_qn", "isupply")
@@ -205,6 +209,18 @@ def enable(folder):
     return figures
 
 
+def mode(folder):
+    reference = read_wave(os.path.join(folder, "mode_ref.txt"))
+    change = read_wave(os.path.join(folder, "mode_change.txt"))
+    gains_reference, _, _ = channel_gains(reference, *window(reference))
+    gains_change, _, _ = channel_gains(change, MODE_START_S, MODE_START_S + WINDOW_S)
+    figures = {}
+    for name in ("i", "q"):
+        figures[f"mode_delta_{name}_db"] = db(gains_change[name]) - db(gains_reference[name])
+    figures["mode_delta_db"] = worst_by_magnitude([figures["mode_delta_i_db"], figures["mode_delta_q_db"]])
+    return figures
+
+
 def compression_point(powers, gains_db, drop_db=1.0):
     """Input power where the gain first falls drop_db below its value at the lowest power."""
     order = np.argsort(powers)
@@ -247,7 +263,8 @@ def sweep(folder):
     return figures
 
 
-BENCHES = {"conversion": conversion, "compression": compression, "enable": enable, "sweep": sweep}
+BENCHES = {"conversion": conversion, "compression": compression, "enable": enable, "mode": mode,
+           "sweep": sweep}
 
 
 def main(argv):

@@ -44,3 +44,18 @@ def test_bench_wiring_matches_the_top_level():
 def test_benches_needing_inner_nets_use_the_bench_wiring():
     for deck in ("startup.sp", "stability.sp"):
         assert ".include frontend.spice" in read("benches", deck)
+
+
+def test_headroom_shadows_match_the_mixer_devices():
+    mixer = elements(read("circuits", "mixer.spice"))
+    sizes = {name[1:]: dict(word.split("=") for word in nets if "=" in word)
+             for name, nets in mixer.items() if name.startswith("x")}
+    shadows = {name: nets for name, nets in elements(read("benches", "headroom.sp")).items()
+               if name.startswith("xsh_")}
+    assert len(shadows) == 18
+    for name, nets in shadows.items():
+        device = name.split("_", 2)[2]
+        expected = sizes[device]
+        given = dict(word.split("=") for word in nets if "=" in word)
+        assert {key: float(given[key]) for key in ("w", "l", "nf")} == \
+            {key: float(expected[key]) for key in ("w", "l", "nf")}, name

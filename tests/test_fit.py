@@ -151,6 +151,30 @@ def test_enable_gain_and_common_mode(tmp_path):
     assert values["cm_error_i_mv"] == pytest.approx(-10.0, abs=0.1)
 
 
+@pytest.mark.parametrize("gains", [(1.0, 0.5), (0.5, 1.0)])
+def test_mode_change_picks_the_worse_channel(tmp_path, gains):
+    write_wave(tmp_path / "mode_ref.txt", 0, 250e-9, 0.632, 2.0, 2.0)
+    write_wave(tmp_path / "mode_change.txt", 1.47e-6, 2.22e-6, 0.632, 2.0 * gains[0], 2.0 * gains[1])
+    values = figures(run("mode", tmp_path).stdout)
+    assert values["mode_delta_db"] == pytest.approx(20 * math.log10(0.5), abs=0.02)
+    assert values["mode_delta_i_db"] == pytest.approx(20 * math.log10(gains[0]), abs=0.02)
+
+
+def test_mode_change_window_after_the_change(tmp_path):
+    write_wave(tmp_path / "mode_ref.txt", 0, 250e-9, 0.632, 2.0, 2.0)
+    write_wave(tmp_path / "mode_change.txt", 1.47e-6, 2.1e-6, 0.632, 2.0, 2.0)
+    result = run("mode", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_mode_change_without_reference_fails(tmp_path):
+    write_wave(tmp_path / "mode_change.txt", 1.47e-6, 2.22e-6, 0.632, 2.0, 2.0)
+    result = run("mode", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 # =============================================================================
 # Bad input
 # =============================================================================

@@ -11,7 +11,14 @@ The low-gain mode is one NMOS at the mixer RF gates. Msw shunts the LNA load
 through a 5.8 pF MIM capacitor. Its gate is at vss in high-gain mode (off,
 in weak inversion) and at vdd in low-gain mode (triode, 17 to 37 ohm), so
 gain and swing at the RF pairs drop together in one step, with no input
-attenuator and no second path.
+attenuator and no second path. A 62 kohm bleed resistor holds the node
+between the capacitor and Msw at vss, so the first change of mode after
+enable does not disturb the mixer bias.
+
+The core (both mixers, the gain switch and their MIM capacitors) is drawn by
+a gdstk script from the kit's own device cells, with common-centroid
+switching quads and interdigitated RF pairs and loads, and every bench
+simulates its extracted layout.
 
 ```
  rfin --||--Lg--+ gate            lna_out           rf                      mix_i*       if_i*
@@ -29,31 +36,39 @@ attenuator and no second path.
 ## Results
 
 The table below holds the last whole run of `signoff run signoff/kanrix.toml`
-(the sign-off step of `make test`), on the schematic with junction areas and
-estimated wire loads. Each worst figure is over the corners tt, ss_hot,
-ss_cold and ff_cold. No figure comes from the extracted layout or from the
-model yet.
+(the sign-off step of `make test`). Every bench simulates the core (both
+mixers and the gain switch) from its extracted layout, and the LNA, bias and
+high-pass from their schematics with junction areas and estimated wire loads.
+Each worst figure is over the corners tt, ss_hot, ss_cold and ff_cold. No
+figure comes from the model yet.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Conversion gain, high-gain mode, -60 dBm | at least 13 dB | 23.30 dB | ff_cold | schematic |
-| Gain step between modes | at least 12 dB | 16.57 dB | ss_hot | schematic |
-| Low-gain compression, -34 against -50 dBm | within 1 dB | 0.006 dB | ff_cold | schematic |
-| S11 over 2.400 to 2.4835 GHz, both modes | at most -9 dB | -17.51 dB | ss_hot | schematic |
-| LNA noise figure into the mixer load | at most 6 dB | 4.31 dB | ss_hot | schematic |
-| Supply power, high-gain mode | at most 4.9 mW | 3.33 mW | tt | schematic |
-| I/Q gain imbalance, model from the extracted core | within 0.6 dB | not built | | pending |
-| Phase by which Q leads I | 85 to 95 deg | 89.88 deg | ff_cold | schematic |
-| Gain 1 us after enable less its enabled value | within 1 dB | -0.08 dB | tt | schematic |
-| Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | schematic |
+| Conversion gain, high-gain mode, -60 dBm | at least 13 dB | 24.78 dB | ff_cold | extracted core |
+| Gain step between modes | at least 12 dB | 17.67 dB | ss_hot | extracted core |
+| Low-gain compression, -34 against -50 dBm | within 1 dB | 0.008 dB | ff_cold | extracted core |
+| S11 over 2.400 to 2.4835 GHz, both modes | at most -9 dB | -17.50 dB | ss_hot | extracted core |
+| LNA noise figure into the mixer load | at most 6 dB | 4.32 dB | ss_hot | extracted core |
+| Supply power, high-gain mode | at most 4.9 mW | 3.39 mW | tt | extracted core |
+| I/Q gain imbalance, 40 mismatch samples | within 0.6 dB | 0.244 dB | tt, sample 14 | model from the extracted core |
+| Phase by which Q leads I | 85 to 95 deg | 89.71 deg | ff_cold | extracted core |
+| Gain 1 us after enable less its enabled value | within 1 dB | -0.05 dB | tt | extracted core |
+| Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | extracted core |
 | Model gain less the transistors' | within 1 dB | not built | | pending |
-| LNA port resistance, 0.1 to 20 GHz (project row) | at least 0 ohm | 0.63 ohm | ff_cold | schematic |
+| LNA port resistance, 0.1 to 20 GHz (project row) | at least 0 ohm | 0.63 ohm | ff_cold | extracted core |
+| Mixer tail Vds less Vdsat (project row) | at least 50 mV | 79.3 mV | ss_cold | extracted core |
+| Mixer stack Vds less Vdsat (project row) | at least 50 mV | 135.4 mV | ss_cold | extracted core |
+| Gain 0.5 us after a mode change less its settled value (project row) | within 1 dB | 0.026 dB | ff_cold | extracted core |
+| Fall of vrfb after a mode change (project row) | at most 100 mV | 17.0 mV | ff_cold | extracted core |
 | Low-gain IIP3, model (stretch) | at least -26 dBm | not built | | pending |
 | Front-end DSB noise figure, model (stretch) | at most 10 dB | not built | | pending |
 
 The verdict of that run is SIGNOFF OPEN: every failing item is on the pending
-list, signoff/pending, which `make test` prints. The datasheet (Kanrix 2.4 GHz
-direct-conversion front end, section 4) gives the figures at each corner.
+list, signoff/pending, which `make test` prints. `signoff run
+signoff/core.toml` holds the gain step on the extracted core alone and
+passes DRC (the kit's KLayout deck and Magic's full rules) and LVS. The
+datasheet (Kanrix 2.4 GHz direct-conversion front end, section 4) gives the
+figures at each corner, on the schematic and with the core extracted.
 
 ## Tools
 
@@ -63,11 +78,13 @@ The project needs these tools on PATH:
 |---|---|
 | signoff | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
-| SKY130 PDK (sky130A) under $PDK_ROOT | device models |
-| Python 3 with NumPy and pytest | the gm/ID sweep, the IF fit and the tests |
+| Magic | the kit's device cells for the core layout, extraction and DRC (through signoff) |
+| Netgen, KLayout | LVS and DRC of the core (through signoff) |
+| SKY130 PDK (sky130A) under $PDK_ROOT | device models and the Magic technology |
+| Python 3 with NumPy, pytest, gdstk and matplotlib | the gm/ID sweep, the IF fit, the I/Q model, the layout script, the plots and the tests |
 
-.ci/run installs the Debian and Python packages and checks that ngspice and
-signoff are present.
+.ci/run installs the Debian and Python packages and checks that ngspice,
+Magic, Netgen, KLayout and signoff are present.
 
 ## Use
 
@@ -78,11 +95,14 @@ make typical    # every bench at the typical corner, with each row's figure
 make test       # build, tests, signoff run on every configuration in signoff/, pending list
 ```
 
-Longer runs are make targets whose results are recorded in doc/:
-`make crossings` (the crossing corners), `make sweep` (compression curves in
-both modes), `make unswitched` (the front end with Msw removed) and
-`make plots`, which draws the datasheet plots doc/compression.png and
-doc/s11.png from the sweep and a match run. The plots are generated files.
+`make build` sweeps the gm/ID tables and draws the core (build/gds/core.gds)
+with layout/core.py. Longer runs are make targets whose results are recorded
+in doc/: `make crossings` (the crossing corners), `make sweep` (compression
+curves in both modes), `make unswitched` (the front end with Msw removed),
+`make iq_check` (the I/Q model's mismatch spread against transient runs of
+the whole front end) and `make plots`, which draws the datasheet plots
+doc/compression.png, doc/s11.png and doc/core_layout.png from the sweep, a
+match run and the drawn core. The plots are generated files.
 
 ## Folders
 
@@ -90,7 +110,9 @@ doc/s11.png from the sweep and a match run. The plots are generated files.
 |---|---|
 | circuits/ | one block a file, and the top level kanrix.spice |
 | benches/ | ngspice decks, their shared stimulus, and the configurations run outside CI |
-| scripts/ | fit.py (IF fit), gmid.py (gm/ID tables) |
-| signoff/ | kanrix.limits.toml (copy of the locked limits), kanrix.toml, pending |
-| tests/ | tests of the measurements and bench wiring, cases/, faults/ |
-| doc/ | datasheet, design review table, design notes, crossing runs |
+| layout/ | core.py (the drawn core), mixer.py (the mixer cell), kit.py (layers, cuts and the kit's device cells) |
+| model/ | iq.py (the I/Q part of the model) and iq_bench.py (the iq_model command bench) |
+| scripts/ | fit.py (IF fit), gmid.py (gm/ID tables), iq_check.py, plots.py |
+| signoff/ | kanrix.limits.toml and core.limits.toml (copies of the locked limits), kanrix.toml, core.toml, pending |
+| tests/ | tests of the measurements, the model and bench wiring, cases/, faults/ |
+| doc/ | datasheet, design review table, design notes, crossing runs, plots |
