@@ -27,7 +27,7 @@ Xcsw_4   rf     shunt              sky130_fd_pr__cap_mim_m3_1 w=27   l=27
 * R_on 23 ohm at ss_cold, 37 ohm at ss_hot, 24 ohm at tt
 Xsw      shunt  gate   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8  pd=31.74 ps=42.32
 
-* Bleed to vss, 62 kohm at tt, 0.36 us with Csw. Without it shunt follows rf up
+* Bleed to vss, 54 kohm at tt, 0.31 us with Csw. Without it shunt follows rf up
 * at enable, and the first change to low gain then pulls rf and vrfb down and
 * starves the mixers.
 Xbleed_1 shunt   bleed_1 vss       sky130_fd_pr__res_high_po  w=0.35 l=12.5

@@ -159,7 +159,7 @@ also biases rf from vrfb. In low-gain mode the gate goes to vdd and Msw
 shunts rf to vss through Csw (5.8 pF as four 27 um MIM units, 13 ohm at
 2.44 GHz). Its on resistance, from an operating point of Msw alone with
 10 mV across it in the first cut, is 24 ohm at tt, 37 ohm at ss_hot, 23 ohm
-at ss_cold and 17 ohm at ff_cold. A bleed resistor of 62 kohm (four
+at ss_cold and 17 ohm at ff_cold. A bleed resistor of 54 kohm (four
 res_high_po units) holds the node between Csw and Msw at vss, so the mode
 change moves no DC level.
 
@@ -333,7 +333,7 @@ Bias          beta multiplier with K = 4 and 3.3 kohm res_high_po (25 uA loop
               at tt), start-up injector, vrfb replica at 50 uA over 4 x 21
               kohm, vlo replica at 50 uA, vcm divider
 Gain switch   R_B 451 ohm res_high_po, Csw 5.8 pF (four 27 um MIM units), Msw
-              nfet_01v8_lvt 30/0.15, bleed 62 kohm (four res_high_po
+              nfet_01v8_lvt 30/0.15, bleed 54 kohm (four res_high_po
               0.35/12.5 units), two-inverter driver from low_gain
 Mixer         tail 64/0.5 (0.4 mA), RF pair 48/0.15, bleed pfet 50/1 (0.1 mA
               each), quad 8/0.15, C_lo 1 pF, R_lo 10 kohm, R_L 1.5 kohm
@@ -427,7 +427,12 @@ The extracted core holds each finger as a device of its own, dummies
 included, so a transient costs about seven times its schematic (a 250 ns
 run about 80 CPU seconds against 11). The mode bench at each corner is the
 longest single run and sets the wall time of the sign-off run.
-@@CITIME@@
+
+A whole sign-off run of signoff/kanrix.toml, its two planted faults
+included, took 15 min 12 s of wall time and 73 CPU minutes on 8 cores, of
+which the spec check took 12 min. That of signoff/core.toml, with DRC, LVS,
+extraction, its row at four corners and its fault, took 2 min 40 s and
+10 CPU minutes.
 
 12.2 Planted faults
 -------------------

@@ -106,11 +106,11 @@ the fault, and the fall of vrfb is now a project row (mode_kick, at most
 
 A bleed resistor from shunt to vss was added. A first cut of four
 res_high_po units of 0.35 x 25 um was meant as 50 kohm but came out at
-120 kohm, because the narrow resistor is about 1.2 kohm per um. It left
-shunt at 0.18 V at the change at ff_cold (0.83 us decay, slowed by the
-settling of vrfb), and vrfb still fell 55 mV there. The units are now
-12.5 um long (62 kohm at tt), which loads rf by 16 uS beside the 2.2 mS of
-R_B. On the schematic vrfb now falls 1.7 mV (ss_cold) to 14.9 mV
+103 kohm at tt (118 kohm at ff_cold), because the narrow resistor is about
+1 kohm per um. It left shunt at 0.18 V at the change at ff_cold (0.83 us
+decay, slowed by the settling of vrfb), and vrfb still fell 55 mV there.
+The units are now 12.5 um long (54 kohm at tt), which loads rf by 19 uS
+beside the 2.2 mS of R_B. On the schematic vrfb now falls 1.7 mV (ss_cold) to 14.9 mV
 (ff_cold), and the tail node at most 14.6 mV.
 
 3 Bias

@@ -130,7 +130,7 @@ test that covers it.
        enable it follows rf up, and the first change to low gain pulls rf
        and vrfb down, which starves the mixers for 0.1 to 0.15 us.
      - medium
-     - A bleed resistor of 62 kohm (four res_high_po units) from that node
+     - A bleed resistor of 54 kohm (four res_high_po units) from that node
        to vss. The mode bench (enable in high gain, low gain 1.5 us later)
        gave, before the fix, a fall of vrfb of 232 to 258 mV and a gain
        0.5 us after the change within 0.02 dB of its settled value, so the

@@ -11,7 +11,7 @@ The low-gain mode is one NMOS at the mixer RF gates. Msw shunts the LNA load
 through a 5.8 pF MIM capacitor. Its gate is at vss in high-gain mode (off,
 in weak inversion) and at vdd in low-gain mode (triode, 17 to 37 ohm), so
 gain and swing at the RF pairs drop together in one step, with no input
-attenuator and no second path. A 62 kohm bleed resistor holds the node
+attenuator and no second path. A 54 kohm bleed resistor holds the node
 between the capacitor and Msw at vss, so the first change of mode after
 enable does not disturb the mixer bias.
 
