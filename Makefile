@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := conversion compression match noise stability startup enable headroom mode iq_model
+BENCHES := conversion compression match noise stability startup enable headroom mode iq_model model
 
-.PHONY: all build gmid layout typical crossings unswitched sweep plots test pytest signoff pending iq_check clean
+.PHONY: all build gmid layout typical crossings unswitched sweep sweep_removed if_response model_check plots test pytest signoff pending iq_check clean
 
 all: build
 
@@ -88,12 +88,43 @@ sweep: build
 		else echo "sweep: no curve at $$corner"; rm -f build/sweep/$$corner.csv; fi; \
 	done
 
+# The variant has no layout, so this curve is the schematic, unlike the
+# extracted curves of the target sweep.
+SWEEP_REMOVED := build/unswitched/sweep_removed
+
+sweep_removed:
+	rm -rf $(SWEEP_REMOVED)
+	mkdir -p $(SWEEP_REMOVED) build/sweep
+	cp -r circuits benches scripts signoff $(SWEEP_REMOVED)/
+	cd $(SWEEP_REMOVED) && patch -p1 < benches/variants/switch_removed.patch
+	cd $(SWEEP_REMOVED) && $(SIGNOFF) sim benches/sweeps.toml sweep --corner tt --schematic
+	cp $(SWEEP_REMOVED)/build/signoff/kanrix-sweeps.sim.sweep/spec/sweep/tt/sweep.csv build/sweep/removed_tt.csv
+
 # -----------------------------------------------------------------------------
-# Datasheet plots, from the sweep, one match run at tt and the drawn core
+# Conversion gain against IF frequency, outside CI
 # -----------------------------------------------------------------------------
+if_response: layout
+	@mkdir -p build/if_response
+	$(SIGNOFF) sim benches/sweeps.toml if_response --corner tt
+	cp build/signoff/kanrix-sweeps.sim.if_response/spec/if_response/tt/if_response.csv build/if_response/tt.csv
+
+# -----------------------------------------------------------------------------
+# Model against the transistor sweeps, outside CI
+# -----------------------------------------------------------------------------
+# Needs the curves of the targets sweep and if_response. The model bench runs
+# at every corner, and its curves go to build/model for the plots.
+model_check: build
+	-$(SIGNOFF) sim signoff/kanrix.toml model
+	$(PYTHON) scripts/model_check.py build/signoff/kanrix.sim.model/spec/model build/sweep build/if_response build/model
+
+# -----------------------------------------------------------------------------
+# Datasheet plots, from the sweeps, the model, one match run and the drawn core
+# -----------------------------------------------------------------------------
+# The model's curves come from the target model_check.
 plots: layout
 	$(SIGNOFF) sim signoff/kanrix.toml match --corner tt
-	$(PYTHON) scripts/plots.py build/sweep build/signoff/kanrix.sim.match/spec/match/tt build/gds/core.gds doc
+	$(PYTHON) scripts/plots.py build/sweep build/if_response build/model \
+		build/signoff/kanrix.sim.match/spec/match/tt build/gds/core.gds doc
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -23,7 +23,9 @@ capacitors, is drawn and extracted. Unless a section says otherwise, every
 figure comes from the last whole run of ``signoff run signoff/kanrix.toml``,
 in which the core is simulated from its extracted layout and the LNA, bias
 and high-pass from their schematics, with junction areas on every MOSFET and
-estimated wire loads. No figure comes from the model yet.
+estimated wire loads. The figures of the Python model come from the model
+bench of the same run, at the same corners, and are marked as the model's
+(section 10).
 
 2 Pins
 ======
@@ -56,7 +58,7 @@ vss         supply     ground
 The sign-off corners below pair slow silicon with low resistance and
 capacitance and fast silicon with high, which is where the conversion gain,
 the gain step and the IF pole are worst. The other pairings are covered by
-the crossing runs of section 12.3.
+the crossing runs of section 13.3.
 
 =========  =======  ======  ======  ===========
 Corner     Process  Supply  Temp.   Res and cap
@@ -101,9 +103,15 @@ Mixer stack, Vds less Vdsat (mV)       at least 50     169.7   137.1   135.4    
 Gain after a mode change, less (dB)    within 1        0.005   0.002   0.001    0.026
 Fall of vrfb at a mode change (mV)     at most 100     8.1     3.0     2.3      17.0
 Gain 1 us after enable, less (dB)      within 1        -0.05
+Model gain less transistors (dB)       within 1        0.17    0.03    0.13     0.32
+IF pole, model (MHz)                   at least 60     104.2   117.5   125.9    93.4
+High-pass corner, model (kHz)          at most 25      12.7    19.9    14.3     8.3
+Low-gain IIP3, model (dBm)             stretch, -26    4.6     -5.0    1.2      -6.8
+DSB noise figure, model estimate (dB)  stretch, 10     6.0     6.5     4.9      5.4
 =====================================  ==============  ======  ======  =======  =======
 
-Supply power and the gain after enable are rows at tt alone, and the other
+The last five rows are figures of the model (section 10), fed by block runs
+with the core extracted. Supply power and the gain after enable are rows at tt alone, and the other
 corners are printed for information. The mixer headroom and mode-change
 rows are the project's own (sections 6 and 8). The least port resistance is
 the real part of the impedance seen into rfin and into the LNA output from
@@ -197,8 +205,12 @@ at ss_cold.
 
 The curves below come from ``make sweep`` with the core extracted, and the
 plot is drawn by ``make plots`` (scripts/plots.py), which also draws the
-S11 plot of section 5.1 and the layout of section 11. The sweep runs one
-250 ns transient for each RF power in each mode at each sign-off corner.
+S11 plot of section 5.1, the IF response of section 10.4 and the layout of
+section 12. The sweep runs one 250 ns transient for each RF power in each
+mode at each sign-off corner. The dotted curve is the same sweep at tt with
+Msw, Csw and the bleed resistor removed (``make sweep_removed``, schematic,
+because the variant has no layout), and the thin black lines are the
+model's curves at tt (section 10.4).
 The input 1 dB compression point is the available power at the port where
 the worse of I and Q has fallen 1 dB below its value at the lowest power.
 
@@ -218,7 +230,12 @@ ff_cold    -34.9 dBm       -10.5 dBm
 
 The low-gain mode lifts the compression point by 17 to 24 dB. The
 low-gain sweep runs to -6 dBm, because at ff_cold the gain has not fallen
-1 dB at -14 dBm.
+1 dB at -14 dBm. With the switch removed, the front end has one gain of
+24.25 dB at tt and compresses 1 dB at -31.5 dBm (schematic), so the
+switched low-gain mode holds 1 dB up to 17 dB more power. The switched
+high-gain point at tt (-34.2 dBm) comes from the extracted core, with about
+1.6 dB more gain than this schematic run, and the two were not compared on
+one netlist.
 
 6 Power-down, wake-up and mode changes
 ======================================
@@ -318,7 +335,175 @@ sigma from 20 samples is known to about 16%). The transient figure also
 carries the mismatch of the LO paths and the quads at a running LO, which
 the static-LO runs see only through the mean of the two states.
 
-10 Blocks
+10 Model
+========
+
+10.1 Equations
+--------------
+
+The model (model/frontend.py) computes the front end's figures from block
+parameters that its command bench, model (model/frontend_bench.py with the
+decks of model/decks.py), measures at each corner. It follows the signal as
+below, with every symbol measured and none taken from an earlier run.
+
+=====================  =========================================================
+Part                   Equation
+=====================  =========================================================
+LNA and match          S11 = (Z_in - R_s) / (Z_in + R_s), with Z_in at the port
+RF node                A_rf = Gm / (Y_tank + Y_core) * k, in each mode
+Mixer                  G_mix = (2/pi) * eta * gm_rf * R_L * abs(H_IF)
+IF pole                f_IF = 1 / (2 pi R_L C_IF), C_IF = C_out + C_in,hp
+High-pass              H_HP = j w R_hp C_hp / (1 + j w R_hp C_node)
+R_hp                   R_hp = R_sim (1 + tc1 dT + tc2 dT^2), dT from the kit's tnom
+Conversion gain        G = abs(A_rf) * G_mix * abs(H_HP)
+Noise, by Friis        F_DSB = F_rf + N_mix / (2 S_src abs(A_e)^2 G_c^2)
+Compression            G(P) = G * c_LNA(v_gs) * c_pair(v_rf), c the describing function of each DC curve
+IIP3                   third-order terms of M1 and of the RF pair, joined by the linear gain between them
+I/Q error              model/iq.py, from each mixer's static transfers in both held states
+=====================  =========================================================
+
+Gm is the LNA's output current into a short over the port voltage, Y_tank
+the admittance at lna_out of the LNA output, Ld and the wiring, Y_core the
+core's input admittance at lna_out in each mode and k the C_c divider from
+lna_out to rf. gm_rf and R_L come from AC runs of the core with the quads
+held, and eta, the switching efficiency, from a transient of the core alone
+with the LO running and the LNA as a Norton source. F_rf is the noise factor
+of the port to rf (A_e is that gain from the source's EMF), S_src the
+source's noise at 290 K, G_c the conversion from rf to the IF pins and N_mix
+the mixer's noise at the IF pins, to which the model adds the noise of R_hp
+because ngspice leaves the res_xhigh_po body noiseless. ngspice also drops
+that body's temperature coefficient, so the model takes tc1, tc2 and tnom
+from the kit's res_xhigh_po model and evaluates them at the corner (tc1 is
+-2.47e-3 at nominal resistance and -2.32e-3 at res low).
+
+10.2 Block runs
+---------------
+
+The bench includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in each deck, so
+the core is the extracted one, and wires the blocks from the elements of
+circuits/kanrix.spice and the sources and loads of the benches' stimulus.
+The table below lists its runs at one corner.
+
+===============  =============================================================
+Run              Measures
+===============  =============================================================
+LNA              operating point of the LNA and bias, Gm, Z_in and v_gs over
+                 the port voltage with lna_out held, Y_tank with the port at
+                 rest
+LNA curve        M1's drain current against its gate-source voltage, DC, 0.5 V
+                 each side of the operating point
+core             Y_core and k in each mode at 2.441 GHz, the rf-to-IF transfer
+                 at 20 MHz in both held states, the output admittance
+pair curve       each mixer's output current against the rf gate voltage, DC,
+                 0.4 V each side, outputs held
+front noise      .noise of the LNA into rf with the core loading it
+high-pass        R_sim, C_hp, C_node and the input capacitance, the kit's
+                 coefficients at the corner, the output bias (checked at vcm)
+mixer            250 ns transient of the core with the LO running (eta and the
+                 LO swing at the quad gates)
+mixer noise      .noise of each mixer at 1 MHz with the quads held at eight
+                 offsets across a quarter period of that swing
+front end        250 ns high-gain conversion transient of the whole front end,
+                 the transistors' gain that the model is held to
+===============  =============================================================
+
+The noise figure is an estimate. A .noise run cannot see a running LO, so
+the mixer's noise is the white part of its noise with the quads held,
+averaged over the held offsets. The flicker of the RF pairs and bleed
+sources is left out, because a running LO moves it to the LO frequency, and
+the switches' flicker, which a running LO brings to the IF, is left out as
+well. With the flicker of the held quads counted, the figure at tt was
+15.2 dB (design notes, section 6.1).
+
+10.3 Figures at each corner
+---------------------------
+
+The table below gives the model's parameters and figures, from the model
+bench (``signoff sim signoff/kanrix.toml model``, the same bench and
+figures as in the sign-off run) with the core extracted. The transistors'
+gain is that of the bench's own whole-front-end transient, the worse of I
+and Q.
+
+====================================  ======  ======  =======  =======
+Figure                                tt      ss_hot  ss_cold  ff_cold
+====================================  ======  ======  =======  =======
+Conversion gain, model (dB)           26.05   26.86   25.78    25.08
+Conversion gain, transistors (dB)     25.88   26.83   25.65    24.78
+Model less transistors (dB)           0.17    0.03    0.13     0.32
+Low-gain gain, model (dB)             4.97    9.26    5.44     1.17
+Gain step, model (dB)                 21.08   17.60   20.34    23.91
+Port to rf, high gain (dB)            21.89   21.69   21.41    21.89
+Port to rf, low gain (dB)             0.81    4.08    1.07     -2.02
+gm_rf (mS)                            2.48    3.29    2.97     1.94
+R_L (ohm)                             1492    1328    1241     1659
+C_IF (fF)                             1024    1020    1019     1027
+eta                                   0.733   0.701   0.756    0.753
+IF pole (MHz)                         104.2   117.5   125.9    93.4
+R_hp as ngspice gives it (kohm)       599.1   509.2   509.2    688.9
+R_hp with the kit's coefficient       596.1   423.5   591.8    814.1
+(kohm)
+C_node (pF)                           21.08   18.84   18.84    23.43
+High-pass corner (kHz)                12.7    19.9    14.3     8.3
+Noise figure, port to rf (dB)         3.75    4.33    2.98     3.16
+DSB noise figure, estimate (dB)       6.00    6.51    4.87     5.42
+IIP3, high gain (dBm)                 -22.5   -21.6   -23.2    -21.9
+IIP3, low gain (dBm)                  4.6     -5.0    1.2      -6.8
+P1dB, high gain, model (dBm)          -33.8   -32.3   -34.4    -35.4
+P1dB, high gain, transistors (dBm)    -34.2   -33.3   -35.2    -34.9
+P1dB, low gain, model (dBm)           -12.2   -14.8   -13.7    -10.4
+P1dB, low gain, transistors (dBm)     -14.3   -16.5   -15.8    -10.5
+S11 at 2.441 GHz, model (dB)          -24.2   -21.0   -25.2    -22.9
+====================================  ======  ======  =======  =======
+
+The transistors' compression points are those of section 5.3. In low-gain
+mode M1's third-order term is expansive at three corners and partly cancels
+the RF pair's, which is why the low-gain IIP3 lies as much as 17 dB above
+the compression point there. The I/Q gain error of the model is zero at
+every corner without mismatch, and its spread is the iq_model row of
+section 9.
+
+10.4 Model against the transistors
+----------------------------------
+
+``make model_check`` (scripts/model_check.py) sets the model beside the
+runs that CI does not make: the conversion gain against IF frequency from
+``make if_response`` (high gain, tt, 1 to 60 MHz, the LO moved and the RF
+fixed, each fitted over at least one IF period) and the compression curves
+of ``make sweep`` at every corner. Both transistor runs use the extracted
+core. The plot below gives the first, and the model's curves at tt are also
+drawn in the compression plot of section 5.3.
+
+.. image:: if_response.png
+
+The table below gives the largest difference of each comparison, model less
+transistors, over I and Q and every point of the curve.
+
+=========  ==================  ==================  ========================
+Corner     Curve               Largest difference  At
+=========  ==================  ==================  ========================
+tt         IF response         +0.20 dB            5 MHz, Q
+tt         high-gain curve     -1.11 dB            -28 dBm, I
+tt         low-gain curve      +0.84 dB            -14 dBm, Q
+ss_hot     high-gain curve     -0.53 dB            -28 dBm, Q
+ss_hot     low-gain curve      +0.73 dB            -6 dBm, I
+ss_cold    high-gain curve     -0.76 dB            -28 dBm, Q
+ss_cold    low-gain curve      +1.34 dB            -6 dBm, I
+ff_cold    high-gain curve     -1.55 dB            -28 dBm, I
+ff_cold    low-gain curve      +1.40 dB            -14 dBm, Q
+=========  ==================  ==================  ========================
+
+Over the IF band the model sits 0.14 to 0.20 dB above the transistors,
+close to its offset at 20 MHz (0.16 dB for I and 0.17 dB for Q). The
+droop from 20 to 60 MHz is 1.09 dB in the model and 1.06 dB on the
+transistors. In high-gain mode the model compresses more sharply than the
+transistors beyond the 1 dB point, because its RF-pair curve is a DC curve
+with the outputs held, in which the bleed sources cut a switch off at once,
+while at 2.4 GHz the drain capacitance softens that edge. In low-gain mode
+it compresses later, because it leaves out the nonlinear input
+capacitance of M1 and the on resistance of Msw, which moves with the rf
+swing.
+
+11 Blocks
 =========
 
 The main devices of each block are summarised below. Every size carries its
@@ -343,15 +528,11 @@ Core          C_c 2.9 pF (two 27 um units), vrfb decoupling 8.7 pF (six 27 um
 High-pass     C_hp 20 pF MIM, R_hp 599 kohm res_xhigh_po (0.69/190)
 ============  ================================================================
 
-The high-pass corner is 13.2 kHz at tt from the values of R_hp and C_hp in
-an operating-point and AC run of the two devices alone. At ss_hot that run
-gives 509 kohm and 17.8 pF (17.5 kHz), but it drops the temperature
-coefficient of res_xhigh_po. With the kit's coefficient applied by hand,
-R_hp is about 424 kohm at 105 C and the corner about 21 kHz, under the
-25 kHz of the specification. This is a hand estimate until the model
-computes it.
+The high-pass corner is a row of the model (section 10.3). It is highest at
+ss_hot, where the kit's coefficient takes R_hp from the 509 kohm that
+ngspice gives to 424 kohm, and the corner to 19.9 kHz.
 
-11 Layout
+12 Layout
 =========
 
 The core is drawn by layout/core.py (with the mixer cell of layout/mixer.py)
@@ -396,14 +577,15 @@ Magic also reports about 66 fF between the plates of each 27 um MIM unit
 beside the device itself (4.5% of its value), which the extracted benches
 carry and which was not checked against another extractor.
 
-12 Verification
+13 Verification
 ===============
 
-12.1 Benches
+13.1 Benches
 ------------
 
 Every bench is a plain ngspice deck that feeds the RF port from 50 ohm and
-starts from the operating point, except iq_model, which is a command. The
+starts from the operating point, except iq_model and model, which are
+commands. The
 table below gives the CPU time of each bench at tt with the core
 extracted, measured by running each deck of the last whole sign-off run
 again under /usr/bin/time.
@@ -421,6 +603,7 @@ headroom     20 ns transient with the LO running                 0.13
 mode         250 ns and 2.22 us transients                       10.96
 enable       250 ns and 1.25 us transients (tt only)             6.67
 iq_model     operating point, two DC and two AC runs, a sample   0.04
+model        block runs (section 10.2), two 250 ns transients    2.94
 ===========  ==================================================  ===========
 
 The extracted core holds each finger as a device of its own, dummies
@@ -428,13 +611,20 @@ included, so a transient costs about seven times its schematic (a 250 ns
 run about 80 CPU seconds against 11). The mode bench at each corner is the
 longest single run and sets the wall time of the sign-off run.
 
-A whole sign-off run of signoff/kanrix.toml, its two planted faults
-included, took 15 min 12 s of wall time and 73 CPU minutes on 8 cores, of
-which the spec check took 12 min. That of signoff/core.toml, with DRC, LVS,
-extraction, its row at four corners and its fault, took 2 min 40 s and
-10 CPU minutes.
+The model bench's figure was measured under /usr/bin/time around
+``signoff sim signoff/kanrix.toml model --corner tt``. The last CI run
+recorded before the model bench was added (a clean clone with an empty
+HOME) took 21 min 56 s of wall time and 98 CPU minutes, in which
+``signoff run signoff/kanrix.toml`` spent 860 s on the spec check and 187 s
+on its two faults, and signoff/core.toml took about 3 minutes. The model
+bench adds about 3 CPU minutes at each corner, and the fault
+hp_resistor_short runs it once more at each corner.
 
-12.2 Planted faults
+The runs outside CI took, on the same machine, 16.5 CPU minutes for
+``make if_response`` (seven 250 ns to 1.05 us transients) and 8.9 CPU
+minutes for the switch-removed sweep of ``make sweep_removed`` (schematic).
+
+13.2 Planted faults
 -------------------
 
 Each fault below is a patch that signoff applies to a copy of the project.
@@ -452,9 +642,11 @@ startup_removed    the start-up injector drain is on a         spec:startup
 quad_gate_swapped  one finger of a switching-quad device is    lvs of the core
                    contacted on the wrong LO net in the
                    layout script
+hp_resistor_short  one high-pass bias resistor is drawn at a   spec:highpass_corner
+                   tenth of its length (19 um, about 60 kohm)
 =================  ==========================================  ==================
 
-12.3 Crossing corners
+13.3 Crossing corners
 ---------------------
 
 Each block's shortest bench (conversion, compression, match, noise,
@@ -467,10 +659,26 @@ figure of 4.76 dB (ff at 1.62 V and 105 C with res and cap high), a step of
 -40 C with res and cap high). The figures are in the crossing-run record (Kanrix
 crossing-corner runs, sections 2 and 3).
 
-13 Open items
+13.4 Tests
+----------
+
+``make pytest`` runs the tests of every measurement that the project
+writes: the IF fits, the I/Q model and its bench, the front-end model, its
+block readers and decks, and the model check. Each has a signal with a known
+answer, worst picks in both orders and missing or garbled inputs, which
+must fail.
+
+13.5 Logic
+----------
+
+The front end holds no logic beyond the static gate driver of the gain
+switch, two inverters of transistors inside the core, which every bench
+simulates. It therefore has no RTL bench and no OpenROAD flow.
+
+14 Open items
 =============
 
-The model, its agreement row, the stretch rows on low-gain IIP3 and the
-DSB noise figure, the model's IF-pole and high-pass corner rows, and the
-planted fault of the high-pass resistor are not built yet. Each stands in
-signoff/pending with its reason.
+No row, cell or fault of the specification is open, and signoff/pending
+lists none. The DSB noise figure is an estimate from .noise (section 10.2),
+and the model's compression curves leave out M1's input capacitance and
+Msw's on resistance (section 10.4).

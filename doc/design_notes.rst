@@ -252,3 +252,49 @@ generator alternates gate contacts top and bottom whatever its options
 say, so Msw is wired from both sides. Four bleed units generated one by one
 could not share a guard ring because of the 0.84 um spacing of the
 high-resistance poly marker, and they are generated as one array of four.
+
+6 Model
+=======
+
+6.1 Mixer noise with the quads held
+-----------------------------------
+
+The first noise estimate took the whole output noise of the core at 1 MHz
+with the quads held one way, and gave a DSB noise figure of 15.2 dB at tt.
+Of the 79 nV/rtHz at the IF, 77 nV/rtHz was the flicker noise of the RF
+pairs and bleed sources, which a running LO carries to the LO frequency and
+away from the IF. The model bench now writes every generator of each noise
+run (ngspice's per-device summary), leaves out the flicker generators, and
+averages the white noise in power over eight held LO offsets spread across
+a quarter period of the LO swing measured at the quad gates. The figure is
+an estimate and is printed as one. It leaves out the switches' own flicker,
+which a running LO does bring to the IF.
+
+6.2 Block runs outside signoff's start-up file
+----------------------------------------------
+
+Block runs started from a scratch folder outside signoff gave a
+whole-front-end gain of 26.83 dB at tt against 25.89 dB under signoff, from
+the same header and netlist. signoff starts ngspice with its own start-up file
+(ngbehavior=hsa), which changes how the kit's cards are read, and a run
+outside it is not the sign-off circuit. The model's figures come only from
+runs of the bench under signoff (``signoff sim`` or ``signoff run``).
+
+6.3 Noise of the poly resistors
+-------------------------------
+
+A run of one device of each kind at 105 C with a noiseless source showed
+that res_high_po makes its thermal noise in .noise, and that the body of
+res_xhigh_po, whose resistance is a voltage-dependent expression, makes
+none and also loses its temperature coefficient. The model adds the
+thermal noise of both R_hp of a path at the IF, and applies the kit's
+coefficient of the res_xhigh_po body (tc1 = -1.47e-3 - 5e-7 rs, tc2 =
+2.7e-6, tnom 25 C, read from the kit's model file and evaluated at the
+corner) to R_hp.
+
+6.4 Noise runs at one frequency
+-------------------------------
+
+A .noise run over a single frequency leaves no spectrum plot to read, so
+every noise run of the model takes two points 0.1% apart and reads the
+first.

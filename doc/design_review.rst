@@ -58,8 +58,9 @@ test that covers it.
      - medium
      - R_hp is about 600 kohm, and the model applies the kit's coefficient
        at each corner temperature.
-     - the model's high-pass corner row (pending with the model), and the
-       crossing at ff, 1.62 V, 105 C
+     - the highpass_corner row of the model bench (19.9 kHz at ss_hot,
+       where the kit's coefficient takes R_hp from 509 to 424 kohm), the
+       fault hp_resistor_short, and the crossing at ff, 1.62 V, 105 C
    * - 5
      - 1 us after enable the outputs can sit 0.1 to 0.9 V from their bias,
        and the fit removes offset and slope, so the wake-up row passes
@@ -168,5 +169,6 @@ test that covers it.
        at the top level. A core bench offsets them by a static LO voltage.
      - an AC run of the core alone at tt with ideal bias sources, which
        gave an rf-to-IF gain of 7e-15 with both LO-gate biases on vlo and
-       3.6 with them 0.3 V apart, and the iq_model bench, which uses these
-       ports
+       3.6 with them 0.3 V apart, the iq_model bench, which uses these
+       ports, and the model bench, whose AC and noise runs hold the quads
+       through them

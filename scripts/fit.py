@@ -9,6 +9,7 @@
     python3 scripts/fit.py enable DIR
     python3 scripts/fit.py mode DIR
     python3 scripts/fit.py sweep DIR
+    python3 scripts/fit.py if_response DIR
 
 DIR holds the ngspice wrdata files that the bench wrote (DIR defaults to
 $SIGNOFF_DIR). Figures are printed as 'name = value'. Any missing, empty or
@@ -35,6 +36,9 @@ WAKE_START_S = 1.02e-6
 
 # mode-change fit window opens 0.5 us after the low_gain edge at 1.52 us
 MODE_START_S = 2.02e-6
+
+# IF response droop, the 60 MHz gain against the 20 MHz one
+DROOP_MHZ = (20, 60)
 
 # vectors written by the decks, each after its own time column
 COLUMNS = ("rfin", "if_ip", "if_in", "if_qp", "if_qn", "isupply")
@@ -118,12 +122,12 @@ def read_wave(path, columns=COLUMNS):
     return wave
 
 
-def channel_gains(wave, start, stop):
+def channel_gains(wave, start, stop, if_hz=IF_HZ):
     """Conversion gain of I and Q (linear) and the phase by which Q leads I."""
     rf_amplitude, _, _ = fit_tone(wave["time"], wave["rfin"], RF_HZ, start, stop)
     if rf_amplitude <= 0:
         raise FitError("no RF tone at the port")
-    fits = {name: fit_tone(wave["time"], wave[f"if_{name}"], IF_HZ, start, stop) for name in ("i", "q")}
+    fits = {name: fit_tone(wave["time"], wave[f"if_{name}"], if_hz, start, stop) for name in ("i", "q")}
     gains = {name: fits[name][0] / rf_amplitude for name in fits}
     lead = wrap_degrees(fits["q"][1] - fits["i"][1])
     return gains, lead, rf_amplitude
@@ -263,8 +267,42 @@ def sweep(folder):
     return figures
 
 
+def if_response(folder):
+    runs = []
+    for path in glob.glob(os.path.join(folder, "if_response_*.txt")):
+        match = re.fullmatch(r"if_response_(\d+(?:\.\d+)?)mhz\.txt", os.path.basename(path))
+        if not match or float(match.group(1)) <= 0:
+            raise FitError(f"{path}: name does not give an IF")
+        runs.append((float(match.group(1)), path))
+    found = {mhz for mhz, _ in runs}
+    if len(found) < len(runs):
+        raise FitError(f"two files in {folder} give the same IF")
+    for mhz in DROOP_MHZ:
+        if mhz not in found:
+            raise FitError(f"no if_response_{mhz:g}mhz.txt in {folder}")
+
+    figures = {}
+    rows = []
+    worst = {}
+    for mhz, path in sorted(runs):
+        wave = read_wave(path)
+        frequency = 1e6 * mhz
+        start = wave["time"][0] + SETTLE_S
+        gains, _, _ = channel_gains(wave, start, start + max(WINDOW_S, 1 / frequency), frequency)
+        gain_i, gain_q = db(gains["i"]), db(gains["q"])
+        worst[mhz] = min(gain_i, gain_q)
+        figures[f"gain_{mhz:g}mhz_db".replace(".", "p")] = worst[mhz]
+        rows.append(f"{frequency:.0f},{gain_i:.4f},{gain_q:.4f}")
+    reference, edge = DROOP_MHZ
+    figures[f"droop_{edge:g}mhz_db"] = worst[edge] - worst[reference]
+
+    with open(os.path.join(folder, "if_response.csv"), "w") as handle:
+        handle.write("f_if_hz,gain_i_db,gain_q_db\n" + "\n".join(rows) + "\n")
+    return figures
+
+
 BENCHES = {"conversion": conversion, "compression": compression, "enable": enable, "mode": mode,
-           "sweep": sweep}
+           "sweep": sweep, "if_response": if_response}
 
 
 def main(argv):

@@ -4,11 +4,14 @@
 # =============================================================================
 """Draw the datasheet curves and the core layout.
 
-    python3 scripts/plots.py SWEEP_DIR MATCH_DIR CORE_GDS OUT_DIR
+    python3 scripts/plots.py SWEEP_DIR IF_DIR MODEL_DIR MATCH_DIR CORE_GDS OUT_DIR
 
-SWEEP_DIR holds CORNER.csv from 'make sweep', MATCH_DIR the s11_hg.txt and
-s11_lg.txt of one match run, CORE_GDS the drawn core. The PNG files are
-generated and are committed beside this script.
+SWEEP_DIR holds CORNER.csv from 'make sweep' and removed_tt.csv from 'make
+sweep_removed', IF_DIR tt.csv from 'make if_response', MODEL_DIR
+tt/compression.csv and tt/if_response.csv from 'make model_check', MATCH_DIR
+the s11_hg.txt and s11_lg.txt of one match run, CORE_GDS the drawn core.
+Every input is read before any picture is drawn. The PNG files are generated
+and are committed in OUT_DIR.
 """
 
 import csv
@@ -20,10 +23,14 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker as ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 MODES = {"hg": "high gain", "lg": "low gain"}
+IF_TICKS_MHZ = (1, 2, 5, 10, 20, 40, 60)
+SWEEP_COLUMNS = ("mode", "rf_dbm", "gain_i_db", "gain_q_db")
+IF_COLUMNS = ("f_if_hz", "gain_i_db", "gain_q_db")
 
 
 def source(folder, name):
@@ -33,33 +40,94 @@ def source(folder, name):
     return path
 
 
-def save(figure, axes, path, legend_size):
+def table(folder, name, columns):
+    """Rows of a CSV file with exactly these columns, numbers but for mode."""
+    path = source(folder, name)
+    with open(path) as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != list(columns):
+            sys.exit(f"plots: {path} has the columns {reader.fieldnames}, expected {list(columns)}")
+        rows = []
+        for row in reader:
+            try:
+                rows.append({key: value if key == "mode" else float(value) for key, value in row.items()})
+            except (TypeError, ValueError):
+                sys.exit(f"plots: {path} line {reader.line_num} is not a number")
+    if not rows:
+        sys.exit(f"plots: {path} holds no rows")
+    return rows
+
+
+def sweep_table(folder, name):
+    rows = table(folder, name, SWEEP_COLUMNS)
+    modes = {row["mode"] for row in rows}
+    if modes != set(MODES):
+        sys.exit(f"plots: {os.path.join(folder, name)} has the modes {sorted(modes)}, expected hg and lg")
+    return rows
+
+
+def worse(rows):
+    return [min(row["gain_i_db"], row["gain_q_db"]) for row in rows]
+
+
+def save(figure, axes, path, legend_size, title=None):
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=legend_size, ncol=2 if legend_size < 7 else 1)
+    axes.legend(fontsize=legend_size, ncol=2 if legend_size < 7 else 1, title=title, title_fontsize=legend_size)
     figure.tight_layout()
     figure.savefig(path)
 
 
-def compression(sweep_dir, out_dir):
+def compression(sweeps, removed, model, out_dir):
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for index, corner in enumerate(CORNERS):
-        with open(source(sweep_dir, f"{corner}.csv")) as handle:
-            rows = list(csv.DictReader(handle))
         for mode, style in (("hg", "-"), ("lg", "--")):
-            picked = [row for row in rows if row["mode"] == mode]
-            power = [float(row["rf_dbm"]) for row in picked]
-            gain = [min(float(row["gain_i_db"]), float(row["gain_q_db"])) for row in picked]
-            axes.plot(power, gain, style, marker="o", markersize=3, color=f"C{index}",
-                      label=f"{corner}, {MODES[mode]}")
+            picked = [row for row in sweeps[corner] if row["mode"] == mode]
+            axes.plot([row["rf_dbm"] for row in picked], worse(picked), style, marker="o", markersize=3,
+                      color=f"C{index}", label=f"{corner}, {MODES[mode]}")
+
+    # Without the switch both modes are one circuit, so their runs make one curve.
+    by_power = {}
+    for row in sorted(removed, key=lambda row: row["mode"] != "hg"):
+        by_power.setdefault(row["rf_dbm"], row)
+    picked = [by_power[power] for power in sorted(by_power)]
+    axes.plot([row["rf_dbm"] for row in picked], worse(picked), ":", marker="x", markersize=4,
+              color="C4", label="tt, schematic, switch removed")
+
+    for mode, style in (("hg", "-"), ("lg", "--")):
+        picked = sorted((row for row in model if row["mode"] == mode), key=lambda row: row["rf_dbm"])
+        axes.plot([row["rf_dbm"] for row in picked], worse(picked), style, linewidth=0.8, color="black",
+                  label=f"tt model, {MODES[mode]}")
+
     axes.set_xlabel("RF power at the port (dBm)")
     axes.set_ylabel("Conversion gain (dB)")
-    save(figure, axes, os.path.join(out_dir, "compression.png"), 6)
+    save(figure, axes, os.path.join(out_dir, "compression.png"), 6, "extracted core unless marked")
 
 
-def match(match_dir, out_dir):
+def if_response(transistors, model, out_dir):
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    transistors = sorted(transistors, key=lambda row: row["f_if_hz"])
+    model = sorted(model, key=lambda row: row["f_if_hz"])
+    for channel, marker, colour in (("i", "o", "C0"), ("q", "s", "C3")):
+        axes.plot([row["f_if_hz"] / 1e6 for row in transistors], [row[f"gain_{channel}_db"] for row in transistors],
+                  marker, linestyle="none", markersize=4, fillstyle="none", color=colour,
+                  label=f"extracted transistors, {channel.upper()}")
+    for channel, style in (("i", "-"), ("q", "--")):
+        axes.plot([row["f_if_hz"] / 1e6 for row in model], [row[f"gain_{channel}_db"] for row in model], style,
+                  linewidth=1.0, color="black", label=f"model, {channel.upper()}")
+    axes.set_xscale("log")
+    axes.set_xlim(0.9, 66)
+    axes.set_xticks(IF_TICKS_MHZ)
+    axes.xaxis.set_major_formatter(ticker.ScalarFormatter())
+    axes.xaxis.set_minor_formatter(ticker.NullFormatter())
+    axes.set_xlabel("IF frequency (MHz)")
+    axes.set_ylabel("Conversion gain, high gain (dB)")
+    save(figure, axes, os.path.join(out_dir, "if_response.png"), 7)
+
+
+def match(s11, out_dir):
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for mode in MODES:
-        data = np.loadtxt(source(match_dir, f"s11_{mode}.txt"))
+        data = s11[mode]
         axes.plot(data[:, 0] / 1e9, data[:, 1], label=MODES[mode])
     axes.axvspan(2.400, 2.4835, color="0.9")
     axes.axhline(-9, color="0.5", linestyle=":")
@@ -82,8 +150,7 @@ LAYOUT_LAYERS = (
 MIM = (89, 44)
 
 
-def layout(gds_path, out_dir):
-    library = gdstk.read_gds(source(os.path.dirname(gds_path) or ".", os.path.basename(gds_path)))
+def layout(library, gds_path, out_dir):
     tops = [cell for cell in library.top_level() if cell.name == "core"]
     if len(tops) != 1:
         sys.exit(f"plots: {gds_path} has no top cell core")
@@ -110,14 +177,26 @@ def layout(gds_path, out_dir):
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) != 7:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    sweep_dir, match_dir, gds_path, out_dir = argv[1:]
+    sweep_dir, if_dir, model_dir, match_dir, gds_path, out_dir = argv[1:]
+
+    # inputs
+    sweeps = {corner: sweep_table(sweep_dir, f"{corner}.csv") for corner in CORNERS}
+    removed = sweep_table(sweep_dir, "removed_tt.csv")
+    model_compression = sweep_table(os.path.join(model_dir, "tt"), "compression.csv")
+    transistors_if = table(if_dir, "tt.csv", IF_COLUMNS)
+    model_if = table(os.path.join(model_dir, "tt"), "if_response.csv", IF_COLUMNS)
+    s11 = {mode: np.loadtxt(source(match_dir, f"s11_{mode}.txt")) for mode in MODES}
+    library = gdstk.read_gds(source(os.path.dirname(gds_path) or ".", os.path.basename(gds_path)))
+
+    # pictures
     os.makedirs(out_dir, exist_ok=True)
-    compression(sweep_dir, out_dir)
-    match(match_dir, out_dir)
-    layout(gds_path, out_dir)
+    compression(sweeps, removed, model_compression, out_dir)
+    if_response(transistors_if, model_if, out_dir)
+    match(s11, out_dir)
+    layout(library, gds_path, out_dir)
     return 0
 
 

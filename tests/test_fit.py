@@ -25,12 +25,12 @@ def tone(time, amplitude, phase_deg, frequency, offset=0.0, slope=0.0):
 
 
 def write_wave(path, start, stop, rf_mv, gain_i, gain_q, lead_deg=90.0, current_ma=2.0,
-               cm_i=0.9, cm_q=0.9, step=STEP, rf_node_mv=None):
+               cm_i=0.9, cm_q=0.9, step=STEP, rf_node_mv=None, if_hz=fit.IF_HZ):
     """A wrdata file as the decks write it: RF at the port and the two IF outputs."""
     time = np.arange(start, stop + step / 2, step)
     rf = 1e-3 * rf_mv
-    if_i = tone(time, rf * gain_i, 30.0, fit.IF_HZ, slope=2e4)
-    if_q = tone(time, rf * gain_q, 30.0 + lead_deg, fit.IF_HZ, slope=-1e4)
+    if_i = tone(time, rf * gain_i, 30.0, if_hz, slope=2e4)
+    if_q = tone(time, rf * gain_q, 30.0 + lead_deg, if_hz, slope=-1e4)
     columns = [
         tone(time, rf, 10.0, fit.RF_HZ),
         cm_i + 0.5 * if_i + 0.01,
@@ -258,3 +258,58 @@ def test_sweep_missing_mode_fails(tmp_path):
     result = run("sweep", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# =============================================================================
+# IF response
+# =============================================================================
+
+def if_case(folder, mhz, gain_i_db, gain_q_db):
+    stop = 50e-9 + max(200e-9, 1e-6 / mhz)
+    write_wave(folder / f"if_response_{mhz}mhz.txt", 0, stop, 0.632,
+               10 ** (gain_i_db / 20), 10 ** (gain_q_db / 20), if_hz=1e6 * mhz)
+
+
+@pytest.mark.parametrize("order", [(5, 20, 60), (60, 20, 5)])
+def test_if_response_known_gains(tmp_path, order):
+    gains = {5: (21.0, 21.5), 20: (20.0, 19.0), 60: (14.0, 15.0)}
+    for mhz in order:
+        if_case(tmp_path, mhz, *gains[mhz])
+    result = run("if_response", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["gain_5mhz_db"] == pytest.approx(21.0, abs=0.05)
+    assert values["gain_20mhz_db"] == pytest.approx(19.0, abs=0.05)
+    assert values["gain_60mhz_db"] == pytest.approx(14.0, abs=0.05)
+    assert values["droop_60mhz_db"] == pytest.approx(-5.0, abs=0.05)
+    lines = (tmp_path / "if_response.csv").read_text().splitlines()
+    assert lines[0] == "f_if_hz,gain_i_db,gain_q_db"
+    rows = [[float(word) for word in line.split(",")] for line in lines[1:]]
+    assert [row[0] for row in rows] == [5e6, 20e6, 60e6]
+    assert rows[1][1:] == pytest.approx([20.0, 19.0], abs=0.05)
+
+
+def test_if_response_long_period(tmp_path):
+    for mhz in (1, 20, 60):
+        if_case(tmp_path, mhz, 17.0, 17.0)
+    values = figures(run("if_response", tmp_path).stdout)
+    assert values["gain_1mhz_db"] == pytest.approx(17.0, abs=0.05)
+    assert values["droop_60mhz_db"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "garbled", "name"])
+def test_if_response_bad_input_fails(tmp_path, case):
+    for mhz in (20, 60):
+        if_case(tmp_path, mhz, 20.0, 20.0)
+    if case == "missing":
+        (tmp_path / "if_response_60mhz.txt").unlink()
+    elif case == "empty":
+        (tmp_path / "if_response_20mhz.txt").write_text("")
+    elif case == "garbled":
+        shutil.copy(os.path.join(CASES, "garbled_wave.txt"), tmp_path / "if_response_20mhz.txt")
+    else:
+        shutil.copy(tmp_path / "if_response_20mhz.txt", tmp_path / "if_response_fast.txt")
+    result = run("if_response", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert not (tmp_path / "if_response.csv").exists()

@@ -35,40 +35,44 @@ simulates its extracted layout.
 
 ## Results
 
-The table below holds the last whole run of `signoff run signoff/kanrix.toml`
-(the sign-off step of `make test`). Every bench simulates the core (both
-mixers and the gain switch) from its extracted layout, and the LNA, bias and
-high-pass from their schematics with junction areas and estimated wire loads.
-Each worst figure is over the corners tt, ss_hot, ss_cold and ff_cold. No
-figure comes from the model yet.
+The table below holds the figures of a whole `signoff run` of each
+configuration (the sign-off step of `make test`). Every bench simulates the
+core (both mixers and the gain switch) from its extracted layout, and the
+LNA, bias and high-pass from their schematics with junction areas and
+estimated wire loads. Model rows come from the model bench, whose block runs
+use the same netlists. Each worst figure is over the corners tt, ss_hot,
+ss_cold and ff_cold.
 
-| Row | Limit | Worst | Corner | Source |
-|---|---|---|---|---|
-| Conversion gain, high-gain mode, -60 dBm | at least 13 dB | 24.78 dB | ff_cold | extracted core |
-| Gain step between modes | at least 12 dB | 17.67 dB | ss_hot | extracted core |
-| Low-gain compression, -34 against -50 dBm | within 1 dB | 0.008 dB | ff_cold | extracted core |
-| S11 over 2.400 to 2.4835 GHz, both modes | at most -9 dB | -17.50 dB | ss_hot | extracted core |
-| LNA noise figure into the mixer load | at most 6 dB | 4.32 dB | ss_hot | extracted core |
-| Supply power, high-gain mode | at most 4.9 mW | 3.39 mW | tt | extracted core |
-| I/Q gain imbalance, 40 mismatch samples | within 0.6 dB | 0.244 dB | tt, sample 14 | model from the extracted core |
-| Phase by which Q leads I | 85 to 95 deg | 89.71 deg | ff_cold | extracted core |
-| Gain 1 us after enable less its enabled value | within 1 dB | -0.05 dB | tt | extracted core |
-| Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | extracted core |
-| Model gain less the transistors' | within 1 dB | not built | | pending |
-| LNA port resistance, 0.1 to 20 GHz (project row) | at least 0 ohm | 0.63 ohm | ff_cold | extracted core |
-| Mixer tail Vds less Vdsat (project row) | at least 50 mV | 79.3 mV | ss_cold | extracted core |
-| Mixer stack Vds less Vdsat (project row) | at least 50 mV | 135.4 mV | ss_cold | extracted core |
-| Gain 0.5 us after a mode change less its settled value (project row) | within 1 dB | 0.026 dB | ff_cold | extracted core |
-| Fall of vrfb after a mode change (project row) | at most 100 mV | 17.0 mV | ff_cold | extracted core |
-| Low-gain IIP3, model (stretch) | at least -26 dBm | not built | | pending |
-| Front-end DSB noise figure, model (stretch) | at most 10 dB | not built | | pending |
+| Row | Limit | Worst | Corner | Source | Run |
+|---|---|---|---|---|---|
+| Conversion gain, high-gain mode, -60 dBm | at least 13 dB | 24.78 dB | ff_cold | extracted core | signoff run signoff/kanrix.toml |
+| Gain step between modes | at least 12 dB | 17.67 dB | ss_hot | extracted core | signoff run signoff/kanrix.toml |
+| Gain step on the core alone | at least 12 dB | 17.67 dB | ss_hot | extracted core | signoff run signoff/core.toml |
+| Low-gain compression, -34 against -50 dBm | within 1 dB | 0.008 dB | ff_cold | extracted core | signoff run signoff/kanrix.toml |
+| S11 over 2.400 to 2.4835 GHz, both modes | at most -9 dB | -17.50 dB | ss_hot | extracted core | signoff run signoff/kanrix.toml |
+| LNA noise figure into the mixer load | at most 6 dB | 4.32 dB | ss_hot | extracted core | signoff run signoff/kanrix.toml |
+| Supply power, high-gain mode | at most 4.9 mW | 3.39 mW | tt | extracted core | signoff run signoff/kanrix.toml |
+| I/Q gain imbalance, 40 mismatch samples | within 0.6 dB | 0.244 dB | tt, sample 14 | model from the extracted core | signoff run signoff/kanrix.toml |
+| Phase by which Q leads I | 85 to 95 deg | 89.71 deg | ff_cold | extracted core | signoff run signoff/kanrix.toml |
+| Gain 1 us after enable less its enabled value | within 1 dB | -0.05 dB | tt | extracted core | signoff run signoff/kanrix.toml |
+| Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | extracted core | signoff run signoff/kanrix.toml |
+| Model gain less the transistors' | within 1 dB | 0.32 dB | ff_cold | model and extracted core | signoff run signoff/kanrix.toml |
+| Low-gain IIP3 (stretch) | at least -26 dBm | -6.8 dBm | ff_cold | model | signoff run signoff/kanrix.toml |
+| Front-end DSB noise figure at 1 MHz IF (stretch) | at most 10 dB | 6.5 dB, an estimate from .noise | ss_hot | model | signoff run signoff/kanrix.toml |
+| LNA port resistance, 0.1 to 20 GHz (project row) | at least 0 ohm | 0.63 ohm | ff_cold | extracted core | signoff run signoff/kanrix.toml |
+| Mixer tail Vds less Vdsat (project row) | at least 50 mV | 79.3 mV | ss_cold | extracted core | signoff run signoff/kanrix.toml |
+| Mixer stack Vds less Vdsat (project row) | at least 50 mV | 135.4 mV | ss_cold | extracted core | signoff run signoff/kanrix.toml |
+| Gain 0.5 us after a mode change less its settled value (project row) | within 1 dB | 0.026 dB | ff_cold | extracted core | signoff run signoff/kanrix.toml |
+| Fall of vrfb after a mode change (project row) | at most 100 mV | 17.0 mV | ff_cold | extracted core | signoff run signoff/kanrix.toml |
+| IF pole (project row) | at least 60 MHz | 93.4 MHz | ff_cold | model | signoff run signoff/kanrix.toml |
+| High-pass corner with the kit's coefficient of R_hp (project row) | at most 25 kHz | 19.9 kHz | ss_hot | model | signoff run signoff/kanrix.toml |
 
-The verdict of that run is SIGNOFF OPEN: every failing item is on the pending
-list, signoff/pending, which `make test` prints. `signoff run
-signoff/core.toml` holds the gain step on the extracted core alone and
-passes DRC (the kit's KLayout deck and Magic's full rules) and LVS. The
-datasheet (Kanrix 2.4 GHz direct-conversion front end, section 4) gives the
-figures at each corner, on the schematic and with the core extracted.
+Every row is met, and signoff/pending, which `make test` prints, lists no
+open row, cell or fault. `signoff run signoff/core.toml` also passes DRC
+(the kit's KLayout deck and Magic's full rules) and LVS of the core. The
+datasheet (Kanrix 2.4 GHz direct-conversion front end, sections 4 and 10)
+gives the figures at each corner, on the schematic and with the core
+extracted, and the model beside the transistors.
 
 ## Tools
 
@@ -81,7 +85,7 @@ The project needs these tools on PATH:
 | Magic | the kit's device cells for the core layout, extraction and DRC (through signoff) |
 | Netgen, KLayout | LVS and DRC of the core (through signoff) |
 | SKY130 PDK (sky130A) under $PDK_ROOT | device models and the Magic technology |
-| Python 3 with NumPy, pytest, gdstk and matplotlib | the gm/ID sweep, the IF fit, the I/Q model, the layout script, the plots and the tests |
+| Python 3 with NumPy, pytest, gdstk and matplotlib | the gm/ID sweep, the IF fits, the model, the layout script, the plots and the tests |
 
 .ci/run installs the Debian and Python packages and checks that ngspice,
 Magic, Netgen, KLayout and signoff are present.
@@ -98,11 +102,14 @@ make test       # build, tests, signoff run on every configuration in signoff/, 
 `make build` sweeps the gm/ID tables and draws the core (build/gds/core.gds)
 with layout/core.py. Longer runs are make targets whose results are recorded
 in doc/: `make crossings` (the crossing corners), `make sweep` (compression
-curves in both modes), `make unswitched` (the front end with Msw removed),
+curves in both modes), `make unswitched` and `make sweep_removed` (the front
+end with Msw removed), `make if_response` (conversion gain from 1 to 60 MHz
+IF), `make model_check` (the model against the last two and the sweep),
 `make iq_check` (the I/Q model's mismatch spread against transient runs of
 the whole front end) and `make plots`, which draws the datasheet plots
-doc/compression.png, doc/s11.png and doc/core_layout.png from the sweep, a
-match run and the drawn core. The plots are generated files.
+doc/compression.png, doc/if_response.png, doc/s11.png and
+doc/core_layout.png from those runs, a match run and the drawn core. The
+plots are generated files.
 
 ## Folders
 
@@ -111,8 +118,8 @@ match run and the drawn core. The plots are generated files.
 | circuits/ | one block a file, and the top level kanrix.spice |
 | benches/ | ngspice decks, their shared stimulus, and the configurations run outside CI |
 | layout/ | core.py (the drawn core), mixer.py (the mixer cell), kit.py (layers, cuts and the kit's device cells) |
-| model/ | iq.py (the I/Q part of the model) and iq_bench.py (the iq_model command bench) |
-| scripts/ | fit.py (IF fit), gmid.py (gm/ID tables), iq_check.py, plots.py |
+| model/ | frontend.py (the front-end model), frontend_bench.py and decks.py (the model command bench and its block runs), iq.py (the I/Q part of the model) and iq_bench.py (the iq_model command bench) |
+| scripts/ | fit.py (IF fits), gmid.py (gm/ID tables), iq_check.py, model_check.py, plots.py |
 | signoff/ | kanrix.limits.toml and core.limits.toml (copies of the locked limits), kanrix.toml, core.toml, pending |
 | tests/ | tests of the measurements, the model and bench wiring, cases/, faults/ |
 | doc/ | datasheet, design review table, design notes, crossing runs, plots |
