@@ -612,13 +612,14 @@ run about 80 CPU seconds against 11). The mode bench at each corner is the
 longest single run and sets the wall time of the sign-off run.
 
 The model bench's figure was measured under /usr/bin/time around
-``signoff sim signoff/kanrix.toml model --corner tt``. The last CI run
-recorded before the model bench was added (a clean clone with an empty
-HOME) took 21 min 56 s of wall time and 98 CPU minutes, in which
-``signoff run signoff/kanrix.toml`` spent 860 s on the spec check and 187 s
-on its two faults, and signoff/core.toml took about 3 minutes. The model
-bench adds about 3 CPU minutes at each corner, and the fault
-hp_resistor_short runs it once more at each corner.
+``signoff sim signoff/kanrix.toml model --corner tt``. The first CI run
+with the model bench (a clean clone with an empty HOME) took 39 min 11 s of
+wall time and 163 CPU minutes on 8 cores, in which ``signoff run
+signoff/kanrix.toml`` spent 1343 s on the spec check and 576 s on its three
+faults. In that run the mode bench at ff_cold, the longest run, waited 3.5
+minutes for a free core, and the fault hp_resistor_short ran the model bench
+two corners at a time. The benches are now listed with the longest first,
+because signoff starts them in that order.
 
 The runs outside CI took, on the same machine, 16.5 CPU minutes for
 ``make if_response`` (seven 250 ns to 1.05 us transients) and 8.9 CPU
