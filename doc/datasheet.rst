@@ -612,14 +612,15 @@ run about 80 CPU seconds against 11). The mode bench at each corner is the
 longest single run and sets the wall time of the sign-off run.
 
 The model bench's figure was measured under /usr/bin/time around
-``signoff sim signoff/kanrix.toml model --corner tt``. The first CI run
-with the model bench (a clean clone with an empty HOME) took 39 min 11 s of
-wall time and 163 CPU minutes on 8 cores, in which ``signoff run
-signoff/kanrix.toml`` spent 1343 s on the spec check and 576 s on its three
-faults. In that run the mode bench at ff_cold, the longest run, waited 3.5
-minutes for a free core, and the fault hp_resistor_short ran the model bench
-two corners at a time. The benches are now listed with the longest first,
-because signoff starts them in that order.
+``signoff sim signoff/kanrix.toml model --corner tt``. A CI run with the
+model bench (a clean clone with an empty HOME) took 36 min 54 s of wall time
+and 157 CPU minutes on 8 cores, in which ``signoff run signoff/kanrix.toml``
+spent 1344 s on the spec check and 425 s on its three faults, over the
+30 minutes that CI aims at. In the two CI runs made with the model bench,
+signoff started the benches in the order of the rows that use them, so the
+mode bench, whose rows are the project's, started after the model bench and
+shared the cores with it, and its run at ss_cold ended last. With the fault hp_resistor_short listed first, the faults took
+425 s against 576 s in the run before.
 
 The runs outside CI took, on the same machine, 16.5 CPU minutes for
 ``make if_response`` (seven 250 ns to 1.05 us transients) and 8.9 CPU
