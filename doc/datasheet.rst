@@ -612,15 +612,16 @@ run about 80 CPU seconds against 11). The mode bench at each corner is the
 longest single run and sets the wall time of the sign-off run.
 
 The model bench's figure was measured under /usr/bin/time around
-``signoff sim signoff/kanrix.toml model --corner tt``. A CI run with the
-model bench (a clean clone with an empty HOME) took 36 min 54 s of wall time
-and 157 CPU minutes on 8 cores, in which ``signoff run signoff/kanrix.toml``
-spent 1344 s on the spec check and 425 s on its three faults, over the
-30 minutes that CI aims at. In the two CI runs made with the model bench,
-signoff started the benches in the order of the rows that use them, so the
-mode bench, whose rows are the project's, started after the model bench and
-shared the cores with it, and its run at ss_cold ended last. With the fault hp_resistor_short listed first, the faults took
-425 s against 576 s in the run before.
+``signoff sim signoff/kanrix.toml model --corner tt``. CI runs with the
+model bench (a clean clone with an empty HOME) took 34 min 44 s to
+39 min 11 s of wall time and 154 to 163 CPU minutes on 8 cores, over the
+30 minutes that CI aims at. In one of them ``signoff run
+signoff/kanrix.toml`` spent 1344 s on the spec check and 425 s on its three
+faults. In the first two of these runs signoff started the benches in the
+order of the rows that use them, so the mode bench, whose rows are the
+project's, started after the model bench and shared the cores with it, and
+its run at ss_cold ended last. With the fault hp_resistor_short listed
+first, the faults took 425 s against 576 s in the run before.
 
 The runs outside CI took, on the same machine, 16.5 CPU minutes for
 ``make if_response`` (seven 250 ns to 1.05 us transients) and 8.9 CPU
@@ -666,9 +667,9 @@ crossing-corner runs, sections 2 and 3).
 
 ``make pytest`` runs the tests of every measurement that the project
 writes: the IF fits, the I/Q model and its bench, the front-end model, its
-block readers and decks, and the model check. Each has a signal with a known
-answer, worst picks in both orders and missing or garbled inputs, which
-must fail.
+block readers and decks, and the model check. They hold signals with known
+answers, worst picks in both orders wherever a worst is picked, and missing
+or garbled inputs, which must fail.
 
 13.5 Logic
 ----------

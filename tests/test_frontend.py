@@ -322,13 +322,13 @@ def test_damaged_data_fails(damage):
 # =============================================================================
 
 def test_noise_raw_known_answer():
-    total, flicker = frontend_bench.read_noise_raw(os.path.join(CASES, "noise_held.raw"))
+    total, flicker = frontend_bench.read_noise_raw(os.path.join(CASES, "noise_held_ascii.txt"))
     assert total == pytest.approx(5.2e-8)
     assert flicker == pytest.approx(5e-8)
 
 
 def test_white_noise_average(tmp_path):
-    text = open(os.path.join(CASES, "noise_held.raw")).read()
+    text = open(os.path.join(CASES, "noise_held_ascii.txt")).read()
     for path in ("i", "q"):
         (tmp_path / f"noise_{path}_0.raw").write_text(text)
         (tmp_path / f"noise_{path}_1.raw").write_text(text.replace("5.200000000000000e-08", "5.000000000000000e-08")
@@ -348,7 +348,7 @@ def test_white_noise_average(tmp_path):
 ])
 def test_damaged_noise_raw_fails(tmp_path, damage):
     path = tmp_path / "noise.raw"
-    path.write_text(damage(open(os.path.join(CASES, "noise_held.raw")).read()))
+    path.write_text(damage(open(os.path.join(CASES, "noise_held_ascii.txt")).read()))
     with pytest.raises(BenchError):
         frontend_bench.read_noise_raw(str(path))
 
