@@ -612,13 +612,13 @@ run about 80 CPU seconds against 11). The mode bench at each corner is the
 longest single run and sets the wall time of the sign-off run.
 
 The model bench's figure was measured under /usr/bin/time around
-``signoff sim signoff/kanrix.toml model --corner tt``. CI runs with the
-model bench (a clean clone with an empty HOME) took 34 min 44 s to
-39 min 11 s of wall time and 154 to 163 CPU minutes on 8 cores, over the
-30 minutes that CI aims at. In one of them ``signoff run
-signoff/kanrix.toml`` spent 1344 s on the spec check and 425 s on its three
-faults. In the first two of these runs signoff started the benches in the
-order of the rows that use them, so the mode bench, whose rows are the
+``signoff sim signoff/kanrix.toml model --corner tt``. Four CI runs with
+the model bench (a clean clone with an empty HOME) took 26 min 41 s to
+39 min 11 s of wall time and 115 to 163 CPU minutes on 8 cores, so CI is at
+or over the 30 minutes that it aims at. In the shortest ``signoff run
+signoff/kanrix.toml`` spent 872 s on the spec check and 348 s on its three
+faults, and in another 1344 s and 425 s. In the first two runs signoff
+started the benches in the order of the rows that use them, so the mode bench, whose rows are the
 project's, started after the model bench and shared the cores with it, and
 its run at ss_cold ended last. With the fault hp_resistor_short listed
 first, the faults took 425 s against 576 s in the run before.
