@@ -21,6 +21,7 @@ wrdata mode_ref.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 * Only the last 0.75 us is kept, because the whole run at 10 ps is 30 MB of text.
 alterparam lg=0
 alterparam lg_step=1
+alterparam t_low=1.52u
 alterparam en_start=0
 reset
 tran 10p 2.22u 1.47u 10p

@@ -15,6 +15,8 @@ venable enraw    0        {vdd}
 renable enraw    enable   1k
 vlg     lgraw    0        {lg*vdd}
 rlg     lgraw    low_gain 1k
+vmg     mgraw    0        0
+rmg     mgraw    mid_gain 1k
 vloip   loipraw  0        0
 vloin   loinraw  0        0
 vloqp   loqpraw  0        0

@@ -13,6 +13,8 @@ venable enraw    0        pulse(0 {vdd} 2u 1n 1n 20u 40u)
 renable enraw    enable   1k
 vlg     lgraw    0        0
 rlg     lgraw    low_gain 1k
+vmg     mgraw    0        0
+rmg     mgraw    mid_gain 1k
 vrf     rfraw    0        0
 rrf     rfraw    rfin     50
 vloip   loipraw  0        0

@@ -9,17 +9,22 @@
 * rf_on     1 runs the RF tone, 0 holds the source at 0 V
 * lo_on     1 runs the LO, 0 holds the sources at 0 V
 * lg        1 selects the low-gain mode
+* mg        1 selects the mid-gain mode (with lg = 0)
 * en_start  enable level at the operating point, 1 or 0
 * t_enable  time of the enable edge when en_start = 0
-* lg_step   1 raises low_gain at t_mode
+* mg_step   1 raises mid_gain at t_mid
+* lg_step   1 raises low_gain at t_low
 .param rf_dbm   = -60
 .param rf_on    = 1
 .param lo_on    = 1
 .param lg       = 0
+.param mg       = 0
 .param en_start = 1
 .param t_enable = 20n
+.param mg_step  = 0
 .param lg_step  = 0
-.param t_mode   = 1.52u
+.param t_mid    = 1.52u
+.param t_low    = 2.27u
 
 .param f_rf     = 2.441e9
 .param f_lo     = 2.421e9
@@ -54,15 +59,17 @@ Rlo_qn   lo_qn_s  lo_qn  50
 * -----------------------------------------------------------------------------
 * Mode pins, 1 kohm drive and 1 ns edges
 * -----------------------------------------------------------------------------
-Vlg      lg_s  0         pwl(0 {lg*vdd} {t_mode} {lg*vdd} {t_mode+1n} {max(lg, lg_step)*vdd})
+Vlg      lg_s  0         pwl(0 {lg*vdd} {t_low} {lg*vdd} {t_low+1n} {max(lg, lg_step)*vdd})
 Rlg      lg_s  low_gain  1k
+Vmg      mg_s  0         pwl(0 {mg*vdd} {t_mid} {mg*vdd} {t_mid+1n} {max(mg, mg_step)*vdd})
+Rmg      mg_s  mid_gain  1k
 Ven      en_s  0         pwl(0 {en_start*vdd} {t_enable} {en_start*vdd} {t_enable+1n} {vdd})
 Ren      en_s  enable    1k
 
 * -----------------------------------------------------------------------------
 * Front end and IF loads
 * -----------------------------------------------------------------------------
-Xdut     rfin lo_ip lo_in lo_qp lo_qn low_gain enable if_ip if_in if_qp if_qn vdd 0  kanrix
+Xdut     rfin lo_ip lo_in lo_qp lo_qn low_gain mid_gain enable if_ip if_in if_qp if_qn vdd 0  kanrix
 Cif_ip   if_ip  0  1p
 Cif_in   if_in  0  1p
 Cif_qp   if_qp  0  1p

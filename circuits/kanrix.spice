@@ -8,7 +8,7 @@
 .include core.spice
 .include highpass.spice
 
-.subckt kanrix rfin lo_ip lo_in lo_qp lo_qn low_gain enable if_ip if_in if_qp if_qn vdd vss
+.subckt kanrix rfin lo_ip lo_in lo_qp lo_qn low_gain mid_gain enable if_ip if_in if_qp if_qn vdd vss
 
 * -----------------------------------------------------------------------------
 * LNA and its coils
