@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion compression match noise stability startup enable headroom mode iq_model model
 
-.PHONY: all build gmid layout typical crossings unswitched sweep sweep_removed if_response model_check plots test pytest signoff pending iq_check clean
+.PHONY: all build gmid layout typical steps crossings unswitched sweep sweep_removed if_response model_check plots test pytest signoff pending iq_check clean
 
 all: build
 
@@ -35,6 +35,33 @@ build/gds/core.gds: $(wildcard layout/*.py)
 typical: build
 	@for bench in $(BENCHES); do \
 		$(SIGNOFF) sim signoff/kanrix.toml $$bench --corner tt || exit 1; \
+	done
+
+# -----------------------------------------------------------------------------
+# Transient steps against 10 ps runs, outside CI
+# -----------------------------------------------------------------------------
+# A copy of the project has every transient of the CI benches set to 10 ps,
+# and each bench runs at tt in both. The two figure lines of each bench are
+# printed one above the other.
+STEP_BENCHES := conversion compression enable mode model
+STEPS := build/steps
+
+steps: build
+	rm -rf $(STEPS)
+	mkdir -p $(STEPS)/fine/build
+	cp -r circuits benches scripts model signoff $(STEPS)/fine/
+	cp -r build/gds $(STEPS)/fine/build/
+	sed -i -E 's/^( *tran) [0-9]+p ([^ ]+ [^ ]+) [0-9]+p/\1 10p \2 10p/' \
+		$(STEPS)/fine/benches/*.sp $(STEPS)/fine/model/decks.py
+	@for bench in $(STEP_BENCHES); do \
+		( $(SIGNOFF) sim signoff/kanrix.toml $$bench --corner tt --out $(STEPS)/chosen/$$bench \
+			> $(STEPS)/chosen_$$bench.log 2>&1 ) & \
+		( cd $(STEPS)/fine && $(SIGNOFF) sim signoff/kanrix.toml $$bench --corner tt \
+			--out build/signoff/$$bench > $(CURDIR)/$(STEPS)/fine_$$bench.log 2>&1 ) & \
+	done; wait
+	@for bench in $(STEP_BENCHES); do \
+		grep -h "^$$bench tt:" $(STEPS)/chosen_$$bench.log | sed 's/^/chosen /'; \
+		grep -h "^$$bench tt:" $(STEPS)/fine_$$bench.log | sed 's/^/10 ps   /'; \
 	done
 
 # -----------------------------------------------------------------------------

@@ -13,13 +13,16 @@ alterparam rf_dbm=-50
 reset
 save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch v(xdut.xcore.rf)
 
-tran 10p 250n 0 10p
+* The 25 ps step holds each row's figure within 0.05 dB of a 10 ps run
+* (design notes, section 4.3).
+
+tran 25p 250n 0 25p
 linearize
 wrdata compression_50.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd) v(xdut.xcore.rf)
 
 alterparam rf_dbm=-34
 reset
-tran 10p 250n 0 10p
+tran 25p 250n 0 25p
 linearize
 wrdata compression_34.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd) v(xdut.xcore.rf)
 .endc

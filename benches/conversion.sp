@@ -10,15 +10,18 @@ Kanrix conversion gain, gain step, quadrature and power
 set num_threads=1
 save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
 
+* The 18 ps step holds each row's figure within 0.05 dB of a 10 ps run
+* (design notes, section 4.3).
+
 * high-gain mode
-tran 10p 250n 0 10p
+tran 18p 250n 0 18p
 linearize
 wrdata conversion_hg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 
 * low-gain mode
 alterparam lg=1
 reset
-tran 10p 250n 0 10p
+tran 18p 250n 0 18p
 linearize
 wrdata conversion_lg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 .endc

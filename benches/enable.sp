@@ -10,15 +10,18 @@ Kanrix wake-up from power-down with RF and LO running
 set num_threads=1
 save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
 
+* The 25 ps step holds the row's figure within 0.05 dB of a 10 ps run
+* (design notes, section 4.3).
+
 * reference, enabled at the operating point
-tran 10p 250n 0 10p
+tran 25p 250n 0 25p
 linearize
 wrdata enable_ref.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 
 * wake-up, from the powered-down operating point
 alterparam en_start=0
 reset
-tran 10p 1.25u 0 10p
+tran 25p 1.25u 0 25p
 linearize
 wrdata enable_wake.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 .endc

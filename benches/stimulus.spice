@@ -14,6 +14,7 @@
 * t_enable  time of the enable edge when en_start = 0
 * mg_step   1 raises mid_gain at t_mid
 * lg_step   1 raises low_gain at t_low
+* t_signal  start of the RF tone and the LO, both held at their t = 0 level before it
 .param rf_dbm   = -60
 .param rf_on    = 1
 .param lo_on    = 1
@@ -25,6 +26,7 @@
 .param lg_step  = 0
 .param t_mid    = 1.52u
 .param t_low    = 2.27u
+.param t_signal = 0
 
 .param f_rf     = 2.441e9
 .param f_lo     = 2.421e9
@@ -41,16 +43,16 @@ Vdd      vdd     0  {vdd}
 * -----------------------------------------------------------------------------
 * The source resistor is noiseless. The noise bench adds its noise at 290 K,
 * because ngspice does not hold an instance temperature for resistor noise.
-Vrf      rf_emf  0       sin(0 {rf_emf} {f_rf} 0 0 0) ac 1
+Vrf      rf_emf  0       sin(0 {rf_emf} {f_rf} {t_signal} 0 0) ac 1
 Rrf      rf_emf  rfin    50  noisy=0
 
 * -----------------------------------------------------------------------------
 * LO, quadrature, Q lagging I by 90 degrees
 * -----------------------------------------------------------------------------
-Vlo_ip   lo_ip_s  0      sin(0 {lo_on*lo_peak} {f_lo} 0 0 0)
-Vlo_in   lo_in_s  0      sin(0 {lo_on*lo_peak} {f_lo} 0 0 180)
-Vlo_qp   lo_qp_s  0      sin(0 {lo_on*lo_peak} {f_lo} 0 0 -90)
-Vlo_qn   lo_qn_s  0      sin(0 {lo_on*lo_peak} {f_lo} 0 0 90)
+Vlo_ip   lo_ip_s  0      sin(0 {lo_on*lo_peak} {f_lo} {t_signal} 0 0)
+Vlo_in   lo_in_s  0      sin(0 {lo_on*lo_peak} {f_lo} {t_signal} 0 180)
+Vlo_qp   lo_qp_s  0      sin(0 {lo_on*lo_peak} {f_lo} {t_signal} 0 -90)
+Vlo_qn   lo_qn_s  0      sin(0 {lo_on*lo_peak} {f_lo} {t_signal} 0 90)
 Rlo_ip   lo_ip_s  lo_ip  50
 Rlo_in   lo_in_s  lo_in  50
 Rlo_qp   lo_qp_s  lo_qp  50

@@ -475,7 +475,7 @@ ilna     vdd      lna_out  dc 0 sin(0 {norton*rf_emf} {f_rf} 0 0 0) ac 1
 .control
 set num_threads=1
 save $vectors
-tran 10p 250n 0 10p
+tran 20p 250n 0 20p
 linearize
 wrdata mixer_tran.txt $vectors
 .endc
@@ -666,7 +666,7 @@ Kanrix model whole front end, high-gain conversion
 .control
 set num_threads=1
 save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
-tran 10p 250n 0 10p
+tran 20p 250n 0 20p
 linearize
 wrdata frontend_hg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 .endc

@@ -34,8 +34,9 @@ WINDOW_S = 200e-9
 # wake-up fit window opens 1.0 us after the enable edge at 20 ns
 WAKE_START_S = 1.02e-6
 
-# mode-change fit window opens 0.5 us after the low_gain edge at 1.52 us
-MODE_START_S = 2.02e-6
+# mode-walk fit windows open 0.5 us after the mid_gain edge at 1.52 us and
+# the low_gain edge at 2.27 us
+MODE_START_S = {"mg": 2.02e-6, "lg": 2.77e-6}
 
 # IF response droop, the 60 MHz gain against the 20 MHz one
 DROOP_MHZ = (20, 60)
@@ -214,14 +215,15 @@ def enable(folder):
 
 
 def mode(folder):
-    reference = read_wave(os.path.join(folder, "mode_ref.txt"))
-    change = read_wave(os.path.join(folder, "mode_change.txt"))
-    gains_reference, _, _ = channel_gains(reference, *window(reference))
-    gains_change, _, _ = channel_gains(change, MODE_START_S, MODE_START_S + WINDOW_S)
+    walk = read_wave(os.path.join(folder, "mode_walk.txt"))
     figures = {}
-    for name in ("i", "q"):
-        figures[f"mode_delta_{name}_db"] = db(gains_change[name]) - db(gains_reference[name])
-    figures["mode_delta_db"] = worst_by_magnitude([figures["mode_delta_i_db"], figures["mode_delta_q_db"]])
+    for state, start in MODE_START_S.items():
+        reference = read_wave(os.path.join(folder, f"mode_ref_{state}.txt"))
+        gains_reference, _, _ = channel_gains(reference, *window(reference))
+        gains_walk, _, _ = channel_gains(walk, start, start + WINDOW_S)
+        for name in ("i", "q"):
+            figures[f"mode_delta_{state}_{name}_db"] = db(gains_walk[name]) - db(gains_reference[name])
+    figures["mode_delta_db"] = worst_by_magnitude(list(figures.values()))
     return figures
 
 

@@ -24,9 +24,13 @@ def tone(time, amplitude, phase_deg, frequency, offset=0.0, slope=0.0):
     return offset + slope * time + amplitude * np.cos(2 * math.pi * frequency * time + math.radians(phase_deg))
 
 
-def write_wave(path, start, stop, rf_mv, gain_i, gain_q, lead_deg=90.0, current_ma=2.0,
-               cm_i=0.9, cm_q=0.9, step=STEP, rf_node_mv=None, if_hz=fit.IF_HZ):
+def write_wave(path, *args, **keywords):
     """A wrdata file as the decks write it: RF at the port and the two IF outputs."""
+    np.savetxt(path, wave_data(*args, **keywords), fmt="%.9e")
+
+
+def wave_data(start, stop, rf_mv, gain_i, gain_q, lead_deg=90.0, current_ma=2.0,
+              cm_i=0.9, cm_q=0.9, step=STEP, rf_node_mv=None, if_hz=fit.IF_HZ):
     time = np.arange(start, stop + step / 2, step)
     rf = 1e-3 * rf_mv
     if_i = tone(time, rf * gain_i, 30.0, if_hz, slope=2e4)
@@ -41,8 +45,7 @@ def write_wave(path, start, stop, rf_mv, gain_i, gain_q, lead_deg=90.0, current_
     ]
     if rf_node_mv is not None:
         columns.append(0.9 + tone(time, 1e-3 * rf_node_mv, 75.0, fit.RF_HZ))
-    data = np.column_stack([item for column in columns for item in (time, column)])
-    np.savetxt(path, data, fmt="%.9e")
+    return np.column_stack([item for column in columns for item in (time, column)])
 
 
 def run(bench, folder, vdd="1.8"):
@@ -151,25 +154,42 @@ def test_enable_gain_and_common_mode(tmp_path):
     assert values["cm_error_i_mv"] == pytest.approx(-10.0, abs=0.1)
 
 
-@pytest.mark.parametrize("gains", [(1.0, 0.5), (0.5, 1.0)])
-def test_mode_change_picks_the_worse_channel(tmp_path, gains):
-    write_wave(tmp_path / "mode_ref.txt", 0, 250e-9, 0.632, 2.0, 2.0)
-    write_wave(tmp_path / "mode_change.txt", 1.47e-6, 2.22e-6, 0.632, 2.0 * gains[0], 2.0 * gains[1])
+def mode_case(folder, walk_stop=3.02e-6, gains=(1.0, 1.0, 1.0, 1.0), references=("mg", "lg")):
+    """References at 2 (mid) and 1 (low), and a walk whose gains are scaled by gains (mid I, Q, low I, Q)."""
+    levels = {"mg": 2.0, "lg": 1.0}
+    for state in references:
+        write_wave(folder / f"mode_ref_{state}.txt", 0, 250e-9, 0.632, levels[state], levels[state])
+    mid = wave_data(1.47e-6, 2.27e-6, 0.632, 2.0 * gains[0], 2.0 * gains[1])
+    low = wave_data(2.27e-6 + STEP, walk_stop, 0.632, 1.0 * gains[2], 1.0 * gains[3])
+    np.savetxt(folder / "mode_walk.txt", np.vstack([mid, low]), fmt="%.9e")
+
+
+@pytest.mark.parametrize("gains", [(1.0, 1.0, 1.0, 0.5), (1.0, 1.0, 0.5, 1.0), (0.5, 1.0, 1.0, 1.0)])
+def test_mode_walk_picks_the_worst_change(tmp_path, gains):
+    mode_case(tmp_path, gains=gains)
     values = figures(run("mode", tmp_path).stdout)
     assert values["mode_delta_db"] == pytest.approx(20 * math.log10(0.5), abs=0.02)
-    assert values["mode_delta_i_db"] == pytest.approx(20 * math.log10(gains[0]), abs=0.02)
+    assert values["mode_delta_mg_i_db"] == pytest.approx(20 * math.log10(gains[0]), abs=0.02)
+    assert values["mode_delta_lg_q_db"] == pytest.approx(20 * math.log10(gains[3]), abs=0.02)
 
 
-def test_mode_change_window_after_the_change(tmp_path):
-    write_wave(tmp_path / "mode_ref.txt", 0, 250e-9, 0.632, 2.0, 2.0)
-    write_wave(tmp_path / "mode_change.txt", 1.47e-6, 2.1e-6, 0.632, 2.0, 2.0)
+def test_mode_walk_fits_each_mode_in_its_own_interval(tmp_path):
+    mode_case(tmp_path)
+    values = figures(run("mode", tmp_path).stdout)
+    assert values["mode_delta_mg_q_db"] == pytest.approx(0.0, abs=0.02)
+    assert values["mode_delta_lg_i_db"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_mode_walk_ending_before_the_low_gain_window_fails(tmp_path):
+    mode_case(tmp_path, walk_stop=2.9e-6)
     result = run("mode", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
 
 
-def test_mode_change_without_reference_fails(tmp_path):
-    write_wave(tmp_path / "mode_change.txt", 1.47e-6, 2.22e-6, 0.632, 2.0, 2.0)
+@pytest.mark.parametrize("state", ["mg", "lg"])
+def test_mode_walk_without_a_reference_fails(tmp_path, state):
+    mode_case(tmp_path, references=[name for name in ("mg", "lg") if name != state])
     result = run("mode", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
