@@ -15,7 +15,7 @@ vlna_out lna_out lna_pin 0
 xlg      lna_in  gate     coil  l=9.0n
 xls      source  0        coil  l=1.05n
 xld      vdd     lna_out  coil  l=10.4n
-xcore    lna_out vrfb vbn vbp vlo vlo vlo vlo lo_ip lo_in lo_qp lo_qn low_gain
+xcore    lna_out vrfb vbn vbp vlo vlo vlo vlo lo_ip lo_in lo_qp lo_qn low_gain mid_gain
 +        mix_ip mix_in mix_qp mix_qn vdd 0  core
 xhp_i    mix_ip mix_in if_ip if_in vcm 0  highpass
 xhp_q    mix_qp mix_qn if_qp if_qn vcm 0  highpass

@@ -1,6 +1,6 @@
-Kanrix input match in both gain modes
+Kanrix input match in the three gain modes
 * =============================================================================
-* match.sp           S11 over the band, both modes
+* match.sp           S11 over the band and the RF gain steps, three modes
 * =============================================================================
 
 .include ../circuits/kanrix.spice
@@ -8,28 +8,59 @@ Kanrix input match in both gain modes
 
 .control
 set num_threads=1
-save v(rfin)
+save v(rfin) v(rf_emf) v(xdut.xcore.rf)
+
+* Each figure is carried as a variable, because reset leaves its plot. The RF
+* gain is taken from the source's EMF to rf, which stays the same in every
+* mode, so the port's own match does not enter the steps.
 
 * high-gain mode
 ac lin 201 2.35G 2.55G
 let s11db = db(2*v(rfin) - 1)
+let rfdb  = db(v(xdut.xcore.rf)/v(rf_emf))
 wrdata s11_hg.txt s11db
 meas ac s11_hg_db max s11db from=2.400G to=2.4835G
+meas ac rf_hg_db find rfdb at=2.441G
 set s11_hg = "$&s11_hg_db"
+set rf_hg = "$&rf_hg_db"
 
 * low-gain mode
 alterparam lg=1
 reset
 ac lin 201 2.35G 2.55G
 let s11db = db(2*v(rfin) - 1)
+let rfdb  = db(v(xdut.xcore.rf)/v(rf_emf))
 wrdata s11_lg.txt s11db
 meas ac s11_lg_db max s11db from=2.400G to=2.4835G
+meas ac rf_lg_db find rfdb at=2.441G
+set s11_lg = "$&s11_lg_db"
+set rf_lg = "$&rf_lg_db"
 
-* the high-gain figure is carried as a variable because reset leaves its plot
-let s11_worst = s11_lg_db
-if s11_lg_db < $s11_hg
+* mid-gain mode
+alterparam lg=0
+alterparam mg=1
+reset
+ac lin 201 2.35G 2.55G
+let s11db = db(2*v(rfin) - 1)
+let rfdb  = db(v(xdut.xcore.rf)/v(rf_emf))
+wrdata s11_mg.txt s11db
+meas ac s11_mg_db max s11db from=2.400G to=2.4835G
+meas ac rf_mg_db find rfdb at=2.441G
+
+* worst match over the three modes
+let s11_worst = s11_mg_db
+if $s11_hg > s11_worst
   let s11_worst = $s11_hg
 end
+if $s11_lg > s11_worst
+  let s11_worst = $s11_lg
+end
 echo "s11_db = $&s11_worst"
+
+* gain steps from the port to rf
+let mg_step = $rf_hg - rf_mg_db
+let lg_step = $rf_hg - $rf_lg
+echo "mg_step_ac_db = $&mg_step"
+echo "step_ac_db = $&lg_step"
 .endc
 .end

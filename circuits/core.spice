@@ -6,7 +6,7 @@
 .include mixer.spice
 
 .subckt core lna_out vrfb vbn vbp vlo_ip vlo_in vlo_qp vlo_qn lo_ip lo_in lo_qp lo_qn
-+ low_gain if_ip if_in if_qp if_qn vdd vss
++ low_gain mid_gain if_ip if_in if_qp if_qn vdd vss
 
 * -----------------------------------------------------------------------------
 * Coupling and decoupling
@@ -27,7 +27,7 @@ Xdec_q3  vrfb    vss               sky130_fd_pr__cap_mim_m3_1 w=27   l=27
 * -----------------------------------------------------------------------------
 * Gain switch and mixers
 * -----------------------------------------------------------------------------
-Xgain    rf vrfb low_gain vdd vss                                        gain_switch
+Xgain    rf vrfb low_gain mid_gain vdd vss                               gain_switch
 Xmix_i   rf vrfb vbn vbp vlo_ip vlo_in lo_ip lo_in if_ip if_in vdd vss   mixer
 Xmix_q   rf vrfb vbn vbp vlo_qp vlo_qn lo_qp lo_qn if_qp if_qn vdd vss   mixer
 

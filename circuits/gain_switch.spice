@@ -1,8 +1,8 @@
 * =============================================================================
-* gain_switch.spice  mixer-input bias resistor with low-gain shunt
+* gain_switch.spice  mixer-input bias resistor with low- and mid-gain shunts
 * =============================================================================
 
-.subckt gain_switch rf vrfb low_gain vdd vss
+.subckt gain_switch rf vrfb low_gain mid_gain vdd vss
 
 * -----------------------------------------------------------------------------
 * Bias resistor
@@ -36,11 +36,48 @@ Xbleed_3 bleed_2 bleed_3 vss       sky130_fd_pr__res_high_po  w=0.35 l=12.5
 Xbleed_4 bleed_3 vss     vss       sky130_fd_pr__res_high_po  w=0.35 l=12.5
 
 * -----------------------------------------------------------------------------
-* Gate driver
+* Mid-gain branch
 * -----------------------------------------------------------------------------
+* The branch is kept resistive at 2.44 GHz, because a capacitive shunt detunes
+* the tank and tilts the gain across the band instead of lowering it. It comes
+* to 142 - j43 ohm at tt, which gives 6.5 to 7 dB of step at rf. A 215 ohm
+* branch gave only 5.3 dB, because the rf node is not a plain R_HG.
+
+* one unit, 1.5 pF, -j43 ohm at 2.44 GHz
+Xcmid    rf       mid_cap          sky130_fd_pr__cap_mim_m3_1 w=27   l=27
+
+* 106 ohm, most of the branch, so that the switch spread moves the step little
+Xrmid    mid_cap  mid_drain vss    sky130_fd_pr__res_high_po  w=5.73 l=0.6
+
+* R_on about 36 ohm at tt and 55 ohm at ss_hot, 0.5 dB of step between them
+Xmid     mid_drain mid_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* Bleed to vss, as for Msw. It holds the MIM's bottom plate through Xrmid, so
+* no change to mid gain after enable pulls rf down.
+Xbmid_1  mid_drain mbleed_1 vss    sky130_fd_pr__res_high_po  w=0.35 l=12.5
+Xbmid_2  mbleed_1  mbleed_2 vss    sky130_fd_pr__res_high_po  w=0.35 l=12.5
+Xbmid_3  mbleed_2  mbleed_3 vss    sky130_fd_pr__res_high_po  w=0.35 l=12.5
+Xbmid_4  mbleed_3  vss      vss    sky130_fd_pr__res_high_po  w=0.35 l=12.5
+
+* -----------------------------------------------------------------------------
+* Gate drivers
+* -----------------------------------------------------------------------------
+* Msw follows low_gain through two inverters
 Xin_n    mode_n low_gain vss vss   sky130_fd_pr__nfet_01v8    w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 Xin_p    mode_n low_gain vdd vdd   sky130_fd_pr__pfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 Xdrv_n   gate   mode_n   vss vss   sky130_fd_pr__nfet_01v8    w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 Xdrv_p   gate   mode_n   vdd vdd   sky130_fd_pr__pfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+
+* The mid switch is on for mid_gain and not low_gain, so a low-gain pin keeps
+* exactly the shunt that it had without the mid branch.
+Xmi_n    mid_n    mid_gain vss vss sky130_fd_pr__nfet_01v8    w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+Xmi_p    mid_n    mid_gain vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* NOR of low_gain and mid_n
+Xnor_na  mid_gate low_gain vss vss sky130_fd_pr__nfet_01v8    w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+Xnor_nb  mid_gate mid_n    vss vss sky130_fd_pr__nfet_01v8    w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+Xnor_pa  nor_mid  low_gain vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+Xnor_pb  mid_gate mid_n    nor_mid vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 .ends gain_switch

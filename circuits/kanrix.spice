@@ -28,7 +28,7 @@ Xbias   enable iref_lna vbn vbp vrfb vlo vcm vdd vss  bias
 * -----------------------------------------------------------------------------
 * All four LO-gate bias ports join vlo here. They are separate core ports so
 * that a static LO can be applied to the core alone.
-Xcore   lna_out vrfb vbn vbp vlo vlo vlo vlo lo_ip lo_in lo_qp lo_qn low_gain
+Xcore   lna_out vrfb vbn vbp vlo vlo vlo vlo lo_ip lo_in lo_qp lo_qn low_gain mid_gain
 +       mix_ip mix_in mix_qp mix_qn vdd vss  core
 
 * -----------------------------------------------------------------------------

@@ -261,11 +261,12 @@ vbias_bn   vbn      0        {vbn_op}
 vbias_bp   vbp      0        {vbp_op}
 vbias_cm   vcm      0        {vcm_op}
 vmode      low_gain 0        {lg*vdd}
+vmid       mid_gain 0        0
 vbias_ip   vlo_ip   0        {vlo_op + lo_state*lo_offset}
 vbias_in   vlo_in   0        {vlo_op - lo_state*lo_offset}
 vbias_qp   vlo_qp   0        {vlo_op + lo_state*lo_offset}
 vbias_qn   vlo_qn   0        {vlo_op - lo_state*lo_offset}
-xcore   lna_out vrfb vbn vbp vlo_ip vlo_in vlo_qp vlo_qn lo_ip lo_in lo_qp lo_qn low_gain
+xcore   lna_out vrfb vbn vbp vlo_ip vlo_in vlo_qp vlo_qn lo_ip lo_in lo_qp lo_qn low_gain mid_gain
 +       mix_ip mix_in mix_qp mix_qn vdd 0  core
 """)
 

@@ -37,7 +37,7 @@ IF_HZ = 20e6
 LO_OFFSET_V = 0.3
 
 # nets of the core bench, as named at the top level
-BENCH_NETS = {"vdd", "vss", "lna_out", "vrfb", "vbn", "vbp", "vcm", "low_gain",
+BENCH_NETS = {"vdd", "vss", "lna_out", "vrfb", "vbn", "vbp", "vcm", "low_gain", "mid_gain",
               "lo_ip", "lo_in", "lo_qp", "lo_qn", "mix_ip", "mix_in", "mix_qp", "mix_qn",
               "if_ip", "if_in", "if_qp", "if_qn"}
 LOADED_NETS = {"lna_out", "mix_ip", "mix_in", "mix_qp", "mix_qn"}
@@ -83,6 +83,8 @@ venable enraw    0        {vdd}
 renable enraw    enable   1k
 vlg     lgraw    0        0
 rlg     lgraw    low_gain 1k
+vmg     mgraw    0        0
+rmg     mgraw    mid_gain 1k
 vloip   loipraw  0        0
 vloin   loinraw  0        0
 vloqp   loqpraw  0        0
@@ -150,6 +152,7 @@ vbn     vbn      0        {vbn_op}
 vbp     vbp      0        {vbp_op}
 vcm     vcm      0        {vcm_op}
 vlg     low_gain 0        0
+vmg     mid_gain 0        0
 
 * -----------------------------------------------------------------------------
 * Static LO, with the LO pins held behind 50 ohm
@@ -173,7 +176,7 @@ ilna    0        lna_out  dc 0 ac 1m
 * -----------------------------------------------------------------------------
 * Core and its loads at the top level
 * -----------------------------------------------------------------------------
-xcore   lna_out vrfb vbn vbp vlo_ip vlo_in vlo_qp vlo_qn lo_ip lo_in lo_qp lo_qn low_gain
+xcore   lna_out vrfb vbn vbp vlo_ip vlo_in vlo_qp vlo_qn lo_ip lo_in lo_qp lo_qn low_gain mid_gain
 +       mix_ip mix_in mix_qp mix_qn vdd 0  core
 $loads
 
