@@ -19,13 +19,16 @@ from mixer import draw_mixer  # noqa: E402
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 DEVICES = {
     "core_msw":   ("sky130_fd_pr__nfet_01v8_lvt",    {"w": 5, "l": 0.15, "nf": 6}),
+    "core_mid":   ("sky130_fd_pr__nfet_01v8_lvt",    {"w": 5, "l": 0.15, "nf": 4}),
     "core_nfet":  ("sky130_fd_pr__nfet_01v8",        {"w": 1, "l": 0.15, "nf": 1, "topc": 1, "botc": 0}),
     "core_pfet":  ("sky130_fd_pr__pfet_01v8",        {"w": 2, "l": 0.15, "nf": 1, "topc": 0, "botc": 1}),
     "core_rb":    ("sky130_fd_pr__res_high_po_2p85", {"w": 2.85, "l": 2.7}),
+    "core_rmid":  ("sky130_fd_pr__res_high_po_5p73", {"w": 5.73, "l": 0.6}),
     "core_bleed": ("sky130_fd_pr__res_high_po_0p35", {"w": 0.35, "l": 12.5, "nx": 4}),
     "core_cc":    (MIM, {"w": 27, "l": 27, "nx": 2, "ny": 1}),
     "core_csw":   (MIM, {"w": 27, "l": 27, "nx": 2, "ny": 2}),
     "core_dec":   (MIM, {"w": 27, "l": 27, "nx": 1, "ny": 3}),
+    "core_cmid":  (MIM, {"w": 27, "l": 27, "nx": 1, "ny": 1}),
 }
 
 
@@ -92,8 +95,11 @@ INVERTER_PITCH = 1.58
 PFET_RISE = 3.6
 
 
-def draw_inverter(cell, devices, x, y):
-    """One inverter, nfet centred on (x, y); returns its met1 pin boxes."""
+def draw_inverter(cell, devices, x, y, supply=True, output=True):
+    """One inverter, nfet centred on (x, y); returns its met1 pin boxes.
+
+    Without supply the pfet source stays open, and without output the two
+    drains stay apart, so that two of them make a NOR gate."""
     nfet = Placed(cell, devices["core_nfet"], x, y)
     pfet = Placed(cell, devices["core_pfet"], x, y + PFET_RISE)
     n_source, n_gate, n_drain = nfet.shapes("met1")
@@ -103,22 +109,28 @@ def draw_inverter(cell, devices, x, y):
 
     # gate, drains and sources
     metal(cell, "met1", (x - 0.145, n_gate[1], x + 0.145, p_gate[3]))
-    output = (x + 0.29, n_drain[1], x + 0.6, p_drain[3])
-    metal(cell, "met1", output)
-    ground = (x - 0.6, n_ring[1] - 0.35, x - 0.29, n_source[3])
-    metal(cell, "met1", ground)
-    supply = (x - 0.6, p_source[1], x - 0.29, p_ring[3] + 0.9)
-    metal(cell, "met1", supply)
+    pins = {"n_drain": (x + 0.105, n_drain[1], x + 0.335, n_drain[3]),
+            "p_drain": (x + 0.105, p_drain[1], x + 0.335, p_drain[3]),
+            "p_source": (x - 0.335, p_source[1], x - 0.105, p_source[3])}
+    if output:
+        pins["output"] = (x + 0.29, n_drain[1], x + 0.6, p_drain[3])
+        metal(cell, "met1", pins["output"])
+    pins["ground"] = (x - 0.6, n_ring[1] - 0.35, x - 0.29, n_source[3])
+    metal(cell, "met1", pins["ground"])
+    ties = [(x - 0.6, n_ring[1] - 0.35, x - 0.29, n_ring[1] + 0.17)]
+    if supply:
+        pins["supply"] = (x - 0.6, p_source[1], x - 0.29, p_ring[3] + 0.9)
+        metal(cell, "met1", pins["supply"])
+        ties.append((x - 0.6, p_ring[3] - 0.17, x - 0.29, p_ring[3] + 0.35))
 
     # guard rings to vss and vdd
-    for box in ((x - 0.6, n_ring[1] - 0.35, x - 0.29, n_ring[1] + 0.17),
-                (x - 0.6, p_ring[3] - 0.17, x - 0.29, p_ring[3] + 0.35)):
+    for box in ties:
         kit.rect(cell, "li", *box)
         kit.cut_array(cell, "li", "met1", *box)
 
     middle = (n_source[3] + p_source[1]) / 2
-    return {"input": (x - 0.145, middle - 0.15, x + 0.145, middle + 0.15), "output": output,
-            "ground": ground, "supply": supply}
+    pins["input"] = (x - 0.145, middle - 0.15, x + 0.145, middle + 0.15)
+    return pins
 
 
 def draw_driver(cell, devices, x, y):
@@ -136,13 +148,53 @@ def draw_driver(cell, devices, x, y):
             "vss": [first["ground"], second["ground"]]}
 
 
+def draw_decoder(cell, devices, x, y):
+    """mid_gain to mid_n, then NOR(mid_n, low_gain) to mid_gate; returns the pin boxes.
+
+    The inverter sits at x, the NOR's mid_n half one pitch right and its
+    low_gain half two pitches right."""
+    inverter = draw_inverter(cell, devices, x, y)
+    lower = draw_inverter(cell, devices, x + INVERTER_PITCH, y, supply=False)
+    upper = draw_inverter(cell, devices, x + 2 * INVERTER_PITCH, y, output=False)
+
+    # mid_n to the NOR's first input
+    band = lower["input"]
+    metal(cell, "met1", (inverter["output"][0], band[1], band[2], band[3]))
+
+    # The pfets in series and the nfet drain of the low_gain half are joined
+    # on met2, because the gate and source columns between them are on met1.
+    p_row = upper["p_drain"][1]
+    n_row = upper["n_drain"][1]
+    jumpers = (((upper["p_drain"][0], p_row + 0.32, upper["p_drain"][0] + 0.395, p_row + 0.72),
+                (lower["p_source"][2] - 0.395, p_row + 0.32, lower["p_source"][2], p_row + 0.72)),
+               ((upper["n_drain"][0], n_row + 0.255, upper["n_drain"][0] + 0.395, n_row + 0.655),
+                (lower["output"][0], n_row + 0.255, lower["output"][0] + 0.4, n_row + 0.655)))
+    for right, left in jumpers:
+        for landing in (right, left):
+            metal(cell, "met1", landing)
+            kit.cut_array(cell, "met1", "met2", *landing)
+        metal(cell, "met2", (left[0], left[1], right[2], right[3]))
+
+    # vdd through a via at the top of each supply column
+    supplies = []
+    for pins in (inverter, upper):
+        column = pins["supply"]
+        landing = (column[0] - 0.09, column[3] - 0.6, column[2], column[3])
+        metal(cell, "met1", landing)
+        kit.cut_array(cell, "met1", "met2", *landing)
+        supplies.append(landing)
+
+    return {"mid_gain": inverter["input"], "low_gain": upper["input"], "output": lower["output"],
+            "vdd": supplies, "vss": [inverter["ground"], lower["ground"], upper["ground"]]}
+
+
 # =============================================================================
 # Shunt switch and bleed
 # =============================================================================
 
-def draw_switch(cell, devices, x, y):
-    """Msw centred on (x, y), gates joined on the left; returns the pin boxes."""
-    switch = Placed(cell, devices["core_msw"], x, y)
+def draw_switch(cell, device, x, y):
+    """A shunt switch centred on (x, y), gates joined on the left; returns the pin boxes."""
+    switch = Placed(cell, device, x, y)
     metal1 = switch.shapes("met1")
     strips = [box for box in metal1 if box[3] - box[1] > 1]
     top_pads = [box for box in metal1 if box[1] > y + 2]
@@ -201,16 +253,19 @@ def draw_bleed(cell, devices, left_edge, y):
     return {"shunt": via, "vss": ground}
 
 
-def draw_bias_resistor(cell, devices, x, y):
-    """R_B lying along x, centred on (x, y); returns its rf (left) and vrfb (right) pads."""
-    resistor = Placed(cell, devices["core_rb"], x, y, rotation=90)
+def draw_resistor(cell, device, x, y, tie_on_top=False):
+    """A poly resistor lying along x, centred on (x, y); returns its left and right pads."""
+    resistor = Placed(cell, device, x, y, rotation=90)
     left, right = sorted(resistor.shapes("met1"))
     ring = resistor.extent("li")
 
-    # guard ring tie on the lower ring strip
-    tie = (x - 1.0, ring[1] - 0.35, x + 1.0, ring[1] + 0.17)
+    # guard ring tie on the lower or upper ring strip
+    if tie_on_top:
+        tie = (x - 1.0, ring[3] - 0.17, x + 1.0, ring[3] + 0.35)
+    else:
+        tie = (x - 1.0, ring[1] - 0.35, x + 1.0, ring[1] + 0.17)
     contact(cell, "li", "met1", tie)
-    return {"rf": left, "vrfb": right, "tie": tie}
+    return {"left": left, "right": right, "tie": tie}
 
 
 # =============================================================================
@@ -241,8 +296,11 @@ def draw_mim(cell, device, x, y, mirror=False):
 HALF = 34.5
 RF_TRACK = (1.0, 2.0)       # met4
 VRFB_TRACK = (2.6, 3.2)     # met2
-SUPPLY_TRACK = (3.8, 4.4)   # met2, vdd on the left, vss and vdd on the right
+SUPPLY_TRACK = (3.8, 4.4)   # met2, vdd on the left, vss on the right
+OUTER_TRACK = (0.3, 0.8)    # met2, vdd on the right
+EDGE_VIA = (0.2, 0.8)       # vrfb pin via beside the mixer edge
 DECOUPLING_GAP = 1.5        # met3 of the decoupling to the mixer edge
+MID_CAP_X = -15.93          # mid-gain MIM unit, its strip 0.4 um left of Csw's
 
 # horizontal lanes above the mixers and the centre column, bottom to top
 CHANNEL = {"vdd": "met3", "vrfb": "met3", "vbn": "met3", "vbp": "met3", "lna_out": "met4"}
@@ -296,7 +354,7 @@ def draw_core(library, folder):
     switch_x = -4.0
     first_x = switch_x - 3.62 - INVERTER_PITCH
     driver = draw_driver(cell, devices, first_x, rail + 2.0)
-    switch = draw_switch(cell, devices, switch_x, rail + 4.0)
+    switch = draw_switch(cell, devices["core_msw"], switch_x, rail + 4.0)
     bleed = draw_bleed(cell, devices, switch["implant"][2] + 0.4, rail + 4.0)
 
     for box in driver["vss"] + [switch["tie"], bleed["vss"]]:
@@ -315,6 +373,76 @@ def draw_core(library, folder):
     metal(cell, "met2", low_gain)
 
     # -------------------------------------------------------------------------
+    # Decoder and the mid-gain branch
+    # -------------------------------------------------------------------------
+    # The decoder sits left of the driver with a gap that keeps the nwells
+    # apart. The mid switch, its bleed and R_mid lie right of the centre line
+    # above the Msw row, and the branch's MIM unit left of it under Csw.
+    decoder_x = first_x - 3.7 - 2 * INVERTER_PITCH
+    decoder = draw_decoder(cell, devices, decoder_x, rail + 2.0)
+    for box in decoder["vss"]:
+        metal(cell, "met1", (box[0], vss_rail[1], box[2], box[3]))
+    metal(cell, "met1", (decoder["low_gain"][0], band[1], first_x - 1.6, band[3]))
+
+    # mid_gain down to the bottom edge
+    pin = decoder["mid_gain"]
+    metal(cell, "met1", (decoder_x - 2.0, pin[1], pin[2], pin[3]))
+    contact(cell, "met1", "met2", (decoder_x - 2.0, pin[1] - 0.1, decoder_x - 1.5, pin[3] + 0.1))
+    mid_gain = (decoder_x - 2.0, 0.0, decoder_x - 1.5, pin[3] + 0.1)
+    metal(cell, "met2", mid_gain)
+
+    # mid switch and bleed, joined on the drain bar as Msw is
+    mid_x, mid_y = 2.5, rail + 15.5
+    middle = draw_switch(cell, devices["core_mid"], mid_x, mid_y)
+    mid_bleed = draw_bleed(cell, devices, middle["implant"][2] + 0.4, mid_y)
+    mid_drain = middle["drain"]
+    metal(cell, "met2", (mid_drain[0], mid_drain[1], mid_bleed["shunt"][2], mid_drain[3]))
+    contact(cell, "met1", "met2", mid_bleed["shunt"])
+
+    # sources, guard ring and bleed end out to the vss track on the right
+    vss_track = side(SUPPLY_TRACK, 1)[1]
+    source = middle["source"]
+    metal(cell, "met2", (source[0], source[1], vss_track, source[3]))
+    tie = middle["tie"]
+    kit.cut_array(cell, "met1", "met2", *tie)
+    metal(cell, "met2", (tie[0], tie[1], tie[2], source[3]))
+    end = mid_bleed["vss"]
+    kit.cut_array(cell, "met1", "met2", end[0], max(end[1], source[1]), end[2], min(end[3], source[3]))
+
+    # mid_gate up from the decoder and across above the Msw row
+    output = decoder["output"]
+    gate_y = rail + 10.5
+    metal(cell, "met1", (output[0], output[1], output[2], gate_y + 0.4))
+    joint = middle["gate"]
+    metal(cell, "met1", (output[0], gate_y, joint[2], gate_y + 0.4))
+    metal(cell, "met1", (joint[0], gate_y, joint[2], joint[1] + 0.1))
+
+    # R_mid above the switch, mid_drain on its right pad
+    mid_resistor = draw_resistor(cell, devices["core_rmid"], mid_x + 1.5, middle["implant"][3] + 4.04, tie_on_top=True)
+    pad = mid_resistor["right"]
+    metal(cell, "met2", (pad[0] + 0.2, mid_drain[1], pad[2] - 0.2, pad[1] + 0.8))
+    kit.cut_array(cell, "met1", "met2", pad[0] + 0.2, pad[1], pad[2] - 0.2, pad[1] + 0.8)
+    tie = mid_resistor["tie"]
+    kit.cut_array(cell, "met1", "met2", *tie)
+    metal(cell, "met2", (tie[0], tie[1], vss_track, tie[3]))
+
+    # The MIM unit's bottom plate (mid_cap) comes down its strip to met2 and
+    # reaches R_mid's left pad beside the switch.
+    # Its via stack sits 1.2 um below the plate and clear of the shunt bar.
+    mid_cap = draw_mim(cell, devices["core_cmid"], MID_CAP_X, rail + 13.1 + 13.7)
+    strip = mid_cap["strips"][0]
+    stack = (switch_x - 2.0, rail + 11.3, switch_x - 1.0, rail + 11.8)
+    kit.via_stack(cell, "met2", "met4", *stack)
+    metal(cell, "met4", (stack[0], stack[1], strip[2], stack[3]))
+    metal(cell, "met4", (strip[0], stack[1], strip[2], strip[1] + 0.1))
+    pad = mid_resistor["left"]
+    column = (-0.5, stack[1], 0.0, pad[1] + 1.5)
+    metal(cell, "met2", (stack[0], stack[1], column[2], stack[1] + 0.5))
+    metal(cell, "met2", column)
+    metal(cell, "met2", (column[0], pad[1] + 0.7, pad[2] - 0.2, pad[1] + 1.5))
+    kit.cut_array(cell, "met1", "met2", pad[0] + 0.2, pad[1] + 0.7, pad[2] - 0.2, pad[1] + 1.5)
+
+    # -------------------------------------------------------------------------
     # Csw and the shunt node
     # -------------------------------------------------------------------------
     drain = switch["drain"]
@@ -325,18 +453,23 @@ def draw_core(library, folder):
     metal(cell, "met2", (switch_x - 0.6, drain[1], switch_x + 0.6, shunt_y + 1.0))
     kit.via_stack(cell, "met2", "met4", switch_x - 0.6, shunt_y, switch_x + 0.6, shunt_y + 1.0)
 
-    csw = draw_mim(cell, devices["core_csw"], 0.0, rail + 40.5)
+    csw = draw_mim(cell, devices["core_csw"], 0.0, mid_cap["met3"][3] + 1.2 + 28.0)
     for strip in csw["strips"]:
         metal(cell, "met4", (strip[0], shunt_y + 0.5, strip[2], strip[1] + 0.1))
     metal(cell, "met4", (switch_x - 0.6, shunt_y, max(strip[2] for strip in csw["strips"]), shunt_y + 1.0))
+
+    # the unit's top plate on rf, through Csw's lower strap above it
+    plate = mid_cap["plates"][0]
+    strap = min((box for box in csw["straps"] if box[1] < csw["met3"][1]), key=lambda box: box[0])
+    metal(cell, "met4", (strap[0], plate[3] - 0.1, strap[2], strap[1] + 0.1))
 
     # -------------------------------------------------------------------------
     # R_B and the rf node
     # -------------------------------------------------------------------------
     # R_B's met3 stays 1.2 um clear of both arrays' bottom plates.
     resistor_y = csw["met3"][3] + 2.705
-    resistor = draw_bias_resistor(cell, devices, 0.0, resistor_y)
-    kit.via_stack(cell, "met1", "met4", *resistor["rf"])
+    resistor = draw_resistor(cell, devices["core_rb"], 0.0, resistor_y)
+    kit.via_stack(cell, "met1", "met4", *resistor["left"])
 
     rf_bar = (-HALF + RF_TRACK[0], resistor_y + 0.9, HALF - RF_TRACK[0], resistor_y + 1.9)
     metal(cell, "met4", rf_bar)
@@ -401,17 +534,21 @@ def draw_core(library, folder):
         metal(cell, "met4", (stub[0], stub[3] - 0.1, stub[2], y1))
         kit.via_stack(cell, "met3", "met4", stub[0], y0, stub[2], y1)
 
-    pad = resistor["vrfb"]
+    pad = resistor["right"]
     kit.via_stack(cell, "met1", "met2", *pad)
     link = (pad[0], pad[1], side(VRFB_TRACK, 1)[1], pad[1] + 0.9)
     metal(cell, "met2", link)
 
     for sign, name in ((-1, "i"), (1, "q")):
+        # The pin's met3 stops at the mixer edge and met2 crosses the gap,
+        # because the mid-gain MIM must stay 1.34 um from other met3.
         layer, pin = pins[(name, "vrfb")]
         x0, x1 = side(VRFB_TRACK, sign)
-        metal(cell, layer, (min(x0, pin[0]), pin[1], max(x1, pin[2]), pin[3]))
+        v0, v1 = side(EDGE_VIA, sign)
+        metal(cell, layer, (min(v0, pin[0]), pin[1], max(v1, pin[2]), pin[3]))
         if layer != "met2":
-            kit.via_stack(cell, "met2", layer, x0, pin[1], x1, pin[3])
+            kit.via_stack(cell, "met2", layer, v0, pin[1], v1, pin[3])
+        metal(cell, "met2", (min(v0, x0), pin[1], max(v1, x1), pin[3]))
         low = min(pin[1], link[1]) if sign > 0 else pin[1]
         metal(cell, "met2", (x0, low, x1, y1))
         kit.via_stack(cell, "met2", "met3", x0, y0, x1, y1)
@@ -424,12 +561,13 @@ def draw_core(library, folder):
     metal(cell, "met2", (x0, vss_rail[1], x1, tie[3]))
     kit.cut_array(cell, "met1", "met2", x0, vss_rail[1], x1, vss_rail[3])
 
-    # vdd: the driver, both mixer rails and the lane
+    # vdd: the driver, both mixer rails and the lane. On the right it takes the
+    # outer track, because the vss track runs up past the mixer's vdd rail to R_B.
     layer, y0, y1 = lanes["vdd"]
-    metal(cell, "met3", (-edge, y0, side(SUPPLY_TRACK, 1)[1], y1))
+    metal(cell, "met3", (-edge, y0, side(OUTER_TRACK, 1)[1], y1))
     strap = driver["vdd"]
     for sign in (-1, 1):
-        x0, x1 = side(SUPPLY_TRACK, sign)
+        x0, x1 = side(SUPPLY_TRACK if sign < 0 else OUTER_TRACK, sign)
         low = strap[1] if sign < 0 else vdd_rail[1]
         metal(cell, "met2", (x0, low, x1, y1))
         kit.via_stack(cell, "met2", "met3", x0, y0, x1, y1)
@@ -473,6 +611,7 @@ def draw_core(library, folder):
         layer, y0, y1 = lanes[net]
         ports[net] = (layer, (-edge, y0, -edge + 1.0, y1))
     ports["low_gain"] = ("met2", (low_gain[0], 0.0, low_gain[2], 0.5))
+    ports["mid_gain"] = ("met2", (mid_gain[0], 0.0, mid_gain[2], 0.5))
     ports["vss"] = ("met1", (-edge, vss_rail[1], -edge + 1.0, vss_rail[3]))
     for name, (layer, box) in ports.items():
         metal(cell, layer, box)
