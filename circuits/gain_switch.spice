@@ -40,16 +40,17 @@ Xbleed_4 bleed_3 vss     vss       sky130_fd_pr__res_high_po  w=0.35 l=12.5
 * -----------------------------------------------------------------------------
 * The branch is kept resistive at 2.44 GHz, because a capacitive shunt detunes
 * the tank and tilts the gain across the band instead of lowering it. It comes
-* to 142 - j43 ohm at tt, which gives 6.5 to 7 dB of step at rf. A 215 ohm
-* branch gave only 5.3 dB, because the rf node is not a plain R_HG.
+* to about 205 - j43 ohm at tt against R_HG of 260 to 290 ohm, which gives near
+* 7 dB of step with the core extracted. The schematic alone shows about 1.8 dB
+* less, because its tank is tuned for the extracted capacitance on rf.
 
 * one unit, 1.5 pF, -j43 ohm at 2.44 GHz
 Xcmid    rf       mid_cap          sky130_fd_pr__cap_mim_m3_1 w=27   l=27
 
-* 106 ohm, most of the branch, so that the switch spread moves the step little
-Xrmid    mid_cap  mid_drain vss    sky130_fd_pr__res_high_po  w=5.73 l=0.6
+* 175 ohm, most of the branch, so that the switch spread moves the step little
+Xrmid    mid_cap  mid_drain vss    sky130_fd_pr__res_high_po  w=5.73 l=1.85
 
-* R_on about 36 ohm at tt and 55 ohm at ss_hot, 0.5 dB of step between them
+* R_on 30 ohm at tt, 55 ohm at ss_hot and 19 ohm at ff_cold
 Xmid     mid_drain mid_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * Bleed to vss, as for Msw. It holds the MIM's bottom plate through Xrmid, so

@@ -23,7 +23,7 @@ DEVICES = {
     "core_nfet":  ("sky130_fd_pr__nfet_01v8",        {"w": 1, "l": 0.15, "nf": 1, "topc": 1, "botc": 0}),
     "core_pfet":  ("sky130_fd_pr__pfet_01v8",        {"w": 2, "l": 0.15, "nf": 1, "topc": 0, "botc": 1}),
     "core_rb":    ("sky130_fd_pr__res_high_po_2p85", {"w": 2.85, "l": 2.7}),
-    "core_rmid":  ("sky130_fd_pr__res_high_po_5p73", {"w": 5.73, "l": 0.6}),
+    "core_rmid":  ("sky130_fd_pr__res_high_po_5p73", {"w": 5.73, "l": 1.85}),
     "core_bleed": ("sky130_fd_pr__res_high_po_0p35", {"w": 0.35, "l": 12.5, "nx": 4}),
     "core_cc":    (MIM, {"w": 27, "l": 27, "nx": 2, "ny": 1}),
     "core_csw":   (MIM, {"w": 27, "l": 27, "nx": 2, "ny": 2}),
