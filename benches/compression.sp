@@ -1,6 +1,6 @@
-Kanrix low-gain compression from -50 to -34 dBm
+Kanrix low- and mid-gain compression
 * =============================================================================
-* compression.sp     low-gain conversion gain at two RF levels
+* compression.sp     low- and mid-gain conversion gain at two RF levels each
 * =============================================================================
 
 .include ../circuits/kanrix.spice
@@ -22,5 +22,20 @@ reset
 tran 10p 250n 0 10p
 linearize
 wrdata compression_34.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd) v(xdut.xcore.rf)
+
+* mid-gain mode
+alterparam lg=0
+alterparam mg=1
+alterparam rf_dbm=-50
+reset
+tran 10p 250n 0 10p
+linearize
+wrdata compression_mg_50.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd) v(xdut.xcore.rf)
+
+alterparam rf_dbm=-30
+reset
+tran 10p 250n 0 10p
+linearize
+wrdata compression_mg_30.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd) v(xdut.xcore.rf)
 .endc
 .end

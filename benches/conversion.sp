@@ -1,6 +1,6 @@
 Kanrix conversion gain, gain step, quadrature and power
 * =============================================================================
-* conversion.sp      conversion gain in both modes at -60 dBm
+* conversion.sp      conversion gain in the three modes at -60 dBm
 * =============================================================================
 
 .include ../circuits/kanrix.spice
@@ -21,5 +21,13 @@ reset
 tran 10p 250n 0 10p
 linearize
 wrdata conversion_lg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
+
+* mid-gain mode
+alterparam lg=0
+alterparam mg=1
+reset
+tran 10p 250n 0 10p
+linearize
+wrdata conversion_mg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 .endc
 .end

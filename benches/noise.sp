@@ -1,6 +1,6 @@
 Kanrix LNA noise figure into the mixer load
 * =============================================================================
-* noise.sp           LNA noise figure at 2.44 GHz, both modes
+* noise.sp           LNA noise figure at 2.44 GHz, three modes
 * =============================================================================
 
 .include ../circuits/kanrix.spice
@@ -26,5 +26,14 @@ noise v(xdut.xcore.rf) vrf lin 2 2.44G 2.45G
 setplot previous
 let nf_lg = 10*log10(1 + inoise_spectrum[0]^2/source_density)
 echo "nf_lg_db = $&nf_lg"
+
+* mid-gain mode
+alterparam lg=0
+alterparam mg=1
+reset
+noise v(xdut.xcore.rf) vrf lin 2 2.44G 2.45G
+setplot previous
+let nf_mg = 10*log10(1 + inoise_spectrum[0]^2/source_density)
+echo "nf_mg_db = $&nf_mg"
 .endc
 .end

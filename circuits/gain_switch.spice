@@ -69,7 +69,6 @@ Xin_p    mode_n low_gain vdd vdd   sky130_fd_pr__pfet_01v8    w=2    l=0.15 nf=1
 Xdrv_n   gate   mode_n   vss vss   sky130_fd_pr__nfet_01v8    w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 Xdrv_p   gate   mode_n   vdd vdd   sky130_fd_pr__pfet_01v8    w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
-
 * The mid switch is on for mid_gain and not low_gain, so a low-gain pin keeps
 * exactly the shunt that it had without the mid branch.
 Xmi_n    mid_n    mid_gain vss vss sky130_fd_pr__nfet_01v8    w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58

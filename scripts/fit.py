@@ -40,6 +40,9 @@ MODE_START_S = 2.02e-6
 # IF response droop, the 60 MHz gain against the 20 MHz one
 DROOP_MHZ = (20, 60)
 
+# window of the mid-gain step, by which the worse of I and Q is picked
+MID_STEP_DB = (5.0, 10.0)
+
 # vectors written by the decks, each after its own time column
 COLUMNS = ("rfin", "if_ip", "if_in", "if_qp", "if_qn", "isupply")
 
@@ -143,6 +146,13 @@ def worst_by_magnitude(values):
     return max(values, key=abs)
 
 
+def worst_in_window(values, low, high):
+    """The value nearest to either edge of [low, high], or furthest outside it; on a tie the first."""
+    if not low < high:
+        raise FitError(f"window {low:g} to {high:g} is empty")
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
 # =============================================================================
 # Benches
 # =============================================================================
@@ -155,9 +165,11 @@ def window(wave):
 def conversion(folder):
     high = read_wave(os.path.join(folder, "conversion_hg.txt"))
     low = read_wave(os.path.join(folder, "conversion_lg.txt"))
+    mid = read_wave(os.path.join(folder, "conversion_mg.txt"))
     start, stop = window(high)
     gains_high, lead, rf_amplitude = channel_gains(high, start, stop)
     gains_low, _, _ = channel_gains(low, *window(low))
+    gains_mid, _, _ = channel_gains(mid, *window(mid))
 
     supply = abs(mean_over(high, "isupply", start, stop))
     try:
@@ -170,9 +182,13 @@ def conversion(folder):
         figures[f"gain_hg_{name}_db"] = db(gains_high[name])
         figures[f"gain_lg_{name}_db"] = db(gains_low[name])
         figures[f"step_{name}_db"] = figures[f"gain_hg_{name}_db"] - figures[f"gain_lg_{name}_db"]
+        figures[f"gain_mg_{name}_db"] = db(gains_mid[name])
+        figures[f"mg_step_{name}_db"] = figures[f"gain_hg_{name}_db"] - figures[f"gain_mg_{name}_db"]
     figures["gain_hg_db"] = min(figures["gain_hg_i_db"], figures["gain_hg_q_db"])
     figures["gain_lg_db"] = min(figures["gain_lg_i_db"], figures["gain_lg_q_db"])
     figures["step_db"] = min(figures["step_i_db"], figures["step_q_db"])
+    figures["gain_mg_db"] = min(figures["gain_mg_i_db"], figures["gain_mg_q_db"])
+    figures["mg_step_db"] = worst_in_window([figures["mg_step_i_db"], figures["mg_step_q_db"]], *MID_STEP_DB)
     figures["iq_phase_deg"] = lead
     figures["iq_gain_error_db"] = figures["gain_hg_q_db"] - figures["gain_hg_i_db"]
     figures["rf_port_mv"] = 1e3 * rf_amplitude
@@ -193,6 +209,19 @@ def compression(folder):
         figures[f"gain_34_{name}_db"] = db(gains_large[name])
         figures[f"delta_{name}_db"] = figures[f"gain_34_{name}_db"] - figures[f"gain_50_{name}_db"]
     figures["delta_db"] = worst_by_magnitude([figures["delta_i_db"], figures["delta_q_db"]])
+
+    # mid gain at -50 and -30 dBm
+    small = read_wave(os.path.join(folder, "compression_mg_50.txt"), columns)
+    large = read_wave(os.path.join(folder, "compression_mg_30.txt"), columns)
+    gains_small, _, _ = channel_gains(small, *window(small))
+    gains_large, _, _ = channel_gains(large, *window(large))
+    swing, _, _ = fit_tone(large["time"], large["rf_node"], RF_HZ, *window(large))
+    figures["rf_swing_mg_30_mv"] = 1e3 * swing
+    for name in ("i", "q"):
+        figures[f"gain_mg_50_{name}_db"] = db(gains_small[name])
+        figures[f"gain_mg_30_{name}_db"] = db(gains_large[name])
+        figures[f"mg_delta_{name}_db"] = figures[f"gain_mg_30_{name}_db"] - figures[f"gain_mg_50_{name}_db"]
+    figures["mg_delta_db"] = worst_by_magnitude([figures["mg_delta_i_db"], figures["mg_delta_q_db"]])
     return figures
 
 

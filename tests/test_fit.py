@@ -90,9 +90,10 @@ def test_tone_window_outside_waveform_fails():
 # Benches
 # =============================================================================
 
-def conversion_case(folder, gain_i_hg, gain_q_hg, gain_i_lg, gain_q_lg, lead=90.0):
+def conversion_case(folder, gain_i_hg, gain_q_hg, gain_i_lg, gain_q_lg, lead=90.0, mid=(4.0, 4.0)):
     write_wave(folder / "conversion_hg.txt", 0, 250e-9, 0.632, gain_i_hg, gain_q_hg, lead_deg=lead)
     write_wave(folder / "conversion_lg.txt", 0, 250e-9, 0.632, gain_i_lg, gain_q_lg, lead_deg=lead)
+    write_wave(folder / "conversion_mg.txt", 0, 250e-9, 0.632, mid[0], mid[1], lead_deg=lead)
 
 
 def test_conversion_known_gains(tmp_path):
@@ -125,18 +126,106 @@ def test_conversion_picks_worst_channel(tmp_path, gains):
     assert values["iq_gain_error_db"] == pytest.approx(sign * 20 * math.log10(2.0), abs=0.03)
 
 
+def mid_conversion_steps(folder, step_i_db, step_q_db):
+    conversion_case(folder, 10.0, 10.0, 1.0, 1.0,
+                    mid=(10.0 * 10 ** (-step_i_db / 20), 10.0 * 10 ** (-step_q_db / 20)))
+    return figures(run("conversion", folder).stdout)
+
+
+def test_conversion_mid_gain_known_step(tmp_path):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0, mid=(4.0, 4.0))
+    result = run("conversion", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["gain_mg_db"] == pytest.approx(20 * math.log10(4.0), abs=0.02)
+    assert values["mg_step_db"] == pytest.approx(20 * math.log10(2.5), abs=0.03)
+    assert values["mg_step_i_db"] == pytest.approx(values["mg_step_q_db"], abs=0.01)
+
+
+@pytest.mark.parametrize("steps", [(6.0, 9.5), (9.5, 6.0)])
+def test_conversion_mid_step_nearer_the_edge(tmp_path, steps):
+    values = mid_conversion_steps(tmp_path, *steps)
+    assert values["mg_step_db"] == pytest.approx(9.5, abs=0.03)
+
+
+@pytest.mark.parametrize("steps", [(4.0, 7.0), (7.0, 4.0)])
+def test_conversion_mid_step_outside_the_window(tmp_path, steps):
+    values = mid_conversion_steps(tmp_path, *steps)
+    assert values["mg_step_db"] == pytest.approx(4.0, abs=0.03)
+
+
+@pytest.mark.parametrize("steps", [(6.5, 11.0), (11.0, 6.5)])
+def test_conversion_mid_step_above_the_window(tmp_path, steps):
+    values = mid_conversion_steps(tmp_path, *steps)
+    assert values["mg_step_db"] == pytest.approx(11.0, abs=0.03)
+
+
+def test_window_pick_needs_a_window():
+    with pytest.raises(fit.FitError):
+        fit.worst_in_window([6.0, 7.0], 10.0, 5.0)
+
+
+def test_conversion_without_mid_gain_fails(tmp_path):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
+    (tmp_path / "conversion_mg.txt").unlink()
+    result = run("conversion", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_conversion_garbled_mid_gain_fails(tmp_path):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
+    shutil.copy(os.path.join(CASES, "garbled_wave.txt"), tmp_path / "conversion_mg.txt")
+    result = run("conversion", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def compression_case(folder, low=(1.0, 1.0), mid=(1.0, 1.0), rf_node=True):
+    node = {"rf_node_mv": 2.0} if rf_node else {}
+    write_wave(folder / "compression_50.txt", 0, 250e-9, 2.0, 1.0, 1.0, **node)
+    write_wave(folder / "compression_34.txt", 0, 250e-9, 12.6, low[0], low[1],
+               **({"rf_node_mv": 12.0} if rf_node else {}))
+    write_wave(folder / "compression_mg_50.txt", 0, 250e-9, 2.0, 3.0, 3.0, **node)
+    write_wave(folder / "compression_mg_30.txt", 0, 250e-9, 20.0, 3.0 * mid[0], 3.0 * mid[1],
+               **({"rf_node_mv": 30.0} if rf_node else {}))
+
+
 @pytest.mark.parametrize("order", [(0.89, 1.0), (1.0, 0.89)])
 def test_compression_picks_worst_channel(tmp_path, order):
-    write_wave(tmp_path / "compression_50.txt", 0, 250e-9, 2.0, 1.0, 1.0, rf_node_mv=2.0)
-    write_wave(tmp_path / "compression_34.txt", 0, 250e-9, 12.6, order[0], order[1], rf_node_mv=12.0)
+    compression_case(tmp_path, low=order)
     values = figures(run("compression", tmp_path).stdout)
     assert values["delta_db"] == pytest.approx(20 * math.log10(0.89), abs=0.02)
     assert values["rf_swing_34_mv"] == pytest.approx(12.0, rel=1e-2)
 
 
+@pytest.mark.parametrize("order", [(0.8, 1.05), (1.05, 0.8)])
+def test_compression_mid_gain_picks_worst_channel(tmp_path, order):
+    compression_case(tmp_path, mid=order)
+    values = figures(run("compression", tmp_path).stdout)
+    assert values["mg_delta_db"] == pytest.approx(20 * math.log10(0.8), abs=0.02)
+    assert values["delta_db"] == pytest.approx(0.0, abs=0.02)
+    assert values["rf_swing_mg_30_mv"] == pytest.approx(30.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("order", [(1.2, 0.95), (0.95, 1.2)])
+def test_compression_mid_gain_expansion_counts(tmp_path, order):
+    compression_case(tmp_path, mid=order)
+    values = figures(run("compression", tmp_path).stdout)
+    assert values["mg_delta_db"] == pytest.approx(20 * math.log10(1.2), abs=0.02)
+
+
 def test_compression_without_rf_node_fails(tmp_path):
-    write_wave(tmp_path / "compression_50.txt", 0, 250e-9, 2.0, 1.0, 1.0)
-    write_wave(tmp_path / "compression_34.txt", 0, 250e-9, 12.6, 1.0, 1.0)
+    compression_case(tmp_path, rf_node=False)
+    result = run("compression", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("name", ["compression_mg_50.txt", "compression_mg_30.txt"])
+def test_compression_without_mid_gain_run_fails(tmp_path, name):
+    compression_case(tmp_path)
+    (tmp_path / name).unlink()
     result = run("compression", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
@@ -206,6 +295,7 @@ def test_garbled_file_fails(tmp_path, case):
 def test_truncated_run_fails(tmp_path):
     write_wave(tmp_path / "conversion_hg.txt", 0, 120e-9, 0.632, 10.0, 10.0)
     write_wave(tmp_path / "conversion_lg.txt", 0, 250e-9, 0.632, 1.0, 1.0)
+    write_wave(tmp_path / "conversion_mg.txt", 0, 250e-9, 0.632, 4.0, 4.0)
     result = run("conversion", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
