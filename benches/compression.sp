@@ -31,13 +31,13 @@ alterparam lg=0
 alterparam mg=1
 alterparam rf_dbm=-50
 reset
-tran 10p 250n 0 10p
+tran 25p 250n 0 25p
 linearize
 wrdata compression_mg_50.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd) v(xdut.xcore.rf)
 
 alterparam rf_dbm=-30
 reset
-tran 10p 250n 0 10p
+tran 25p 250n 0 25p
 linearize
 wrdata compression_mg_30.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd) v(xdut.xcore.rf)
 .endc

@@ -29,7 +29,7 @@ wrdata conversion_lg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 alterparam lg=0
 alterparam mg=1
 reset
-tran 10p 250n 0 10p
+tran 18p 250n 0 18p
 linearize
 wrdata conversion_mg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 .endc

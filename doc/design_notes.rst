@@ -209,6 +209,47 @@ headroom and mode benches use the extracted names, and the core's ports
 (the IF nets of the mixers among them) are reached by their names at the
 top level.
 
+4.3 Transient steps
+-------------------
+
+Every transient of the sign-off benches first ran at a 10 ps step. With
+the core extracted, that put the whole sign-off near its CPU budget, so
+each step was chosen again by running the bench at tt at the new step and
+at 10 ps, on the same netlists, and keeping the coarsest step tried whose
+row figures stayed within 0.05 dB of the 10 ps run. The table below holds
+the figures of those runs (``signoff sim signoff/kanrix.toml BENCH
+--corner tt``, extracted core, before the mid-gain branch and the
+fast-settle window were added). ``make steps`` repeats the comparison on
+the current netlists.
+
+===========  ====================  =========  =========  =========  =========  ==========
+Bench        Figure                10 ps      16 ps      18 ps      20 ps      25 ps
+===========  ====================  =========  =========  =========  =========  ==========
+conversion   gain_hg_db            25.880     25.833     25.869     25.913     25.927
+conversion   step_db               21.021     21.049     21.062     21.075     21.114
+conversion   iq_phase_deg          89.923     89.920     89.919     89.918     89.914
+compression  delta_db              -0.0020                                     -0.0016
+enable       gain_delta_db         -0.0535                          -0.0525    -0.0518
+model        gain_error_db         0.1739                           0.1728
+===========  ====================  =========  =========  =========  =========  ==========
+
+The errors do not fall steadily with the step, because the LO period
+(413 ps) and the step set where the switching edges are sampled. At 40 ps
+the conversion step was 0.24 dB high, the enable figure 0.051 dB low
+(-0.1047 dB) and the model's gain error 0.32 dB high, so no bench runs at
+40 ps. The steps kept are 18 ps for the conversion bench, 25 ps for the
+compression, enable and mode benches, and 20 ps for the two transients of
+the model bench. The headroom bench (20 ns) keeps 10 ps. At tt these cut
+the CPU time of a conversion run from 58 to 36 s, a compression run from
+55 to 24 s, the enable bench from 162 to 71 s and the model bench from 64
+to 43 s.
+
+The mode bench holds the RF and the LO at their t = 0 levels until 1.4 us
+(the stimulus parameter t_signal), because the settling after enable needs
+neither. ngspice still bounds the step by tstep for the whole run, so this
+saves only the Newton iterations of the settling phase: 151 against 174 CPU
+seconds at tt, with every figure within 0.002 dB and 0.04 mV.
+
 5 Layout
 ========
 
