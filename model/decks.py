@@ -476,7 +476,7 @@ ilna     vdd      lna_out  dc 0 sin(0 {norton*rf_emf} {f_rf} 0 0 0) ac 1
 .control
 set num_threads=1
 save $vectors
-tran 20p 250n 0 20p
+tran 15p 250n 0 15p
 linearize
 wrdata mixer_tran.txt $vectors
 .endc
@@ -667,7 +667,7 @@ Kanrix model whole front end, high-gain conversion
 .control
 set num_threads=1
 save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
-tran 20p 250n 0 20p
+tran 15p 250n 0 15p
 linearize
 wrdata frontend_hg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 .endc
