@@ -8,7 +8,7 @@
 
 .include ../circuits/kanrix.spice
 
-xbias    enable iref_bias vbn vbp vrfb vlo vcm vdd 0  bias
+xbias    enable iref_bias vbn vbp vrfb vlo vcm vcm_fast window window_b vdd 0  bias
 viref    iref_bias iref_lna 0
 xlna     rfin lna_in gate source lna_pin iref_lna vdd 0  lna
 vlna_out lna_out lna_pin 0
@@ -17,8 +17,8 @@ xls      source  0        coil  l=1.05n
 xld      vdd     lna_out  coil  l=10.4n
 xcore    lna_out vrfb vbn vbp vlo vlo vlo vlo lo_ip lo_in lo_qp lo_qn low_gain
 +        mix_ip mix_in mix_qp mix_qn vdd 0  core
-xhp_i    mix_ip mix_in if_ip if_in vcm 0  highpass
-xhp_q    mix_qp mix_qn if_qp if_qn vcm 0  highpass
+xhp_i    mix_ip mix_in if_ip if_in vcm vcm_fast window window_b 0  highpass
+xhp_q    mix_qp mix_qn if_qp if_qn vcm vcm_fast window window_b 0  highpass
 
 * wire loads of the top level
 cw_rfin      rfin      0  100f
@@ -28,6 +28,9 @@ cw_vbp       vbp       0  35f
 cw_vrfb      vrfb      0  35f
 cw_vlo       vlo       0  35f
 cw_vcm       vcm       0  45f
+cw_vcm_fast  vcm_fast  0  45f
+cw_window    window    0  45f
+cw_window_b  window_b  0  45f
 cw_lo_ip     lo_ip     0  30f
 cw_lo_in     lo_in     0  30f
 cw_lo_qp     lo_qp     0  30f

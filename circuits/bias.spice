@@ -2,7 +2,7 @@
 * bias.spice          constant-gm bias with start-up and replicas
 * =============================================================================
 
-.subckt bias enable iref_lna vbn vbp vrfb vlo vcm vdd vss
+.subckt bias enable iref_lna vbn vbp vrfb vlo vcm vcm_fast window window_b vdd vss
 
 * -----------------------------------------------------------------------------
 * Enable buffer
@@ -94,11 +94,77 @@ xmoffiref iref_lna   disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.4
 * -----------------------------------------------------------------------------
 * Common-mode divider
 * -----------------------------------------------------------------------------
-* 3 uA, never switched off
-xrcmtop   vdd        vcm        vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmbot   vcm        vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+* 3 uA at tt, off at power-down. Each lvt switch sits between its resistor and
+* vcm in its own isolated p-well with the body on its source, so both legs drop
+* the same and vcm stays at the resistor ratio.
+xrcmtop   vdd        cm_top     vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xmcmtop   cm_top     enable_int vcm        vcm  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
+xmcmbot   vcm        enable_int cm_bot  cm_bot  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
+xrcmbot   cm_bot     vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=300
 * 0.8 pF, 1.3 MHz with the 150 kohm source
 xccm      vcm        vss                        sky130_fd_pr__cap_mim_m3_1 w=20    l=20
+
+* power-down keeper, about 15 nA at tt and ss_hot, holds vcm near vdd/2
+xmkeeptop vcm        vcm        vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.42  l=4     nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xmkeepbot vss        vss        vcm        vcm  sky130_fd_pr__pfet_01v8    w=0.42  l=4     nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+
+* -----------------------------------------------------------------------------
+* Window source
+* -----------------------------------------------------------------------------
+* Copy of the divider at 1/247 of its resistance on its own net vcm_fast,
+* 0.73 mA at tt, 610 ohm. The switches are the divider's scaled by the same
+* ratio, so both keep the same small offset from their drops. The channel
+* charge of the switches lands on vcm_fast when they open, away from vcm and
+* the pins.
+xrsrctop  vdd        src_top    vss             sky130_fd_pr__res_high_po  w=5.73  l=20
+xmsrctop  src_top    source_on  vcm_fast   vcm_fast sky130_fd_pr__nfet_01v8_lvt w=207.36 l=0.15 nf=48 ad=30.067 as=31.32  pd=221.28 ps=230.5
+xmsrcbot  vcm_fast   source_on  src_bot src_bot sky130_fd_pr__nfet_01v8_lvt w=207.36 l=0.15 nf=48 ad=30.067 as=31.32  pd=221.28 ps=230.5
+xrsrcbot  src_bot    vss        vss             sky130_fd_pr__res_high_po  w=5.73  l=20
+* 3 pF limits the fall of vcm_fast when the source opens
+xcfast1   vcm_fast   vss                        sky130_fd_pr__cap_mim_m3_1 w=27    l=27
+xcfast2   vcm_fast   vss                        sky130_fd_pr__cap_mim_m3_1 w=27    l=27
+* keeper as on vcm, so that vcm_fast rests near vdd/2 between windows
+xmkeepft  vcm_fast   vcm_fast   vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.42  l=4     nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xmkeepfb  vss        vss        vcm_fast vcm_fast sky130_fd_pr__pfet_01v8  w=0.42  l=4     nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+
+* -----------------------------------------------------------------------------
+* Fast-settle one-shot
+* -----------------------------------------------------------------------------
+* The ramp current is set by a resistor of the bias and crosses a threshold near
+* an nfet threshold, so the window scales with R*C and shrinks at high supply.
+* This tracks the settling of vrfb through the core's bleed, which is R*C too,
+* where a loop-derived current spread the window by 1.8 times over the corners.
+* 5 uA at tt, off at power-down
+xmptref   tref       tref       vdd        vdd  sky130_fd_pr__pfet_01v8    w=5     l=1     nf=1  ad=1.45    as=1.45    pd=10.58  ps=10.58
+xrtref    tref       tref_low   vss             sky130_fd_pr__res_high_po  w=0.35  l=220
+xmntref   tref_low   enable_int vss        vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
+* 1/5 of the reference into one 27 um MIM unit
+xmptimer  ramp       tref       vdd        vdd  sky130_fd_pr__pfet_01v8    w=1.5   l=1     nf=1  ad=0.435   as=0.435   pd=3.58   ps=3.58
+xctimer   ramp       vss                        sky130_fd_pr__cap_mim_m3_1 w=27    l=27
+xmreset   ramp       disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+
+* L = 0.5 limits the crossbar current while the ramp crosses
+xmpramp   ramp_b     ramp       vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.5   nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xmnramp   ramp_b     ramp       vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.5   nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xmpexp    expired    ramp_b     vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xmnexp    expired    ramp_b     vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+
+* window = enable and not expired, 0.6 pF of switch gates in about 1 ns
+xmpwin1   winpull    disable    vdd        vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15  nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16
+xmpwin2   window     expired    winpull    vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15  nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16
+xmnwin1   window     disable    vss        vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
+xmnwin2   window     expired    vss        vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
+* complement for the dummies of the settle switches
+xmpwinb   window_b   window     vdd        vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
+xmnwinb   window_b   window     vss        vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
+
+* The source turns off about 20 ns after the settle switches, and slowly, so
+* that the switches open against a held vcm and the source's own channel
+* charge leaves through its resistors.
+xmpsrcd   source_off window     vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.42  l=2     nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xmnsrcd   source_off window     vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xmpsrc    source_on  source_off vdd        vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
+xmnsrc    source_on  source_off vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.5   nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -118,5 +184,20 @@ Cw_tail       tail       vss  11f
 Cw_vlo        vlo        vss  12f
 Cw_rfdrain    rfdrain    vss  11f
 Cw_vcm        vcm        vss  13f
+Cw_cm_top     cm_top     vss  11f
+Cw_cm_bot     cm_bot     vss  11f
+Cw_vcm_fast   vcm_fast   vss  13f
+Cw_src_top    src_top    vss  14f
+Cw_src_bot    src_bot    vss  14f
+Cw_tref       tref       vss  8f
+Cw_tref_low   tref_low   vss  7f
+Cw_ramp       ramp       vss  11f
+Cw_ramp_b     ramp_b     vss  7f
+Cw_expired    expired    vss  9f
+Cw_winpull    winpull    vss  6f
+Cw_window     window     vss  18f
+Cw_window_b   window_b   vss  12f
+Cw_source_off source_off vss  7f
+Cw_source_on  source_on  vss  14f
 
 .ends bias

@@ -21,7 +21,7 @@ Xld     vdd     lna_out  coil  l=10.4n
 * -----------------------------------------------------------------------------
 * Bias
 * -----------------------------------------------------------------------------
-Xbias   enable iref_lna vbn vbp vrfb vlo vcm vdd vss  bias
+Xbias   enable iref_lna vbn vbp vrfb vlo vcm vcm_fast window window_b vdd vss  bias
 
 * -----------------------------------------------------------------------------
 * Core
@@ -34,8 +34,8 @@ Xcore   lna_out vrfb vbn vbp vlo vlo vlo vlo lo_ip lo_in lo_qp lo_qn low_gain
 * -----------------------------------------------------------------------------
 * IF coupling
 * -----------------------------------------------------------------------------
-Xhp_i   mix_ip mix_in if_ip if_in vcm vss  highpass
-Xhp_q   mix_qp mix_qn if_qp if_qn vcm vss  highpass
+Xhp_i   mix_ip mix_in if_ip if_in vcm vcm_fast window window_b vss  highpass
+Xhp_q   mix_qp mix_qn if_qp if_qn vcm vcm_fast window window_b vss  highpass
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -48,6 +48,9 @@ Cw_vbp       vbp       vss  35f
 Cw_vrfb      vrfb      vss  35f
 Cw_vlo       vlo       vss  35f
 Cw_vcm       vcm       vss  45f
+Cw_vcm_fast  vcm_fast  vss  45f
+Cw_window    window    vss  45f
+Cw_window_b  window_b  vss  45f
 Cw_lo_ip     lo_ip     vss  30f
 Cw_lo_in     lo_in     vss  30f
 Cw_lo_qp     lo_qp     vss  30f
