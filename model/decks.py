@@ -31,6 +31,13 @@ NOISE_IF_HZ = 1e6
 # A noise run needs two points to leave its spectrum plot, and the first is read.
 NEXT_POINT = 1.001
 
+# The high-pass blocks are held with the settle window closed and their
+# settle switches' source on vcm.
+WINDOW_CLOSED = """\
+vwindow   window   0        0
+vwindow_b window_b 0        {vdd}
+vfast     vcm_fast vcm      0"""
+
 
 class DeckError(Exception):
     pass
@@ -526,7 +533,7 @@ def gate_nets(netlist_text):
 def mixer_loads(elements):
     loads = [element(elements, name) for name in ("xld", "xhp_i", "xhp_q")]
     loads += wire_loads(elements, {"lna_out", "vbn", "vbp", "vrfb", "vcm", "lo_ip", "lo_in", "lo_qp", "lo_qn"})
-    return "\n".join(loads)
+    return "\n".join(loads + [WINDOW_CLOSED])
 
 
 def mixer_deck(header, netlist, elements, op, lna_r, lna_c, norton, gates):
@@ -563,6 +570,7 @@ $if_loads
 .param ac_in    = 0
 .param ac_probe = 1
 vcm      vcm      0        $vcm
+$window
 vin_ip   mix_ip   0        dc $dc_ip ac {ac_in}
 vin_in   mix_in   0        dc $dc_in ac {ac_in}
 vin_qp   mix_qp   0        dc $dc_qp ac {ac_in}
@@ -646,7 +654,7 @@ def highpass_deck(header, netlist, elements, op, core):
         block.append("print " + " ".join(line.split()[1] for line in block))
     return HIGHPASS.substitute(
         header=header, netlist=netlist, highpass="\n".join(element(elements, name) for name in ("xhp_i", "xhp_q")),
-        if_loads="\n".join(if_loads), vcm=f"{op['op_vcm']:.10g}",
+        if_loads="\n".join(if_loads), vcm=f"{op['op_vcm']:.10g}", window=WINDOW_CLOSED,
         **{f"dc_{pin}": f"{core[f'a_dc_{pin}']:.10g}" for pin in PINS},
         **kit_temperature_coefficient(header), conductances="\n".join(conductances),
         capacitances="\n".join(capacitances), transfers="\n".join(transfers), **hertz())

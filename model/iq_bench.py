@@ -38,6 +38,7 @@ LO_OFFSET_V = 0.3
 
 # nets of the core bench, as named at the top level
 BENCH_NETS = {"vdd", "vss", "lna_out", "vrfb", "vbn", "vbp", "vcm", "low_gain",
+              "vcm_fast", "window", "window_b",
               "lo_ip", "lo_in", "lo_qp", "lo_qn", "mix_ip", "mix_in", "mix_qp", "mix_qn",
               "if_ip", "if_in", "if_qp", "if_qn"}
 LOADED_NETS = {"lna_out", "mix_ip", "mix_in", "mix_qp", "mix_qn"}
@@ -150,6 +151,11 @@ vbn     vbn      0        {vbn_op}
 vbp     vbp      0        {vbp_op}
 vcm     vcm      0        {vcm_op}
 vlg     low_gain 0        0
+
+* settle window closed
+vwindow   window   0      0
+vwindow_b window_b 0      {vdd}
+vfast     vcm_fast vcm    0
 
 * -----------------------------------------------------------------------------
 * Static LO, with the LO pins held behind 50 ohm

@@ -159,8 +159,8 @@ def top_level():
 def test_core_bench_carries_the_top_level_loads():
     loads = {line.split()[0].lower(): line.split()[1:] for line in iq_bench.top_level_loads(top_level())}
     assert loads["xld"][:2] == ["vdd", "lna_out"]
-    assert loads["xhp_i"] == ["mix_ip", "mix_in", "if_ip", "if_in", "vcm", "0", "highpass"]
-    assert loads["xhp_q"] == ["mix_qp", "mix_qn", "if_qp", "if_qn", "vcm", "0", "highpass"]
+    assert loads["xhp_i"] == ["mix_ip", "mix_in", "if_ip", "if_in", "vcm", "vcm_fast", "window", "window_b", "0", "highpass"]
+    assert loads["xhp_q"] == ["mix_qp", "mix_qn", "if_qp", "if_qn", "vcm", "vcm_fast", "window", "window_b", "0", "highpass"]
     assert loads["cw_lna_out"][:2] == ["lna_out", "0"]
     assert not {"xlna", "xbias", "xlg", "xls", "xcore", "cw_rfin", "cw_vlo"} & set(loads)
 
