@@ -56,6 +56,7 @@ alterparam en_start = 0
 alterparam t_enable = $&t_en
 reset
 tran $&step $&t_stop 0 $&step
+linearize
 
 let op_ip  = $op_ip
 let op_in  = $op_in
@@ -67,16 +68,20 @@ let half   = 0.5*supply
 
 * Every measure starts from a value that voids its figure, because a failed
 * measure keeps the value it had.
-let t_open     = -1
-let t_close    = -1
 let i_standby  = 1
 let i_window   = 1
 let end_ip     = 1e3
 let end_in     = 1e3
 let end_qp     = 1e3
 let end_qn     = 1e3
-meas tran t_open  when v(xdut.window)=$&half rise=1
-meas tran t_close when v(xdut.window)=$&half fall=1
+
+* The window is read on the uniform grid, where a window that never opens
+* gives no time rather than a failed measure.
+let open_flag = v(xdut.window) gt half
+let open_time = time*open_flag + t_stop*(1 - open_flag)
+let t_open    = vecmin(open_time)
+let t_close   = vecmax(time*open_flag) + step
+let open_grid = mean(open_flag)*length(open_flag)
 meas tran i_standby avg vdd#branch from=$&low_from to=$&low_to
 meas tran end_ip find v(if_ip) at=$&t_read
 meas tran end_in find v(if_in) at=$&t_read
@@ -118,7 +123,8 @@ else
 end
 
 * window figures, only for a window that opens after enable and closes
-let opened = (t_open gt t_en) & (t_close gt t_open) & (t_close lt t_read)
+let opened = (open_grid gt 0) & (t_open gt t_en) & (t_close gt t_open) & (t_close lt t_read)
+let opened = opened & (abs(open_grid*step - (t_close - t_open)) lt 2*step)
 if opened = 1
   let window_us       = 1e6*(t_close - t_open)
   let window_close_us = 1e6*(t_close - t_en)
