@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := conversion compression match noise stability startup enable headroom mode iq_model model
+BENCHES := conversion compression match noise stability startup enable headroom mode wake iq_model model
 
-.PHONY: all build gmid layout typical crossings unswitched sweep sweep_removed if_response model_check plots test pytest signoff pending iq_check clean
+.PHONY: all build gmid layout typical crossings unswitched sweep sweep_removed if_response model_check plots wake_plot test pytest signoff pending iq_check clean
 
 all: build
 
@@ -125,6 +125,24 @@ plots: layout
 	$(SIGNOFF) sim signoff/kanrix.toml match --corner tt
 	$(PYTHON) scripts/plots.py build/sweep build/if_response build/model \
 		build/signoff/kanrix.sim.match/spec/match/tt build/gds/core.gds doc
+
+# -----------------------------------------------------------------------------
+# IF pins after enable, with and without the settle window
+# -----------------------------------------------------------------------------
+# The second run holds the window closed with the settle_removed patch in a
+# copy, which the product never carries.
+WAKE_PLOT := build/wake_plot
+
+wake_plot: layout
+	rm -rf $(WAKE_PLOT)
+	mkdir -p $(WAKE_PLOT)/held/build
+	cp -r circuits benches scripts signoff tests $(WAKE_PLOT)/held/
+	cp -r build/gds $(WAKE_PLOT)/held/build/
+	cd $(WAKE_PLOT)/held && patch -p1 < tests/faults/settle_removed.patch
+	$(SIGNOFF) sim signoff/kanrix.toml wake --corner tt --out $(WAKE_PLOT)/window
+	-cd $(WAKE_PLOT)/held && $(SIGNOFF) sim signoff/kanrix.toml wake --corner tt --out run
+	$(PYTHON) scripts/plots.py wake $(WAKE_PLOT)/window/spec/wake/tt/wake_pins.txt \
+		$(WAKE_PLOT)/held/run/spec/wake/tt/wake_pins.txt doc/wake.png
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -5,13 +5,15 @@
 """Draw the datasheet curves and the core layout.
 
     python3 scripts/plots.py SWEEP_DIR IF_DIR MODEL_DIR MATCH_DIR CORE_GDS OUT_DIR
+    python3 scripts/plots.py wake WINDOW_PINS HELD_PINS OUT_PNG
 
 SWEEP_DIR holds CORNER.csv from 'make sweep' and removed_tt.csv from 'make
 sweep_removed', IF_DIR tt.csv from 'make if_response', MODEL_DIR
 tt/compression.csv and tt/if_response.csv from 'make model_check', MATCH_DIR
 the s11_hg.txt and s11_lg.txt of one match run, CORE_GDS the drawn core.
 Every input is read before any picture is drawn. The PNG files are generated
-and are committed in OUT_DIR.
+and are committed in OUT_DIR. The wake form takes the wake_pins.txt of a wake
+run at tt and of one with the settle window held closed.
 """
 
 import csv
@@ -176,7 +178,42 @@ def layout(library, gds_path, out_dir):
     figure.savefig(os.path.join(out_dir, "core_layout.png"))
 
 
+WAKE_COLUMNS = 16
+WAKE_PINS = ("if_ip", "if_in", "if_qp", "if_qn")
+
+
+def wake_pins(path):
+    """Time and the four IF pins of a wake run's wrdata file, time from enable."""
+    try:
+        data = np.loadtxt(source(os.path.dirname(path) or ".", os.path.basename(path)), ndmin=2)
+    except ValueError:
+        sys.exit(f"plots: {path} is not a table of numbers")
+    if data.shape[1] != WAKE_COLUMNS or data.shape[0] < 2:
+        sys.exit(f"plots: {path} has {data.shape[1]} columns, expected {WAKE_COLUMNS}")
+    return data[:, 0], data[:, 1:9:2], data[:, 9]
+
+
+def wake(window_path, held_path, out_path):
+    runs = {"with the window": wake_pins(window_path), "window held closed": wake_pins(held_path)}
+    time, _, window = runs["with the window"]
+    if window.max() < 0.5:
+        sys.exit(f"plots: the window never opens in {window_path}")
+    start = time[np.argmax(window > 0.5 * window.max())]
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for (label, (time, pins, _)), style in zip(runs.items(), ("-", "--")):
+        for index, pin in enumerate(WAKE_PINS):
+            axes.plot(1e6 * (time - start), 1e3 * pins[:, index], style, linewidth=1,
+                      label=f"{pin}, {label}" if index in (0, 3) else None)
+    axes.set_xlim(-0.1, 2.05)
+    axes.set_xlabel("time after enable (us)")
+    axes.set_ylabel("IF pin (mV)")
+    save(figure, axes, out_path, 7, title="tt, RF and LO held")
+    return 0
+
+
 def main(argv):
+    if len(argv) == 5 and argv[1] == "wake":
+        return wake(*argv[2:])
     if len(argv) != 7:
         print(__doc__.strip(), file=sys.stderr)
         return 2
