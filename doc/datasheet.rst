@@ -43,7 +43,7 @@ lo_in       input      I LO, opposite phase
 lo_qp       input      Q LO, lagging the I LO by 90 degrees
 lo_qn       input      Q LO, opposite phase
 low_gain    input      1 selects the low-gain mode
-enable      input      0 powers every block down but the vcm divider
+enable      input      0 powers every block down, the vcm divider included
 if_ip       output     I output, AC-coupled, biased at vcm, 1 pF load
 if_in       output     I output, opposite phase
 if_qp       output     Q output, leading I by 90 degrees for RF above the LO
@@ -240,17 +240,87 @@ one netlist.
 6 Power-down, wake-up and mode changes
 ======================================
 
-With enable low the front end draws 3.0 uA at tt (2.9 uA at ff_cold and
-3.1 uA at ss_hot), which is the vcm divider, kept alive so that the output
-common mode holds. These currents come from a 20 ns transient of the
-conversion deck of the first cut (schematic) with enable held low and the
-LO and RF off. After enable rises, the high-gain gain 1.0 us after the edge
-lies 0.05 dB from its enabled value in the enable bench. The IF outputs
-then still sit 106 mV below their settled common mode, because the mixer
-outputs step down as their current returns and the high-pass couples the
-step to the pins. It decays with R_hp C_hp (12 us at tt), so the common
-mode settles to within 1 mV about 56 us after enable, which is a hand
-estimate from these two figures.
+6.1 Power-down
+--------------
+
+With enable low every block is off, the vcm divider included. Each leg of
+the divider has an lvt switch between its resistor and vcm, so the two legs
+drop the same and vcm stays at the resistor ratio when enabled. In
+power-down a keeper of two diode-connected pfets (about 15 nA at tt) holds
+vcm and the pins near vdd/2, so that the settle window only has to remove
+the mixers' step. A second keeper holds vcm_fast likewise.
+
+6.2 Settle window
+-----------------
+
+The IF pins return to vcm through R_hp only (R_hp C_hp near 12 us), while
+the mixer outputs step down by about 0.1 V when their current returns. A
+one-shot in the bias opens a settle window at enable. During the window an
+lvt switch (30/0.15 um, body on vcm_fast in an isolated p-well) across each
+R_hp joins its pin to vcm_fast, which a low-resistance copy of the divider
+drives (two 1.2 kohm res_high_po legs with 207 um lvt switches, 0.73 mA at
+tt). A dummy of two thirds of the switch on each pin, driven by the
+complement of the window, takes back most of the switch's charge. The
+source turns off about 20 ns after the switches, so that they open against
+a held vcm_fast.
+
+The window is timed by a current of a res_high_po leg of the bias, (vdd -
+Vsg)/R, into one 27 um MIM unit, and closes when the ramp crosses an
+inverter. It therefore scales with R*C, as the settling of vrfb through the
+core's gain-switch bleed does, which sets the last millivolts of the mixer
+outputs. Each pin keeps vcm_fast's level when the window closes and
+returns to the divider's level only with R_hp C_hp.
+
+6.3 Figures
+-----------
+
+The table below gives the wake figures at each corner from `signoff sim
+signoff/kanrix.toml wake --corner CORNER` (extracted core, the bias and
+high-pass from their schematic, RF and LO held, enable rising through
+1 kohm with a 1 ns edge from the powered-down operating point). The window
+source's level is the mean of vcm_fast over the 35 ns before the close,
+less vcm at the enabled operating point. Each pin's step at the close is
+the change across its coupling capacitor (pin less mixer output) from 5 ns
+before to 30 ns after the close. The on-resistance is that of a shadow
+switch in the bench at the pins' level.
+
+=====================================  ==============  ======  ======  =======  =======
+Figure                                 Limit           tt      ss_hot  ss_cold  ff_cold
+=====================================  ==============  ======  ======  =======  =======
+Window length (us)                                     0.802   0.700   0.854    0.892
+Window close after enable (us)         before 1.0      0.804   0.702   0.857    0.894
+Settle switch on-resistance (ohm)                      71.4    149.9   137.0    37.9
+Window source less divider (mV)        within 2        -0.96   -1.45   -1.20    -1.14
+Step at close, if_ip and if_qp (mV)                    -0.08   -0.36   -0.33    0.14
+Step at close, if_in and if_qn (mV)                    -0.09   -0.36   -0.33    0.14
+Largest pin error 2.0 us after (mV)    at most 5       3.72    4.54    2.95     3.77
+Standby current, enable low (uA)       at most 0.5     0.029   0.050   0.0005   0.029
+Supply power over the window (mW)      at most 4.9 tt  3.73    4.36    3.42     3.18
+=====================================  ==============  ======  ======  =======  =======
+
+The window source's level is read while the pins still draw their last
+settling current, so part of it is that current's drop. The pin error at
+ss_hot has the least margin (0.46 mV), because the mixer outputs are still
+settling when the window closes there. The supply power over the window is
+its average from the window's opening, when the rest of the front end is
+still starting, so it lies below the enabled power plus the source's
+1.3 mW. The resistor mismatch between the source and the divider was not
+simulated. With the window held closed (fault settle_removed) the pins sit
+102.6 mV from their level 2.0 us after enable at tt. The picture below
+shows the pins at tt with and without the window (`make wake_plot`,
+extracted core).
+
+.. image:: wake.png
+
+After enable rises with RF and LO running, the high-gain gain 1.0 us after
+the edge lies 0.05 dB from its enabled value, and the IF common mode lies
+1.9 mV from its settled level at the fit window (`signoff sim
+signoff/kanrix.toml enable --corner tt`, extracted core). The enabled
+supply power at tt is 3.40 mW (`signoff sim signoff/kanrix.toml conversion
+--corner tt`, extracted core).
+
+6.4 Mode changes
+----------------
 
 The mode bench enables the front end in high-gain mode with RF and LO
 running, changes to low gain 1.5 us later and fits the IF 0.5 us after the

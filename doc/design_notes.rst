@@ -209,6 +209,69 @@ headroom and mode benches use the extracted names, and the core's ports
 (the IF nets of the mixers among them) are reached by their names at the
 top level.
 
+4.3 Window source charge on vcm
+-------------------------------
+
+The first window source drove vcm itself, and the settle switches joined
+each pin to vcm. When the window closed, the channel and gate charge of the
+source switches fell on vcm (0.85 pF), which dropped by 0.35 V at tt and
+0.55 V at ss_hot. The settle switches were still partly on, so the pins
+stepped by -18 mV, and the rest reached them through R_hp while the divider
+recovered (wake bench, first cut, schematic). The source now drives its own
+net vcm_fast, which the settle switches join to the pins, and it turns off
+about 20 ns after them and slowly, so the switches open against a held
+source. vcm_fast carries two 27 um MIM units and its own keeper.
+
+4.4 Settle-switch bodies forward-biased at ss_hot
+-------------------------------------------------
+
+With vcm_fast in place and the settle switches' bodies on vcm, vcm_fast
+still fell by 0.55 V when the source opened. That forward-biased the
+switches' source junctions at 105 C, pulled vcm down by 150 mV and the pins
+by 7 mV through R_hp, and gave a wake_settle of 8.9 mV at ss_hot (wake
+bench, schematic). The bodies of the settle switches and their dummies are
+now on vcm_fast, so its fall reverses their junctions, and vcm stays within
+1 mV of its level.
+
+4.5 Window too short against the vrfb tail
+------------------------------------------
+
+The mixer outputs step about 0.25 us after enable (0.22 us at ss_hot, 0.34 us
+at ff_cold), when vrfb reaches the RF pairs, and then drift by another 10 mV
+for about 1 us. The drift comes from vrfb, which sags while the core's gain
+switch bleed charges Csw (5.8 pF into 100 kohm, 0.58 us). A window closing
+at 0.37 us at tt left 57 mV on the pins at 2 us. The first one-shot was
+timed by a current from the loop (pgate) into the MIM unit with an inverter
+at vdd/2, which spread the window from 0.28 us (ss_hot) to 0.51 us
+(ff_cold). Scaled up to close near 0.65 us at ss_hot, it would have closed
+after 1.0 us at ff_cold. The ramp current is now set by a res_high_po leg
+of the bias, (vdd - Vsg)/R, so the window scales with R*C as the bleed's
+time constant does, and it spreads only from 0.70 us (ss_hot) to 0.89 us
+(ff_cold). An inverter with its threshold near the nfet threshold was also
+tried, and it lengthened ss_cold to 0.90 us against 0.63 us at ss_hot.
+
+4.6 Narrow divider switches moved vcm at ss_cold
+------------------------------------------------
+
+The first power-down divider had 0.42 um lvt switches in its legs, and the
+window source was its copy with switches 247 times wider. At ss_cold the
+narrow switches' resistance split unevenly, so vcm sat at 0.781 V instead of
+0.81 V, and the wide copy did not follow, which left 23.6 mV between the
+window source and the divider and 20 mV on the pins at 2 us (wake bench,
+schematic). The divider switches are now 2 um wide and the source switches
+207 um, so that both drops are small and vcm lies within 0.6 mV of vdd/2 at
+every corner.
+
+4.7 Step of the wake transient
+------------------------------
+
+The wake bench holds RF and LO, so its transient runs at a 1 ns step. At
+tt it gave a wake_settle of 3.7201 mV against 3.7128 mV from the same deck
+at 10 ps, a difference of 0.007 mV (within the 0.1 mV allowed), with the
+window 0.802 us against 0.802 us. The 1 ns run took 6.6 CPU seconds and the
+10 ps run 246 CPU seconds (`signoff sim signoff/kanrix.toml wake --corner
+tt`, extracted core, the bias and high-pass from their schematic).
+
 5 Layout
 ========
 
