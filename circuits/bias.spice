@@ -112,10 +112,10 @@ xmkeepbot vss        vss        vcm        vcm  sky130_fd_pr__pfet_01v8    w=0.4
 * Window source
 * -----------------------------------------------------------------------------
 * Copy of the divider at 1/247 of its resistance on its own net vcm_fast,
-* 0.73 mA at tt, 610 ohm. The switches are the divider's scaled by the same
-* ratio, so both keep the same small offset from their drops. The channel
-* charge of the switches lands on vcm_fast when they open, away from vcm and
-* the pins.
+* 0.73 mA at tt, 610 ohm. The leg switches are wide enough (about 20 ohm at
+* tt) that their uneven drops leave the level within about 1 mV of the
+* divider's. Their channel charge lands on vcm_fast when they open, away
+* from vcm and the pins.
 xrsrctop  vdd        src_top    vss             sky130_fd_pr__res_high_po  w=5.73  l=20
 xmsrctop  src_top    source_on  vcm_fast   vcm_fast sky130_fd_pr__nfet_01v8_lvt w=207.36 l=0.15 nf=48 ad=30.067 as=31.32  pd=221.28 ps=230.5
 xmsrcbot  vcm_fast   source_on  src_bot src_bot sky130_fd_pr__nfet_01v8_lvt w=207.36 l=0.15 nf=48 ad=30.067 as=31.32  pd=221.28 ps=230.5
