@@ -14,7 +14,7 @@ reset
 save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch v(xdut.xcore.rf)
 
 * The 25 ps step holds each row's figure within 0.05 dB of a 10 ps run
-* (design notes, section 4.3).
+* (design notes, section 4.8).
 
 tran 25p 250n 0 25p
 linearize

@@ -11,7 +11,7 @@ set num_threads=1
 save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
 
 * The 25 ps step holds the row's figure within 0.05 dB of a 10 ps run
-* (design notes, section 4.3).
+* (design notes, section 4.8).
 
 * reference, enabled at the operating point
 tran 25p 250n 0 25p

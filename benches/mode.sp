@@ -11,7 +11,7 @@ set num_threads=1
 save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch v(xdut.vrfb) v(xdut.xcore.xmix_i_tail)
 
 * The 25 ps step holds each mode_delta figure within 0.05 dB of a 10 ps run
-* (design notes, section 4.3).
+* (design notes, section 4.8).
 
 * references, mid and low gain at the operating point
 alterparam mg=1

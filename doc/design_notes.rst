@@ -209,40 +209,119 @@ headroom and mode benches use the extracted names, and the core's ports
 (the IF nets of the mixers among them) are reached by their names at the
 top level.
 
-4.3 Transient steps
+4.3 Window source charge on vcm
+-------------------------------
+
+The first window source drove vcm itself, and the settle switches joined
+each pin to vcm. When the window closed, the channel and gate charge of the
+source switches fell on vcm (0.85 pF), which dropped by 0.35 V at tt and
+0.55 V at ss_hot. The settle switches were still partly on, so the pins
+stepped by -18 mV, and the rest reached them through R_hp while the divider
+recovered (wake bench, first cut, schematic). The source now drives its own
+net vcm_fast, which the settle switches join to the pins, and it turns off
+about 20 ns after them and slowly, so the switches open against a held
+source. vcm_fast carries two 27 um MIM units and its own keeper.
+
+4.4 Settle-switch bodies forward-biased at ss_hot
+-------------------------------------------------
+
+With vcm_fast in place and the settle switches' bodies on vcm, vcm_fast
+still fell by 0.55 V when the source opened. That forward-biased the
+switches' source junctions at 105 C, pulled vcm down by 150 mV and the pins
+by 7 mV through R_hp, and gave a wake_settle of 8.9 mV at ss_hot (wake
+bench, schematic). The bodies of the settle switches and their dummies are
+now on vcm_fast, so its fall reverses their junctions, and vcm stays within
+1 mV of its level.
+
+4.5 Window too short against the vrfb tail
+------------------------------------------
+
+The mixer outputs step about 0.25 us after enable (0.22 us at ss_hot, 0.34 us
+at ff_cold), when vrfb reaches the RF pairs, and then drift by another 10 mV
+for about 1 us. The drift comes from vrfb, which sags while the core's gain
+switch bleed charges Csw (5.8 pF into 100 kohm, 0.58 us). A window closing
+at 0.37 us at tt left 57 mV on the pins at 2 us. The first one-shot was
+timed by a current from the loop (pgate) into the MIM unit with an inverter
+at vdd/2, which spread the window from 0.28 us (ss_hot) to 0.51 us
+(ff_cold). Scaled up to close near 0.65 us at ss_hot, it would have closed
+after 1.0 us at ff_cold. The ramp current is now set by a res_high_po leg
+of the bias, (vdd - Vsg)/R, so the window scales with R*C as the bleed's
+time constant does, and it spreads only from 0.70 us (ss_hot) to 0.89 us
+(ff_cold). An inverter with its threshold near the nfet threshold was also
+tried, and it lengthened ss_cold to 0.90 us against 0.63 us at ss_hot.
+
+4.6 Narrow divider switches moved vcm at ss_cold
+------------------------------------------------
+
+The first power-down divider had 0.42 um lvt switches in its legs, and the
+window source was its copy with switches 247 times wider. At ss_cold the
+narrow switches' resistance split unevenly, so vcm sat at 0.781 V instead of
+0.81 V, and the wide copy did not follow, which left 23.6 mV between the
+window source and the divider and 20 mV on the pins at 2 us (wake bench,
+schematic). The divider switches are now 2 um wide and the source switches
+207 um, so that both drops are small and vcm lies within 0.6 mV of vdd/2 at
+every corner.
+
+4.7 Step of the wake transient
+------------------------------
+
+The wake bench holds RF and LO, so its transient runs at a 1 ns step. At
+tt it gave a wake_settle of 3.7201 mV against 3.7128 mV from the same deck
+at 10 ps, a difference of 0.007 mV (within the 0.1 mV allowed), with the
+window 0.802 us against 0.802 us. The 1 ns run took 6.6 CPU seconds and the
+10 ps run 246 CPU seconds (`signoff sim signoff/kanrix.toml wake --corner
+tt`, extracted core, the bias and high-pass from their schematic).
+
+4.8 Transient steps
 -------------------
 
 Every transient of the sign-off benches first ran at a 10 ps step. With
 the core extracted, that put the whole sign-off near its CPU budget, so
-each step was chosen again by running the bench at tt at the new step and
-at 10 ps, on the same netlists, and keeping the coarsest step tried whose
-row figures stayed within 0.05 dB of the 10 ps run. The table below holds
-the figures of those runs (``signoff sim signoff/kanrix.toml BENCH
---corner tt``, extracted core, before the mid-gain branch and the
-fast-settle window were added). ``make steps`` repeats the comparison on
-the current netlists.
+each step was chosen again by running the bench at tt at a coarser step
+and at 10 ps on the same netlists, and keeping a step whose row figures
+stayed within 0.05 dB (0.1 mV for the wake bench) of the 10 ps run.
+``make steps`` makes that comparison on the current netlists. The first
+round ran before the mid-gain branch was added (``signoff sim
+signoff/kanrix.toml BENCH --corner tt`` on copies of the decks at each
+step, extracted core), and its figures are listed below.
 
-===========  ====================  =========  =========  =========  =========  ==========
-Bench        Figure                10 ps      16 ps      18 ps      20 ps      25 ps
-===========  ====================  =========  =========  =========  =========  ==========
-conversion   gain_hg_db            25.880     25.833     25.869     25.913     25.927
-conversion   step_db               21.021     21.049     21.062     21.075     21.114
-conversion   iq_phase_deg          89.923     89.920     89.919     89.918     89.914
-compression  delta_db              -0.0020                                     -0.0016
-enable       gain_delta_db         -0.0535                          -0.0525    -0.0518
-model        gain_error_db         0.1739                           0.1728
-===========  ====================  =========  =========  =========  =========  ==========
+===========  ===============  =========  =========  =========  =========  =========  =========
+Bench        Figure           10 ps      16 ps      18 ps      20 ps      25 ps      40 ps
+===========  ===============  =========  =========  =========  =========  =========  =========
+conversion   gain_hg_db       25.880     25.833     25.869     25.913     25.927     25.896
+conversion   step_db          21.021     21.049     21.062     21.075     21.114     21.265
+compression  delta_db         -0.0020                                     -0.0016    -0.0021
+enable       gain_delta_db    -0.0535                          -0.0525    -0.0518    -0.1047
+model        gain_error_db    0.1739                           0.1728                0.4903
+===========  ===============  =========  =========  =========  =========  =========  =========
 
 The errors do not fall steadily with the step, because the LO period
-(413 ps) and the step set where the switching edges are sampled. At 40 ps
-the conversion step was 0.24 dB high, the enable figure 0.051 dB low
-(-0.1047 dB) and the model's gain error 0.32 dB high, so no bench runs at
-40 ps. The steps kept are 18 ps for the conversion bench, 25 ps for the
-compression, enable and mode benches, and 20 ps for the two transients of
-the model bench. The headroom bench (20 ns) keeps 10 ps. At tt these cut
-the CPU time of a conversion run from 58 to 36 s, a compression run from
-55 to 24 s, the enable bench from 162 to 71 s and the model bench from 64
-to 43 s.
+(413 ps) and the step set where the switching edges are sampled, so the
+steps were checked again on the final netlists with ``make steps``, whose
+figures at tt are listed below (extracted core with the mid-gain branch,
+before the fast-settle window). The model's gain error missed by 0.053 dB
+at 20 ps in that run, and 18 ps missed by 0.082 dB, so the model bench
+runs at 15 ps, which a separate run held within 0.024 dB.
+
+===========  ===============  =========  =============
+Bench        Figure           10 ps      Chosen step
+===========  ===============  =========  =============
+conversion   gain_hg_db       25.875     25.834 (18 ps)
+conversion   step_db          21.079     21.090 (18 ps)
+conversion   mg_step_db       6.941      6.945 (18 ps)
+conversion   iq_phase_deg     89.905     89.903 (18 ps)
+compression  delta_db         -0.0020    -0.0014 (25 ps)
+compression  mg_delta_db      -0.532     -0.512 (25 ps)
+enable       gain_delta_db    -0.0505    -0.0489 (25 ps)
+mode         mode_delta_db    0.0056     0.0059 (25 ps)
+mode         vrfb_dip_mv      1.826      1.823 (25 ps)
+model        gain_error_db    0.2824     0.3061 (15 ps)
+===========  ===============  =========  =============
+
+The steps kept are 18 ps for the conversion bench, 25 ps for the
+compression, enable and mode benches, 15 ps for the two transients of the
+model bench and 1 ns for the wake bench, which holds the RF and the LO
+(section 4.7). The headroom bench (20 ns) keeps 10 ps.
 
 The mode bench holds the RF and the LO at their t = 0 levels until 1.4 us
 (the stimulus parameter t_signal), because the settling after enable needs
