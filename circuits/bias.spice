@@ -56,17 +56,24 @@ xmpvbp    vbp        vbp        vdd        vdd  sky130_fd_pr__pfet_01v8    w=5  
 * -----------------------------------------------------------------------------
 * vrfb replica
 * -----------------------------------------------------------------------------
-* 50 uA, twice the loop. The replica must slew the 10 pF vrfb decoupling in the
-* core within 0.2 us of enable, and a 12.6 uA source took over 1 us.
-xmprfb    vrfb       pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=40    l=1     nf=4  ad=5.8     as=7.25    pd=43.16  ps=53.95
+* 100 uA, four times the loop. The replica must slew the 10 pF vrfb decoupling
+* and the gain switch's MIMs within 0.2 us of enable, and then settle them
+* through its own output resistance, 1/gm plus the tail. At 50 uA that tail
+* left vrfb 40 mV short 1 us after enable at ff_cold, and the IF pins up to
+* 5.2 mV off at 2 us.
+xmprfb    vrfb       pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=80    l=1     nf=8  ad=11.6    as=13.05   pd=86.32  ps=97.11
 * RF-pair slice (1/4), gm/ID 17, 4.2 uA/um
-xmnrfb    vrfb       vrfb       tail       vss  sky130_fd_pr__nfet_01v8    w=12    l=0.15  nf=4  ad=1.74    as=2.61    pd=14.32  ps=21.48
-* 4 x 21 kohm stand in for the tail slice. A saturated slice fed from a mirror has
+xmnrfb    vrfb       vrfb       tail       vss  sky130_fd_pr__nfet_01v8    w=24    l=0.15  nf=8  ad=3.48    as=4.35    pd=28.64  ps=35.8
+* 8 x 21 kohm stand in for the tail slice. A saturated slice fed from a mirror has
 * no defined drain voltage, while this drop tracks the tail overdrive under constant gm.
 xrtail1   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
 xrtail2   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
 xrtail3   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
 xrtail4   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+xrtail5   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+xrtail6   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+xrtail7   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+xrtail8   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
 
 * -----------------------------------------------------------------------------
 * vlo replica
