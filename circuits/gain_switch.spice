@@ -41,7 +41,7 @@ Xbleed_4 bleed_3 vss     vss       sky130_fd_pr__res_high_po  w=0.35 l=12.5
 * The branch is kept resistive at 2.44 GHz, because a capacitive shunt detunes
 * the tank and tilts the gain across the band instead of lowering it. It comes
 * to about 205 - j43 ohm at tt against R_HG of 260 to 290 ohm, which gives near
-* 7 dB of step with the core extracted. The schematic alone shows about 1.8 dB
+* 7 dB of step with the core extracted. The schematic alone shows 1.4 to 1.7 dB
 * less, because its tank is tuned for the extracted capacitance on rf.
 
 * one unit, 1.5 pF, -j43 ohm at 2.44 GHz

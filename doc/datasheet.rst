@@ -75,80 +75,104 @@ ff_cold    ff       1.98 V  -40 C   high
 4.1 With the core extracted
 ---------------------------
 
-The table below gives every row at every corner from the sign-off run, with
-the core extracted. Conversion gain is the fitted differential IF amplitude
-over the fitted RF amplitude at the port, with a 2.441 GHz tone at -60 dBm
-and the LO at 2.421 GHz (20 MHz IF), fitted over 200 ns after 50 ns of
-settling. Gains and steps are the worse of I and Q.
+The table below gives every row at every corner, with the core extracted,
+from ``signoff sim signoff/kanrix.toml BENCH --corner CORNER`` for each
+bench and corner on the netlists of the sign-off run. Conversion gain is the
+fitted differential IF amplitude over the fitted RF amplitude at the port,
+with a 2.441 GHz tone at -60 dBm and the LO at 2.421 GHz (20 MHz IF),
+fitted over 200 ns after 50 ns of settling. Gains and steps are the worse
+of I and Q.
 
 =====================================  ==============  ======  ======  =======  =======
 Row                                    Limit           tt      ss_hot  ss_cold  ff_cold
 =====================================  ==============  ======  ======  =======  =======
-Conversion gain, high gain (dB)        at least 13     25.88   26.83   25.65    24.78
-Conversion gain, low gain (dB)                         4.85    9.16    5.33     1.03
-Gain step (dB)                         at least 12     21.02   17.67   20.32    23.73
-Low-gain gain, -34 less -50 dBm (dB)   within 1        -0.002  -0.005  -0.005   0.008
-rf swing at -34 dBm, low gain (mV)                     6.5     9.8     6.9      4.6
-S11 worst in band, both modes (dB)     at most -9      -20.11  -17.50  -20.09   -19.06
-LNA noise figure, high gain (dB)       at most 6       3.74    4.32    2.97     3.16
-LNA noise figure, low gain (dB)                        5.49    5.72    4.37     4.64
-Supply power, high gain (mW)           at most 4.9     3.39    4.51    3.04     2.61
-Phase by which Q leads I (deg)         85 to 95        89.92   89.99   89.99    89.71
-I/Q gain error, nominal (dB)                           -0.009  -0.003  -0.001   -0.013
+Conversion gain, high gain (dB)        at least 13     25.79   26.73   25.55    24.73
+Conversion gain, mid gain (dB)                         18.85   20.09   18.48    17.68
+Conversion gain, low gain (dB)                         4.69    9.02    5.17     0.85
+Gain step (dB)                         at least 12     21.09   17.71   20.38    23.85
+Mid-gain step (dB)                     5 to 10         6.94    6.64    7.07     7.04
+Gain step, port to rf, AC (dB)         at least 12     21.32   17.85   20.56    24.18
+Mid-gain step, port to rf, AC (dB)     4 to 11         7.08    6.72    7.18     7.23
+Low-gain gain, -34 less -50 dBm (dB)   within 1        -0.002  -0.004  -0.003   0.008
+Mid-gain gain, -30 less -50 dBm (dB)   within 1        -0.51   -0.43   -0.63    -0.62
+rf swing at -34 dBm, low gain (mV)                     6.3     9.5     6.7      4.5
+rf swing at -30 dBm, mid gain (mV)                     51.3    53.8    49.0     49.5
+S11 worst in band, three modes (dB)    at most -9      -20.11  -17.50  -20.09   -19.64
+LNA noise figure, high gain (dB)       at most 6       3.75    4.33    2.98     3.16
+LNA noise figure, mid gain (dB)                        4.09    4.65    3.29     3.51
+LNA noise figure, low gain (dB)                        5.49    5.72    4.37     4.65
+Supply power, high gain (mW)           at most 4.9     3.48    4.62    3.13     2.68
+Phase by which Q leads I (deg)         85 to 95        89.90   89.98   89.99    89.70
+I/Q gain error, nominal (dB)                           -0.002  -0.002  -0.000   0.011
 Start-up current ratio                 0.95 to 1.05    1.000   1.000   1.000    1.000
-LNA reference current (uA)                             18.0    26.8    18.3     12.6
+LNA reference current (uA)                             18.0    26.8    18.4     12.6
 Least LNA port resistance (ohm)        at least 0      0.68    0.75    0.80     0.63
-Mixer tail, Vds less Vdsat (mV)        at least 50     104.7   98.8    79.3     110.5
-Mixer stack, Vds less Vdsat (mV)       at least 50     169.7   137.1   135.4    191.4
-Gain after a mode change, less (dB)    within 1        0.005   0.002   0.001    0.026
-Fall of vrfb at a mode change (mV)     at most 100     8.1     3.0     2.3      17.0
-Gain 1 us after enable, less (dB)      within 1        -0.05
-Model gain less transistors (dB)       within 1        0.17    0.03    0.13     0.32
-IF pole, model (MHz)                   at least 60     104.2   117.5   125.9    93.4
-High-pass corner, model (kHz)          at most 25      12.7    19.9    14.3     8.3
-Low-gain IIP3, model (dBm)             stretch, -26    4.6     -5.0    1.2      -6.8
-DSB noise figure, model estimate (dB)  stretch, 10     6.0     6.5     4.9      5.4
+Mixer tail, Vds less Vdsat (mV)        at least 50     104.6   98.4    78.9     110.7
+Mixer stack, Vds less Vdsat (mV)       at least 50     170.0   137.7   136.0    191.2
+Gain after a mode change, less (dB)    within 1        0.009   0.005   0.005    0.031
+Fall of vrfb at a mode change (mV)     at most 100     1.2     0.7     0.6      2.6
+Gain 1 us after enable, less (dB)      within 1        -0.008
+Largest IF pin error 2 us after (mV)   at most 5       1.26    2.03    1.65     1.01
+Standby current, enable low (uA)       at most 0.5     0.029   0.053   0.0005   0.029
+Supply power over the window (mW)      at most 4.9     3.98    4.62    3.63     3.42
+Model gain less transistors (dB)       within 1        0.31    0.14    0.24     0.49
+IF pole, model (MHz)                   at least 60     98.3    110.6   118.7    88.3
+High-pass corner, model (kHz)          at most 25      12.6    19.9    14.2     8.3
+Low-gain IIP3, model (dBm)             stretch, -26    4.8     -4.9    1.3      -6.8
+DSB noise figure, model estimate (dB)  stretch, 10     6.0     6.5     4.8      5.3
 =====================================  ==============  ======  ======  =======  =======
 
 The last five rows are figures of the model (section 10), fed by block runs
-with the core extracted. Supply power and the gain after enable are rows at tt alone, and the other
-corners are printed for information. The mixer headroom and mode-change
-rows are the project's own (sections 6 and 8). The least port resistance is
-the real part of the impedance seen into rfin and into the LNA output from
-0.1 to 20 GHz in both modes. Its minimum lies at 20 GHz, where the 100 fF
-of the pad shunts the port. The I/Q gain imbalance with mismatch is given
-in section 9.
+with the core extracted. Supply power, the power over the settle window and
+the gain after enable are rows at tt alone, and the other corners are
+printed for information. The AC steps, the mixer headroom, the mode-change
+and the wake rows are the project's own (sections 5, 6 and 8). The least
+port resistance is the real part of the impedance seen into rfin and into
+the LNA output from 0.1 to 20 GHz in both modes. Its minimum lies at
+20 GHz, where the 100 fF of the pad shunts the port. The I/Q gain
+imbalance with mismatch is given in section 9.
+
+With mid_gain tied low, the pin changes no figure. Every bench at tt
+printed the same figures, to the last digit, before and after the pin was
+added (``make typical`` on both commits, before the mid branch was drawn).
 
 4.2 Schematic beside the extracted core
 ---------------------------------------
 
 The table below gives the same rows from the schematic of the core, from
-``signoff sim signoff/kanrix.toml BENCH --schematic`` for each bench (the
-headroom and mode rows from the schematic runs of the design notes,
-sections 2.4 and 3.6). The schematic of the core carries no wire loads,
-because they were removed for LVS.
+``signoff sim signoff/kanrix.toml BENCH --corner CORNER --schematic`` for
+each bench and corner. The schematic of the core carries no wire loads,
+because they were removed for LVS. The headroom and mode benches read nets
+by the flat names of the extracted core (xmix_i_tail), so they do not run
+on the schematic, and their rows here are missing.
 
 =====================================  ======  ======  =======  =======
 Row (schematic)                        tt      ss_hot  ss_cold  ff_cold
 =====================================  ======  ======  =======  =======
-Conversion gain, high gain (dB)        24.57   25.83   24.71    22.89
-Gain step (dB)                         18.73   15.64   18.33    21.16
-Low-gain gain, -34 less -50 dBm (dB)   -0.002  -0.005  -0.005   0.005
-S11 worst in band, both modes (dB)     -20.12  -17.51  -20.10   -18.79
+Conversion gain, high gain (dB)        24.77   26.04   24.88    23.08
+Conversion gain, mid gain (dB)         19.39   20.82   19.24    17.78
+Conversion gain, low gain (dB)         5.72    10.10   6.26     1.57
+Gain step (dB)                         19.05   15.95   18.61    21.49
+Mid-gain step (dB)                     5.38    5.22    5.63     5.30
+Gain step, port to rf, AC (dB)         18.97   15.86   18.51    21.46
+Mid-gain step, port to rf, AC (dB)     5.27    5.15    5.52     5.19
+Low-gain gain, -34 less -50 dBm (dB)   -0.001  -0.004  -0.004   0.006
+Mid-gain gain, -30 less -50 dBm (dB)   -0.48   -0.41   -0.60    -0.56
+S11 worst in band, three modes (dB)    -20.12  -17.51  -20.10   -18.78
 LNA noise figure, high gain (dB)       3.74    4.32    2.97     3.16
-Supply power, high gain (mW)           3.39    4.53    3.07     2.59
-Phase by which Q leads I (deg)         90.04   90.01   90.01    90.04
+LNA noise figure, mid gain (dB)        4.09    4.65    3.28     3.51
+Supply power, high gain (mW)           3.48    4.64    3.15     2.66
+Phase by which Q leads I (deg)         90.03   90.01   90.00    90.01
 Start-up current ratio                 1.000   1.000   1.000    1.000
-Mixer tail, Vds less Vdsat (mV)        104.3   99.5    79.8     109.7
-Mixer stack, Vds less Vdsat (mV)       157.6   132.5   126.7    181.4
-Gain after a mode change, less (dB)    0.003   0.001   0.000    0.014
-Fall of vrfb at a mode change (mV)     6.7     2.3     1.7      14.9
-Gain 1 us after enable, less (dB)      -0.05
+Gain 1 us after enable, less (dB)      -0.022
+Largest IF pin error 2 us after (mV)   1.17    1.93    1.59     0.97
+Standby current, enable low (uA)       0.029   0.053   0.0004   0.029
+Supply power over the window (mW)      3.98    4.64    3.65     3.41
 =====================================  ======  ======  =======  =======
 
-The extracted core gains 0.9 to 1.9 dB in high-gain mode and 2.0 to 2.6 dB
-of step over its schematic. The tank at lna_out and rf was tuned with the
-estimated wire loads (about 55 fF on rf and the shunt node), which the
+The extracted core gains 0.7 to 1.7 dB in high-gain mode, 1.8 to 2.4 dB of
+step and 1.4 to 1.7 dB of mid-gain step over its schematic. The tank at
+lna_out and rf was tuned with the estimated wire loads (about 55 fF on rf and the shunt node), which the
 schematic has lost, while the extraction puts about 61 fF on rf and 18 fF
 on lna_out. On the first cut, the conversion bench at tt gave 0.5 dB more
 high-gain gain and 0.5 dB less low-gain gain with the core's wire loads
@@ -171,7 +195,35 @@ at ss_cold and 17 ohm at ff_cold. A bleed resistor of 54 kohm (four
 res_high_po units) holds the node between Csw and Msw at vss, so the mode
 change moves no DC level.
 
-The input match in both modes at tt, from the match bench, is plotted below
+In mid-gain mode a second shunt joins rf to vss. It is C_mid (one 27 um MIM
+unit, -j43 ohm at 2.44 GHz) in series with R_mid (175 ohm, res_high_po
+5.73/1.85) and the mid switch (nfet_01v8_lvt 20/0.15, 30 ohm at tt, 55 ohm
+at ss_hot and 19 ohm at ff_cold), about 205 - j43 ohm at tt against the
+260 to 290 ohm that rf sees in high-gain mode. The branch is kept mostly
+resistive, because a capacitive shunt detunes the tank and tilts the gain
+across the band instead of lowering it, and most of it is R_mid, so that the
+switch's spread moves the step little. A NOR of low_gain and the inverted
+mid_gain drives the mid switch, so low_gain takes precedence and the
+low-gain mode keeps exactly its own shunt. The node between C_mid and R_mid
+has its own 54 kohm bleed.
+
+The table below gives the modes.
+
+==========  ==========  ==========  ==========================================
+low_gain    mid_gain    Mode        Shunt at rf
+==========  ==========  ==========  ==========================================
+0           0           high gain   none
+0           1           mid gain    C_mid, R_mid and the mid switch
+1           0 or 1      low gain    Csw and Msw
+==========  ==========  ==========  ==========================================
+
+The mid-gain step is 6.6 to 7.1 dB in conversion gain and 6.7 to 7.2 dB
+from the port to rf (section 4.1). The schematic alone gives 1.4 to 1.7 dB
+less, because the tank is tuned for the extracted capacitance on rf. At
+-30 dBm the mid-gain gain lies 0.43 to 0.63 dB below its value at -50 dBm,
+with rf swinging about 50 mV.
+
+The input match in the high- and low-gain modes at tt, from the match bench, is plotted below
 (the band is shaded, and the dotted line is the -9 dB limit).
 
 .. image:: s11.png
@@ -267,9 +319,12 @@ a held vcm_fast.
 The window is timed by a current of a res_high_po leg of the bias, (vdd -
 Vsg)/R, into one 27 um MIM unit, and closes when the ramp crosses an
 inverter. It therefore scales with R*C, as the settling of vrfb through the
-core's gain-switch bleed does, which sets the last millivolts of the mixer
-outputs. Each pin keeps vcm_fast's level when the window closes and
-returns to the divider's level only with R_hp C_hp.
+core's gain-switch bleed does. vrfb sets the last millivolts of the mixer
+outputs, so its replica runs at 100 uA, which settles vrfb within the
+window at every corner (design notes, section 4.9). Each pin keeps
+vcm_fast's level when the window closes and returns to the divider's level
+only with R_hp C_hp. During the window the front end is already at its
+enabled gain, but its IF pins are held at vcm_fast.
 
 6.3 Figures
 -----------
@@ -289,46 +344,49 @@ Figure                                 Limit           tt      ss_hot  ss_cold  
 =====================================  ==============  ======  ======  =======  =======
 Window length (us)                                     0.802   0.700   0.854    0.892
 Window close after enable (us)         before 1.0      0.804   0.702   0.857    0.894
-Settle switch on-resistance (ohm)                      71.4    149.9   137.0    37.9
-Window source less divider (mV)        within 2        -0.96   -1.45   -1.20    -1.14
-Step at close, if_ip and if_qp (mV)                    -0.08   -0.36   -0.33    0.14
-Step at close, if_in and if_qn (mV)                    -0.09   -0.36   -0.33    0.14
-Largest pin error 2.0 us after (mV)    at most 5       3.72    4.54    2.95     3.77
-Standby current, enable low (uA)       at most 0.5     0.029   0.050   0.0005   0.029
-Supply power over the window (mW)      at most 4.9 tt  3.73    4.36    3.42     3.18
+Settle switch on-resistance (ohm)                      71.6    150.5   137.3    38.1
+Window source less divider (mV)        within 2        -0.33   -0.85   -0.96    -0.27
+Step at close, if_ip and if_qp (mV)                    -0.13   -0.44   -0.36    0.08
+Step at close, if_in and if_qn (mV)                    -0.13   -0.44   -0.36    0.07
+Largest pin error 2.0 us after (mV)    at most 5       1.26    2.03    1.65     1.01
+Standby current, enable low (uA)       at most 0.5     0.029   0.053   0.0005   0.029
+Supply power over the window (mW)      at most 4.9 tt  3.98    4.62    3.63     3.42
 =====================================  ==============  ======  ======  =======  =======
 
 The window source's level is read while the pins still draw their last
-settling current, so part of it is that current's drop. The pin error at
-ss_hot has the least margin (0.46 mV), because the mixer outputs are still
-settling when the window closes there. The supply power over the window is
-its average from the window's opening, when the rest of the front end is
-still starting, so it lies below the enabled power plus the source's
-1.3 mW. The resistor mismatch between the source and the divider was not
-simulated. With the window held closed (fault settle_removed) the pins sit
-102.6 mV from their level 2.0 us after enable at tt. The picture below
-shows the pins at tt with and without the window (`make wake_plot`,
-extracted core).
+settling current, so part of it is that current's drop. The pin error has
+its least margin at ss_hot (2.97 mV), where the window is shortest. The
+supply power over the window is its average from the window's opening,
+when the rest of the front end is still starting, so it lies below the
+enabled power plus the source's 1.3 mW. The resistor mismatch between the
+source and the divider was not simulated. With the window held closed
+(fault settle_removed) the pins sit 102.0 mV from their level 2.0 us after
+enable at tt. The picture below shows the pins at tt with and without the
+window (`make wake_plot`, extracted core).
 
 .. image:: wake.png
 
 After enable rises with RF and LO running, the high-gain gain 1.0 us after
-the edge lies 0.05 dB from its enabled value, and the IF common mode lies
-1.9 mV from its settled level at the fit window (`signoff sim
+the edge lies 0.008 dB from its enabled value, and the IF common mode lies
+0.2 mV from its settled level at the fit window (`signoff sim
 signoff/kanrix.toml enable --corner tt`, extracted core). The enabled
-supply power at tt is 3.40 mW (`signoff sim signoff/kanrix.toml conversion
+supply power at tt is 3.48 mW (`signoff sim signoff/kanrix.toml conversion
 --corner tt`, extracted core).
 
 6.4 Mode changes
 ----------------
 
-The mode bench enables the front end in high-gain mode with RF and LO
-running, changes to low gain 1.5 us later and fits the IF 0.5 us after the
-change. The low-gain gain there lies within 0.03 dB of its settled value,
-and vrfb falls by at most 17 mV (ff_cold) after the change. Without the
+The mode bench enables the front end in high-gain mode from power-down,
+with RF and LO held until 1.4 us. It changes to mid gain at 1.52 us and to
+low gain at 2.27 us, and fits the IF 0.5 to 0.7 us after each change, so
+that no fit reaches the next change. Its reference gains come from runs
+that start in each mode from the enabled operating point. After each change
+the gain lies within 0.031 dB of its settled value (ff_cold, low gain), and
+vrfb falls by at most 2.6 mV (ff_cold, low gain) in the 0.75 us after the
+change. The change to mid gain moves vrfb by less than 0.1 mV. Without the
 bleed resistor vrfb fell by 232 to 258 mV and the mixer tail node by up to
-152 mV, which stopped the mixers for about 0.1 us (design notes, section
-2.4).
+152 mV at the change to low gain, which stopped the mixers for about 0.1 us
+(design notes, section 2.4).
 
 7 Start-up
 ==========
@@ -585,17 +643,22 @@ Block         Main devices
 LNA           M1 nfet_01v8 208.8/0.35 (58 fingers), cascode 122.4/0.15, C_in
               4.0 pF, R_g 10 kohm, Lg 9.0 nH, Ls 1.05 nH, Ld 10.4 nH (Q = 8)
 Bias          beta multiplier with K = 4 and 3.3 kohm res_high_po (25 uA loop
-              at tt), start-up injector, vrfb replica at 50 uA over 4 x 21
-              kohm, vlo replica at 50 uA, vcm divider
+              at tt), start-up injector, vrfb replica at 100 uA over 8 x 21
+              kohm, vlo replica at 50 uA, vcm divider with power-down
+              switches and keeper, settle one-shot, window source
 Gain switch   R_B 451 ohm res_high_po, Csw 5.8 pF (four 27 um MIM units), Msw
               nfet_01v8_lvt 30/0.15, bleed 54 kohm (four res_high_po
-              0.35/12.5 units), two-inverter driver from low_gain
+              0.35/12.5 units), two-inverter driver from low_gain, mid
+              branch (C_mid one 27 um MIM unit, R_mid 175 ohm res_high_po
+              5.73/1.85, nfet_01v8_lvt 20/0.15, bleed 54 kohm), NOR decoder
+              of mid_gain and low_gain
 Mixer         tail 64/0.5 (0.4 mA), RF pair 48/0.15, bleed pfet 50/1 (0.1 mA
               each), quad 8/0.15, C_lo 1 pF, R_lo 10 kohm, R_L 1.5 kohm
               res_high_po 2.85 um wide
 Core          C_c 2.9 pF (two 27 um units), vrfb decoupling 8.7 pF (six 27 um
               units), gain switch, I and Q mixers
-High-pass     C_hp 20 pF MIM, R_hp 599 kohm res_xhigh_po (0.69/190)
+High-pass     C_hp 20 pF MIM, R_hp 599 kohm res_xhigh_po (0.69/190), settle
+              switch nfet_01v8_lvt 30/0.15 and dummy 20/0.15 on each pin
 ============  ================================================================
 
 The high-pass corner is a row of the model (section 10.3). It is highest at
@@ -655,47 +718,41 @@ carry and which was not checked against another extractor.
 
 Every bench is a plain ngspice deck that feeds the RF port from 50 ohm and
 starts from the operating point, except iq_model and model, which are
-commands. The
-table below gives the CPU time of each bench at tt with the core
-extracted, measured by running each deck of the last whole sign-off run
-again under /usr/bin/time.
+commands. The table below gives the CPU time of each bench at tt with the
+core extracted, from ``signoff sim signoff/kanrix.toml BENCH --corner tt``
+under /usr/bin/time, before the changes of the second release (on the
+first release's netlists) and now. The second column ran alone, and the
+third ran three benches at a time on 8 cores, which slows each a little.
+Each transient's step was chosen against a 10 ps run (design notes,
+section 4.8).
 
-===========  ==================================================  ===========
-Bench        Analysis                                            CPU minutes
-===========  ==================================================  ===========
-conversion   two 250 ns transients, high and low gain            2.72
-compression  two 250 ns transients, low gain                     2.43
-match        AC, 2.35 to 2.55 GHz, both modes                    0.02
-noise        .noise at 2.44 GHz, both modes                      0.02
-stability    AC, 0.1 to 20 GHz, two ports, both modes            0.03
-startup      two 10 us transients, LO and RF held at 0 V         0.08
-headroom     20 ns transient with the LO running                 0.13
-mode         250 ns and 2.22 us transients                       10.96
-enable       250 ns and 1.25 us transients (tt only)             6.67
-iq_model     operating point, two DC and two AC runs, a sample   0.04
-model        block runs (section 10.2), two 250 ns transients    2.94
-===========  ==================================================  ===========
+===========  ==========================================================  ==========  ==========
+Bench        Analysis                                                    Before (s)  Now (s)
+===========  ==========================================================  ==========  ==========
+conversion   three 250 ns transients, three modes, 18 ps                 58          69
+compression  four 250 ns transients, low and mid gain, 25 ps             55          65
+match        AC, 2.35 to 2.55 GHz, three modes                           2           3
+noise        .noise at 2.44 GHz, three modes                             2           3
+stability    AC, 0.1 to 20 GHz, two ports, both modes                    2           3
+startup      two 10 us transients, LO and RF held at 0 V                 3           5
+headroom     20 ns transient with the LO running, 10 ps                  5           8
+mode         two 250 ns and one 3.02 us transient, 25 ps                 261         205
+enable       250 ns and 1.25 us transients (tt only), 25 ps              162         104
+wake         operating point and a 2.32 us transient, RF and LO held     none        6
+iq_model     operating point, two DC and two AC runs, a sample           51          59
+model        block runs (section 10.2), two 250 ns transients, 15 ps     64          73
+===========  ==========================================================  ==========  ==========
 
 The extracted core holds each finger as a device of its own, dummies
-included, so a transient costs about seven times its schematic (a 250 ns
-run about 80 CPU seconds against 11). The mode bench at each corner is the
-longest single run and sets the wall time of the sign-off run.
-
-The model bench's figure was measured under /usr/bin/time around
-``signoff sim signoff/kanrix.toml model --corner tt``. Four CI runs with
-the model bench (a clean clone with an empty HOME) took 26 min 41 s to
-39 min 11 s of wall time and 115 to 163 CPU minutes on 8 cores, so CI is at
-or over the 30 minutes that it aims at. In the shortest ``signoff run
-signoff/kanrix.toml`` spent 872 s on the spec check and 348 s on its three
-faults, and in another 1344 s and 425 s. In the first two runs signoff
-started the benches in the order of the rows that use them, so the mode bench, whose rows are the
-project's, started after the model bench and shared the cores with it, and
-its run at ss_cold ended last. With the fault hp_resistor_short listed
-first, the faults took 425 s against 576 s in the run before.
+included, so a transient costs about seven times its schematic. The mode
+bench at each corner is the longest single run and sets the wall time of
+the sign-off run. The whole CI time on a clean clone is given in the
+README.
 
 The runs outside CI took, on the same machine, 16.5 CPU minutes for
 ``make if_response`` (seven 250 ns to 1.05 us transients) and 8.9 CPU
-minutes for the switch-removed sweep of ``make sweep_removed`` (schematic).
+minutes for the switch-removed sweep of ``make sweep_removed`` (schematic),
+both in the first release.
 
 13.2 Planted faults
 -------------------
@@ -707,16 +764,21 @@ check runs. Every fault turns its item from met to missed.
 =================  ==========================================  ==================
 Fault              Slip                                        Must fail
 =================  ==========================================  ==================
-driver_inverted    the driver's second inverter takes          spec:gain_step
+driver_inverted    the driver's second inverter takes          spec:lg_step_ac
                    low_gain, not mode_n, in the schematic and
                    in the layout script
+mid_gate_stuck     the mid switch's gate is tied to its guard  spec:mg_step_ac
+                   ring (vss), in the schematic and in the
+                   layout script
 startup_removed    the start-up injector drain is on a         spec:startup
                    misspelled net
+settle_removed     the one-shot's output inverter has its      spec:wake_settle
+                   gates on vss, so the window never opens
+hp_resistor_short  one high-pass bias resistor is drawn at a   spec:highpass_corner
+                   tenth of its length (19 um, about 60 kohm)
 quad_gate_swapped  one finger of a switching-quad device is    lvs of the core
                    contacted on the wrong LO net in the
                    layout script
-hp_resistor_short  one high-pass bias resistor is drawn at a   spec:highpass_corner
-                   tenth of its length (19 um, about 60 kohm)
 =================  ==========================================  ==================
 
 13.3 Crossing corners
@@ -751,7 +813,13 @@ simulates. It therefore has no RTL bench and no OpenROAD flow.
 14 Open items
 =============
 
-No row, cell or fault of the specification is open, and signoff/pending
-lists none. The DSB noise figure is an estimate from .noise (section 10.2),
-and the model's compression curves leave out M1's input capacitance and
-Msw's on resistance (section 10.4).
+Every row of the specification is met at every corner. The LNA, the bias
+and the high-pass are not drawn yet, so they are simulated from their
+schematics with estimated wire loads, no block writes a LEF, and the
+faults startup_removed, hp_resistor_short and settle_removed are planted in
+the schematic alone. signoff/pending lists these parts. The start-up bench
+still reads the start-up device through a probe into the bias schematic,
+which a drawn bias would renumber. The DSB noise figure is an estimate from
+.noise (section 10.2), and the model's compression curves leave out M1's
+input capacitance and Msw's on resistance (section 10.4). The resistor
+mismatch between the window source and the vcm divider was not simulated.

@@ -196,7 +196,8 @@ The vrfb replica sourced 12.6 uA into the 10 pF vrfb decoupling, so vrfb
 was still 0.1 V low at the fit window, and the RF pairs and tails with it.
 The vrfb and vlo replicas now run at 50 uA (four times the slices), so
 both settle within 0.6 us of enable and the gain 1.0 us after enable is
-within 0.1 dB of its enabled value. The cost is 0.14 mW.
+within 0.1 dB of its enabled value. The cost is 0.14 mW. The vrfb replica
+was later doubled again for the settle window (section 4.9).
 
 4.2 Inner nets of the extracted core
 ------------------------------------
@@ -328,6 +329,36 @@ The mode bench holds the RF and the LO at their t = 0 levels until 1.4 us
 neither. ngspice still bounds the step by tstep for the whole run, so this
 saves only the Newton iterations of the settling phase: 151 against 174 CPU
 seconds at tt, with every figure within 0.002 dB and 0.04 mV.
+
+4.9 vrfb tail after the mid branch
+----------------------------------
+
+With the mid branch in the core, the first CI run of the wake bench gave a
+wake_settle of 5.18 mV at ss_hot against 4.54 mV before the branch, and
+4.45 mV at tt against 3.72 mV. The mixer outputs still fell by 3.8 mV after
+the window had closed, following vrfb, which was 40 mV short of its level
+1 us after enable at tt and ff_cold. vrfb approaches its level through the
+replica's output resistance, 1/gm plus the tail resistors (about 5 kohm),
+on about 20 pF (the decoupling, Csw, C_c and C_mid), while the bleed
+recharges Csw. Three changes were tried (`signoff sim signoff/kanrix.toml
+wake --corner CORNER`, extracted core, the bias and high-pass from their
+schematic).
+
+========  ==============================  ======  ======  =======  =======
+Attempt   Change                          tt      ss_hot  ss_cold  ff_cold
+========  ==============================  ======  ======  =======  =======
+before    none                            4.45    5.18
+1         bleeds of 27 kohm               4.22    4.52
+2         bleeds of 13.5 kohm             3.71    3.78    2.06     5.37
+3         vrfb replica at 100 uA          1.26    2.03    1.65     1.01
+========  ==============================  ======  ======  =======  =======
+
+The figures are wake_settle in mV. A shorter bleed moved the charge of Csw
+into the window but left the replica's own settling, which is slowest at
+ff_cold, where the replica carries least current. The replica now carries
+100 uA (two times the width of the pfet and the nfet slice, and eight tail
+resistors), which halves its output resistance and doubles its slew, at
+about 0.09 mW more supply power. The bleeds stay at 54 kohm.
 
 5 Layout
 ========

@@ -9,7 +9,9 @@ The plan was reviewed from the specification and the plan alone, by hand
 calculation with the kit's model cards, before circuit work began (findings
 1 to 8). The first cut was then read as built and given, with the revised
 plan, to one more review by reading and hand calculation (findings 9 to
-14). Finding 15 was met while the core's LO-gate bias was wired. Each
+14). Finding 15 was met while the core's LO-gate bias was wired. Findings
+16 to 20 are those of the third review of the plan, for the second release
+(Kanrix plan review, section 5). Each
 finding below has a failing case, its severity, the fix taken and the run or
 test that covers it.
 
@@ -172,3 +174,60 @@ test that covers it.
        3.6 with them 0.3 V apart, the iq_model bench, which uses these
        ports, and the model bench, whose AC and noise runs hold the quads
        through them
+   * - 16
+     - Both ends of a fast-settle switch sit at vcm, 0.81 V at ss_cold. A
+       standard nfet with its body on vss has no overdrive there, so a
+       small switch conducts 8 to 150 kohm and the pins keep 13 to 87% of
+       their error at 2 us.
+     - high
+     - Each settle switch is an nfet_01v8_lvt of 30/0.15 um in an isolated
+       p-well with its body on vcm_fast (not vcm, design notes section
+       4.4), with a dummy of two thirds of its size on window_b.
+     - wake_settle at ss_cold, and the wake bench's settle_ron_ohm (a
+       shadow switch at the pins' level) at each corner in the datasheet,
+       section 6.3
+   * - 17
+     - Each pin keeps the window source's level when the window closes,
+       and a resistive source strong enough to recharge the pins in
+       0.3 us draws about 1.3 mA, which takes the front end over 4.9 mW
+       during the window.
+     - high
+     - The window source is a copy of the vcm divider at 1/247 of its
+       resistance on its own net vcm_fast (610 ohm, 0.73 mA at tt), with
+       207 um lvt leg switches so that both legs drop the same.
+     - wake_settle and wake_power rows, and the wake bench's
+       source_offset_mv and step_*_mv at each corner in the datasheet,
+       section 6.3. Resistor mismatch between the source and the divider
+       was not simulated.
+   * - 18
+     - The start-up bench reads the start-up device through a device
+       probe, which the extraction of a drawn bias renumbers, so the
+       startup row would fail at every corner and startup_removed could
+       not be told from a working circuit.
+     - high
+     - Not yet taken. The bias is not drawn, so the probe still reads its
+       schematic. The shadow device on kick and pgate comes with the bias
+       layout.
+     - not yet covered, listed in signoff/pending under bias
+   * - 19
+     - The added runs could take CI from 82 to 180 to 290 CPU minutes,
+       past the cap.
+     - high
+     - The wake bench holds RF and LO and runs at 1 ns, the mode bench
+       holds them until 1.4 us, mid_gate_stuck is aimed at mg_step_ac and
+       driver_inverted at lg_step_ac (both AC rows of the match bench),
+       and each transient's step was chosen against a 10 ps run.
+     - the step comparisons of the design notes, section 4.8 (``make
+       steps``), the CPU seconds of each bench in the datasheet, section
+       13, and the clean-clone CI time in the README
+   * - 20
+     - With the mode changes 0.5 us apart, the mid-gain fit opens at the
+       change to low gain and reads about 13 dB low, and mode_kick's
+       search also ends on that change.
+     - medium
+     - The changes are 0.75 us apart (mid gain at 1.52 us, low gain at
+       2.27 us), and each fit (0.5 to 0.7 us after its change) and each
+       kick search (0.75 us after its change) lies inside its own
+       interval.
+     - mode_change and mode_kick at every corner over the three-mode walk
+       of the mode bench

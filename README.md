@@ -13,7 +13,14 @@ in weak inversion) and at vdd in low-gain mode (triode, 17 to 37 ohm), so
 gain and swing at the RF pairs drop together in one step, with no input
 attenuator and no second path. A 54 kohm bleed resistor holds the node
 between the capacitor and Msw at vss, so the first change of mode after
-enable does not disturb the mixer bias.
+enable does not disturb the mixer bias. A second pin, mid_gain, switches a
+mostly resistive branch (a MIM unit, 175 ohm of poly and a small lvt switch)
+across the same node for a mid-gain mode about 7 dB below high gain.
+
+For a duty-cycled radio the front end powers down to tens of nA with enable
+low, and a one-shot in the bias opens a settle window at enable, during which
+each IF pin is joined to a low-resistance copy of the common-mode divider, so
+the pins settle within 2 us instead of the high-pass time constant.
 
 The core (both mixers, the gain switch and their MIM capacitors) is drawn by
 a gdstk script from the kit's own device cells, with common-centroid
@@ -29,50 +36,60 @@ simulates its extracted layout.
                 |                         vrfb, Csw +---| Q mixer     |-----| highpass |--- if_qp/if_qn
                vss                        + Msw     |   | (LO Q)      |     +----------+
                                           to vss        +-------------+
- enable --> [ bias: beta multiplier, start-up ] --> iref_lna, vbn, vbp, vrfb, vlo, vcm
- low_gain --> [ gate driver ] --> Msw gate           |<------------- core ------------->|
+ enable --> [ bias: beta multiplier, start-up, settle one-shot ] --> iref_lna, vbn, vbp, vrfb, vlo, vcm, vcm_fast, window
+ low_gain, mid_gain --> [ decoder ] --> Msw and mid switch gates   |<------------- core ------------->|
 ```
 
 ## Results
 
-The table below holds the figures of a whole `signoff run` of each
-configuration (the sign-off step of `make test`). Every bench simulates the
-core (both mixers and the gain switch) from its extracted layout, and the
-LNA, bias and high-pass from their schematics with junction areas and
-estimated wire loads. Model rows come from the model bench, whose block runs
-use the same netlists. Each worst figure is over the corners tt, ss_hot,
-ss_cold and ff_cold.
+The table below holds the figures of every bench at every corner, from
+`signoff sim signoff/kanrix.toml BENCH --corner CORNER` on the netlists of
+the sign-off step of `make test`. Every bench simulates the core (both
+mixers and the gain switch) from its extracted layout, and the LNA, bias
+and high-pass from their schematics with junction areas and estimated wire
+loads. Model rows come from the model bench, whose block runs use the same
+netlists. Each worst figure is over the corners tt, ss_hot, ss_cold and
+ff_cold, and a row with a window gives its range.
 
-| Row | Limit | Worst | Corner | Source | Run |
-|---|---|---|---|---|---|
-| Conversion gain, high-gain mode, -60 dBm | at least 13 dB | 24.78 dB | ff_cold | extracted core | signoff run signoff/kanrix.toml |
-| Gain step between modes | at least 12 dB | 17.67 dB | ss_hot | extracted core | signoff run signoff/kanrix.toml |
-| Gain step on the core alone | at least 12 dB | 17.67 dB | ss_hot | extracted core | signoff run signoff/core.toml |
-| Low-gain compression, -34 against -50 dBm | within 1 dB | 0.008 dB | ff_cold | extracted core | signoff run signoff/kanrix.toml |
-| S11 over 2.400 to 2.4835 GHz, both modes | at most -9 dB | -17.50 dB | ss_hot | extracted core | signoff run signoff/kanrix.toml |
-| LNA noise figure into the mixer load | at most 6 dB | 4.32 dB | ss_hot | extracted core | signoff run signoff/kanrix.toml |
-| Supply power, high-gain mode | at most 4.9 mW | 3.39 mW | tt | extracted core | signoff run signoff/kanrix.toml |
-| I/Q gain imbalance, 40 mismatch samples | within 0.6 dB | 0.244 dB | tt, sample 14 | model from the extracted core | signoff run signoff/kanrix.toml |
-| Phase by which Q leads I | 85 to 95 deg | 89.71 deg | ff_cold | extracted core | signoff run signoff/kanrix.toml |
-| Gain 1 us after enable less its enabled value | within 1 dB | -0.05 dB | tt | extracted core | signoff run signoff/kanrix.toml |
-| Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | extracted core | signoff run signoff/kanrix.toml |
-| Model gain less the transistors' | within 1 dB | 0.32 dB | ff_cold | model and extracted core | signoff run signoff/kanrix.toml |
-| Low-gain IIP3 (stretch) | at least -26 dBm | -6.8 dBm | ff_cold | model | signoff run signoff/kanrix.toml |
-| Front-end DSB noise figure at 1 MHz IF (stretch) | at most 10 dB | 6.5 dB, an estimate from .noise | ss_hot | model | signoff run signoff/kanrix.toml |
-| LNA port resistance, 0.1 to 20 GHz (project row) | at least 0 ohm | 0.63 ohm | ff_cold | extracted core | signoff run signoff/kanrix.toml |
-| Mixer tail Vds less Vdsat (project row) | at least 50 mV | 79.3 mV | ss_cold | extracted core | signoff run signoff/kanrix.toml |
-| Mixer stack Vds less Vdsat (project row) | at least 50 mV | 135.4 mV | ss_cold | extracted core | signoff run signoff/kanrix.toml |
-| Gain 0.5 us after a mode change less its settled value (project row) | within 1 dB | 0.026 dB | ff_cold | extracted core | signoff run signoff/kanrix.toml |
-| Fall of vrfb after a mode change (project row) | at most 100 mV | 17.0 mV | ff_cold | extracted core | signoff run signoff/kanrix.toml |
-| IF pole (project row) | at least 60 MHz | 93.4 MHz | ff_cold | model | signoff run signoff/kanrix.toml |
-| High-pass corner with the kit's coefficient of R_hp (project row) | at most 25 kHz | 19.9 kHz | ss_hot | model | signoff run signoff/kanrix.toml |
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| Conversion gain, high-gain mode, -60 dBm | at least 13 dB | 24.73 dB | ff_cold | extracted core |
+| Gain step between high and low gain | at least 12 dB | 17.71 dB | ss_hot | extracted core |
+| Low-gain compression, -34 against -50 dBm | within 1 dB | 0.008 dB | ff_cold | extracted core |
+| S11 over 2.400 to 2.4835 GHz, three modes | at most -9 dB | -17.50 dB | ss_hot | extracted core |
+| LNA noise figure into the mixer load | at most 6 dB | 4.33 dB | ss_hot | extracted core |
+| Supply power, high-gain mode | at most 4.9 mW | 3.48 mW | tt | extracted core |
+| I/Q gain imbalance, 40 mismatch samples | within 0.6 dB | 0.158 dB | tt, sample 38 | model from the extracted core |
+| Phase by which Q leads I | 85 to 95 deg | 89.70 deg | ff_cold | extracted core |
+| Gain 1 us after enable less its enabled value | within 1 dB | -0.008 dB | tt | extracted core |
+| Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | extracted core |
+| Model gain less the transistors' | within 1 dB | 0.49 dB | ff_cold | model and extracted core |
+| Low-gain IIP3 (stretch) | at least -26 dBm | -6.8 dBm | ff_cold | model |
+| Front-end DSB noise figure at 1 MHz IF (stretch) | at most 10 dB | 6.5 dB, an estimate from .noise | ss_hot | model |
+| LNA port resistance, 0.1 to 20 GHz (project row) | at least 0 ohm | 0.63 ohm | ff_cold | extracted core |
+| Mixer tail Vds less Vdsat (project row) | at least 50 mV | 78.9 mV | ss_cold | extracted core |
+| Mixer stack Vds less Vdsat (project row) | at least 50 mV | 136.0 mV | ss_cold | extracted core |
+| Gain 0.5 us after each mode change less its settled value (project row) | within 1 dB | 0.031 dB | ff_cold | extracted core |
+| Fall of vrfb after each mode change (project row) | at most 100 mV | 2.6 mV | ff_cold | extracted core |
+| IF pole (project row) | at least 60 MHz | 88.3 MHz | ff_cold | model |
+| High-pass corner with the kit's coefficient of R_hp (project row) | at most 25 kHz | 19.9 kHz | ss_hot | model |
+| High-gain less mid-gain conversion gain (project row) | 5 to 10 dB | 6.64 to 7.07 dB | ss_hot, ss_cold | extracted core |
+| High-gain less mid-gain gain, port to rf (project row) | 4 to 11 dB | 6.72 to 7.23 dB | ss_hot, ff_cold | extracted core |
+| Mid-gain compression, -30 against -50 dBm (project row) | within 1 dB | -0.63 dB | ss_cold | extracted core |
+| High-gain less low-gain gain, port to rf (project row) | at least 12 dB | 17.85 dB | ss_hot | extracted core |
+| Largest IF pin error 2.0 us after enable (project row) | at most 5 mV | 2.03 mV | ss_hot | extracted core |
+| Supply current with enable low (project row) | at most 0.5 uA | 0.053 uA | ss_hot | extracted core |
+| Supply power over the settle window (project row) | at most 4.9 mW | 3.98 mW | tt | extracted core |
 
-Every row is met, and signoff/pending, which `make test` prints, lists no
-open row, cell or fault. `signoff run signoff/core.toml` also passes DRC
-(the kit's KLayout deck and Magic's full rules) and LVS of the core. The
-datasheet (Kanrix 2.4 GHz direct-conversion front end, sections 4 and 10)
-gives the figures at each corner, on the schematic and with the core
-extracted, and the model beside the transistors.
+Every row is met. signoff/pending, which `make test` prints, lists the parts
+of the second release that are not built yet: the layouts and LEFs of the
+LNA, the bias and the high-pass, the core's LEF, and the three faults that
+move into both views once those blocks are drawn. `signoff run
+signoff/core.toml` also passes DRC (the kit's KLayout deck and Magic's full
+rules) and LVS of the core. The datasheet (Kanrix 2.4 GHz direct-conversion
+front end, sections 4 to 6 and 10) gives the figures at each corner, on the
+schematic and with the core extracted, and the model beside the
+transistors.
 
 ## Tools
 
@@ -106,7 +123,10 @@ curves in both modes), `make unswitched` and `make sweep_removed` (the front
 end with Msw removed), `make if_response` (conversion gain from 1 to 60 MHz
 IF), `make model_check` (the model against the last two and the sweep),
 `make iq_check` (the I/Q model's mismatch spread against transient runs of
-the whole front end) and `make plots`, which draws the datasheet plots
+the whole front end), `make steps` (each transient bench at tt at its own
+step and at 10 ps), `make wake_plot` (the IF pins after enable with and
+without the settle window, doc/wake.png) and `make plots`, which draws the
+datasheet plots
 doc/compression.png, doc/if_response.png, doc/s11.png and
 doc/core_layout.png from those runs, a match run and the drawn core. The
 plots are generated files.
