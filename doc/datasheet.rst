@@ -12,16 +12,20 @@ share one RF node (rf). The mixers take a quadrature LO of 400 mV peak
 differential and give differential I and Q outputs at the IF, which are
 AC-coupled through MIM capacitors into res_xhigh_po bias resistors.
 
-The front end has two gain modes. In low-gain mode one NMOS (Msw) at the
+The front end has three gain modes. In low-gain mode one NMOS (Msw) at the
 mixer RF gates shunts the LNA load through a MIM capacitor, so the gain and
-the swing at the RF pairs drop together in one step. A constant-gm
-beta-multiplier with start-up biases every block, and the enable pin powers
-everything down except the output common-mode divider.
+the swing at the RF pairs drop together in one step. In mid-gain mode a
+mostly resistive branch shunts the same node for a step near 7 dB. A
+constant-gm beta-multiplier with start-up biases every block, and the
+enable pin powers everything down to tens of nA. At enable a one-shot opens
+a settle window, during which each IF pin is joined to a low-resistance
+copy of the output common-mode divider, so the pins settle within 2 us.
 
 The core, which holds both mixers, the gain switch and their MIM
 capacitors, is drawn and extracted. Unless a section says otherwise, every
-figure comes from the last whole run of ``signoff run signoff/kanrix.toml``,
-in which the core is simulated from its extracted layout and the LNA, bias
+figure comes from ``signoff sim signoff/kanrix.toml BENCH --corner CORNER``,
+which runs each bench as the whole ``signoff run signoff/kanrix.toml``
+does, with the core simulated from its extracted layout and the LNA, bias
 and high-pass from their schematics, with junction areas on every MOSFET and
 estimated wire loads. The figures of the Python model come from the model
 bench of the same run, at the same corners, and are marked as the model's
@@ -42,7 +46,8 @@ lo_ip       input      I LO, 200 mV peak from 50 ohm, AC-coupled on chip
 lo_in       input      I LO, opposite phase
 lo_qp       input      Q LO, lagging the I LO by 90 degrees
 lo_qn       input      Q LO, opposite phase
-low_gain    input      1 selects the low-gain mode
+low_gain    input      1 selects the low-gain mode, whatever mid_gain is
+mid_gain    input      1 selects the mid-gain mode while low_gain is 0
 enable      input      0 powers every block down, the vcm divider included
 if_ip       output     I output, AC-coupled, biased at vcm, 1 pF load
 if_in       output     I output, opposite phase
@@ -431,24 +436,26 @@ at 20 MHz gives each mixer's rf-to-IF transfer in each state. The model
 states' magnitudes and prints 20*log10(G_Q/G_I).
 
 The table below gives the spread of the 40 samples, with the core extracted
-and from its schematic.
+and from its schematic (``signoff sim signoff/kanrix.toml iq_model --corner
+tt``, with and without ``--schematic``, on the current netlists).
 
 ===================  ==========  =========  ===========  ==========
 Core                 Mean        Sigma      Worst        Samples
                                                          within 0.6
 ===================  ==========  =========  ===========  ==========
-extracted            0.012 dB    0.097 dB   0.244 dB     40 of 40
-schematic            -0.005 dB   0.092 dB   0.246 dB     40 of 40
+extracted            -0.011 dB   0.082 dB   0.157 dB     40 of 40
+schematic            0.030 dB    0.078 dB   0.171 dB     40 of 40
 ===================  ==========  =========  ===========  ==========
 
-The 0.6 dB limit lies about 6 sigma from the mean of the extracted core. ``make iq_check``
+The 0.6 dB limit lies about 7 sigma from the mean of the extracted core. ``make iq_check``
 compares the model's spread with transient runs of the whole front end. It
 runs the conversion bench over 20 mismatch samples at tt and takes the I/Q
 gain error of each (the gain of Q less that of I).
 
 The table below gives both spreads with the core extracted, from one
 ``make iq_check`` run, and from an earlier run of the same target on the
-schematic of the core.
+schematic of the core, both in the first release, before the mid branch
+was added. They were not run again.
 
 ===========  =======================  ==========================  =======
 Core         Model, 40 samples        Transient, 20 samples       Ratio of
@@ -671,17 +678,19 @@ ngspice gives to 424 kohm, and the corner to 19.9 kHz.
 The core is drawn by layout/core.py (with the mixer cell of layout/mixer.py)
 in gdstk, from the kit's own device cells that Magic's generators write at
 build time and from transistor rows that the script draws from the kit's
-rules. It measures 250.9 x 115.3 um (28,934 um2), most of it MIM. The
+rules. It measures 250.9 x 144.5 um (36,260 um2), most of it MIM. The
 picture below is drawn by ``make plots`` from build/gds/core.gds.
 
 .. image:: core_layout.png
 
 The mixers are mirror images about the centre line. Between them lie C_c,
 Csw, R_B, Msw, the bleed resistor and the gate driver, so that rf reaches
-both RF pairs by mirrored routes on metal 4. The vrfb decoupling lies on
+both RF pairs by mirrored routes on metal 4. The decoder sits left of the
+driver, and the mid switch, its bleed and R_mid lie right of the centre
+line above the Msw row, with C_mid under Csw. The vrfb decoupling lies on
 the outer side of each mixer, and the ports are labelled on metal at the
 edges (lna_out and the bias lines on the left, the IF outputs at the top,
-the LO, the LO-gate bias and low_gain at the bottom).
+the LO, the LO-gate bias, low_gain and mid_gain at the bottom).
 
 The matching structures of each mixer are listed below.
 
@@ -704,7 +713,7 @@ LO paths       lo_p and lo_n and the C_lo and R_lo of each side are mirror
 ``signoff run signoff/core.toml`` gives zero errors in the kit's KLayout
 deck and in Magic's full rules, an LVS match (dummies whose three terminals
 share a net are dropped), and the gain step on the extracted core of
-21.02 dB (tt), 17.67 dB (ss_hot), 20.32 dB (ss_cold) and 23.73 dB
+21.09 dB (tt), 17.71 dB (ss_hot), 20.38 dB (ss_cold) and 23.85 dB
 (ff_cold). The extraction puts about 61 fF on rf and 18 fF on lna_out.
 Magic also reports about 66 fF between the plates of each 27 um MIM unit
 beside the device itself (4.5% of its value), which the extracted benches

@@ -298,26 +298,29 @@ model        gain_error_db    0.1739                           0.1728           
 
 The errors do not fall steadily with the step, because the LO period
 (413 ps) and the step set where the switching edges are sampled, so the
-steps were checked again on the final netlists with ``make steps``, whose
-figures at tt are listed below (extracted core with the mid-gain branch,
-before the fast-settle window). The model's gain error missed by 0.053 dB
-at 20 ps in that run, and 18 ps missed by 0.082 dB, so the model bench
-runs at 15 ps, which a separate run held within 0.024 dB.
+steps were checked again with ``make steps`` once the mid-gain branch was
+in. The model's gain error missed by 0.053 dB at 20 ps in that run, and
+18 ps missed by 0.082 dB, so the model bench runs at 15 ps. The figures
+below come from the last ``make steps`` run, at tt on the final netlists
+(extracted core with the mid-gain branch, the settle window and the
+100 uA vrfb replica). It took 29 CPU minutes.
 
 ===========  ===============  =========  =============
 Bench        Figure           10 ps      Chosen step
 ===========  ===============  =========  =============
-conversion   gain_hg_db       25.875     25.834 (18 ps)
+conversion   gain_hg_db       25.831     25.790 (18 ps)
 conversion   step_db          21.079     21.090 (18 ps)
 conversion   mg_step_db       6.941      6.945 (18 ps)
-conversion   iq_phase_deg     89.905     89.903 (18 ps)
-compression  delta_db         -0.0020    -0.0014 (25 ps)
+conversion   iq_phase_deg     89.904     89.902 (18 ps)
+compression  delta_db         -0.0020    -0.0015 (25 ps)
 compression  mg_delta_db      -0.532     -0.512 (25 ps)
-enable       gain_delta_db    -0.0505    -0.0489 (25 ps)
-mode         mode_delta_db    0.0056     0.0059 (25 ps)
-mode         vrfb_dip_mv      1.826      1.823 (25 ps)
-model        gain_error_db    0.2824     0.3061 (15 ps)
+enable       gain_delta_db    -0.0102    -0.0080 (25 ps)
+mode         mode_delta_db    0.0087     0.0090 (25 ps)
+mode         vrfb_dip_mv      1.193      1.190 (25 ps)
+model        gain_error_db    0.2825     0.3062 (15 ps)
 ===========  ===============  =========  =============
+
+The largest difference is 0.041 dB, on the high-gain conversion gain.
 
 The steps kept are 18 ps for the conversion bench, 25 ps for the
 compression, enable and mode benches, 15 ps for the two transients of the
@@ -333,9 +336,9 @@ seconds at tt, with every figure within 0.002 dB and 0.04 mV.
 4.9 vrfb tail after the mid branch
 ----------------------------------
 
-With the mid branch in the core, the first CI run of the wake bench gave a
-wake_settle of 5.18 mV at ss_hot against 4.54 mV before the branch, and
-4.45 mV at tt against 3.72 mV. The mixer outputs still fell by 3.8 mV after
+With the mid branch in the core, the first CI run with the wake bench gave
+a wake_settle of 5.18 mV at ss_hot against 4.54 mV before the branch, and
+the wake bench alone at tt gave 4.45 mV against 3.72 mV. The mixer outputs still fell by 3.8 mV after
 the window had closed, following vrfb, which was 40 mV short of its level
 1 us after enable at tt and ff_cold. vrfb approaches its level through the
 replica's output resistance, 1/gm plus the tail resistors (about 5 kohm),
