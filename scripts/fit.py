@@ -41,6 +41,9 @@ MODE_START_S = {"mg": 2.02e-6, "lg": 2.77e-6}
 # IF response droop, the 60 MHz gain against the 20 MHz one
 DROOP_MHZ = (20, 60)
 
+# gain modes of the compression sweep, in the order of sweep.csv
+SWEEP_MODES = ("hg", "mg", "lg")
+
 # window of the mid-gain step, by which the worse of I and Q is picked
 MID_STEP_DB = (5.0, 10.0)
 
@@ -272,14 +275,14 @@ def compression_point(powers, gains_db, drop_db=1.0):
 def sweep(folder):
     runs = {}
     for path in glob.glob(os.path.join(folder, "sweep_*.txt")):
-        match = re.fullmatch(r"sweep_(hg|lg)_(-?\d+(?:\.\d+)?)\.txt", os.path.basename(path))
+        match = re.fullmatch(r"sweep_(hg|mg|lg)_(-?\d+(?:\.\d+)?)\.txt", os.path.basename(path))
         if not match:
             raise FitError(f"{path}: name does not give a mode and a power")
         runs.setdefault(match.group(1), []).append((float(match.group(2)), path))
 
     figures = {}
     rows = []
-    for mode in ("hg", "lg"):
+    for mode in SWEEP_MODES:
         if len(runs.get(mode, [])) < 3:
             raise FitError(f"the {mode} sweep has fewer than three powers")
         powers, worst = [], []

@@ -338,6 +338,22 @@ def sweep_case(folder, mode, gains_i, gains_q, powers=(-60, -50, -40, -36, -32))
                    10 ** (gain_i / 20), 10 ** (gain_q / 20))
 
 
+# mid gain about 7 dB below high gain, 1 dB down at -28 dBm
+MID_POWERS = (-50, -40, -30, -26, -22)
+
+
+def mid_sweep_gains(swap=False):
+    compressed = [13.0, 13.0, 12.5, 11.5, 9.0]
+    flat = [13.0, 13.0, 13.0, 12.9, 12.8]
+    return (flat, compressed) if swap else (compressed, flat)
+
+
+def full_sweep_case(folder):
+    sweep_case(folder, "hg", [20.0, 20.0, 19.5, 18.5, 16.0], [20.0, 20.0, 19.5, 18.5, 16.0])
+    sweep_case(folder, "mg", *mid_sweep_gains(), powers=MID_POWERS)
+    sweep_case(folder, "lg", [5.0, 5.0, 5.0, 4.5, 3.5], [5.0, 5.0, 5.0, 4.5, 3.5])
+
+
 def test_compression_point_interpolates():
     assert fit.compression_point([-60, -50, -40, -36], [20.0, 20.0, 19.5, 18.5]) == pytest.approx(-38.0)
 
@@ -353,18 +369,72 @@ def test_sweep_takes_the_worse_channel(tmp_path, swap):
     flat = [20.0, 20.0, 20.0, 20.0, 19.9]
     gains_i, gains_q = (flat, compressed) if swap else (compressed, flat)
     sweep_case(tmp_path, "hg", gains_i, gains_q)
+    sweep_case(tmp_path, "mg", *mid_sweep_gains(swap), powers=MID_POWERS)
     sweep_case(tmp_path, "lg", [5.0, 5.0, 5.0, 4.5, 3.5], [5.0, 5.0, 5.0, 4.5, 3.5])
     result = run("sweep", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["p1db_hg_dbm"] == pytest.approx(-38.0, abs=0.1)
+    assert values["p1db_mg_dbm"] == pytest.approx(-28.0, abs=0.1)
     assert values["p1db_lg_dbm"] == pytest.approx(-34.0, abs=0.1)
     assert values["gain_hg_small_db"] == pytest.approx(20.0, abs=0.02)
-    assert (tmp_path / "sweep.csv").read_text().count("\n") == 11
+    assert values["gain_mg_small_db"] == pytest.approx(13.0, abs=0.02)
+    assert (tmp_path / "sweep.csv").read_text().count("\n") == 16
 
 
-def test_sweep_missing_mode_fails(tmp_path):
-    sweep_case(tmp_path, "hg", [20.0, 20.0, 19.5, 18.5, 16.0], [20.0, 20.0, 19.5, 18.5, 16.0])
+def test_sweep_mid_gain_known_answer(tmp_path):
+    full_sweep_case(tmp_path)
+    result = run("sweep", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["p1db_mg_dbm"] == pytest.approx(-28.0, abs=0.1)
+    assert values["gain_mg_small_db"] == pytest.approx(13.0, abs=0.02)
+    lines = (tmp_path / "sweep.csv").read_text().splitlines()
+    assert lines[0] == "mode,rf_dbm,gain_i_db,gain_q_db"
+    mid = [line.split(",") for line in lines[1:] if line.startswith("mg,")]
+    assert [float(row[1]) for row in mid] == list(MID_POWERS)
+    assert [float(row[2]) for row in mid] == pytest.approx(mid_sweep_gains()[0], abs=0.02)
+    assert [float(row[3]) for row in mid] == pytest.approx(mid_sweep_gains()[1], abs=0.02)
+    assert [line.split(",")[0] for line in lines[1:]] == ["hg"] * 5 + ["mg"] * 5 + ["lg"] * 5
+
+
+@pytest.mark.parametrize("mode", ["hg", "mg", "lg"])
+def test_sweep_missing_mode_fails(tmp_path, mode):
+    full_sweep_case(tmp_path)
+    for path in tmp_path.glob(f"sweep_{mode}_*.txt"):
+        path.unlink()
+    result = run("sweep", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert not (tmp_path / "sweep.csv").exists()
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "garbled", "truncated", "name"])
+def test_sweep_bad_mid_gain_input_fails(tmp_path, case):
+    full_sweep_case(tmp_path)
+    target = tmp_path / "sweep_mg_-30.txt"
+    if case == "missing":
+        for power in MID_POWERS[2:]:
+            (tmp_path / f"sweep_mg_{power}.txt").unlink()
+    elif case == "empty":
+        target.write_text("")
+    elif case == "garbled":
+        shutil.copy(os.path.join(CASES, "garbled_wave.txt"), target)
+    elif case == "truncated":
+        write_wave(target, 0, 120e-9, 1.0, 4.0, 4.0)
+    else:
+        target.rename(tmp_path / "sweep_mg_-30dbm.txt")
+    result = run("sweep", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert not (tmp_path / "sweep.csv").exists()
+
+
+def test_sweep_mid_gain_without_compression_fails(tmp_path):
+    full_sweep_case(tmp_path)
+    for path in tmp_path.glob("sweep_mg_*.txt"):
+        path.unlink()
+    sweep_case(tmp_path, "mg", [13.0, 13.0, 12.9, 12.8, 12.7], [13.0, 13.0, 12.9, 12.8, 12.7], powers=MID_POWERS)
     result = run("sweep", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
