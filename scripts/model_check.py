@@ -26,6 +26,10 @@ import frontend  # noqa: E402
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 IF_CORNER = "tt"
 
+# The model has no mid-gain branch, so the sweep's mid-gain rows get no model
+# curve and are reported as not compared.
+UNMODELLED = ("mg",)
+
 
 class CheckError(Exception):
     pass
@@ -113,6 +117,10 @@ def check(model_dir, sweep_dir, if_dir, out_dir):
     for corner in CORNERS:
         model = load_model(os.path.join(model_dir, corner, "model.json"))
         sweep = read_rows(os.path.join(sweep_dir, f"{corner}.csv"), columns)
+        for mode in UNMODELLED:
+            if any(row["mode"] == mode for row in sweep):
+                results.append((corner, f"compression {mode}", None, "no model"))
+        sweep = [row for row in sweep if row["mode"] not in UNMODELLED]
         rows = compression_rows(model, sweep)
         write_rows(os.path.join(out_dir, corner, "compression.csv"), columns, rows)
         for mode in frontend.MODES:
@@ -134,7 +142,7 @@ def check(model_dir, sweep_dir, if_dir, out_dir):
     with open(os.path.join(out_dir, "check.csv"), "w") as handle:
         handle.write("corner,curve,largest_difference_db,at\n")
         for corner, curve, difference, where in results:
-            handle.write(f"{corner},{curve},{difference:.3f},{where}\n")
+            handle.write(f"{corner},{curve},{'' if difference is None else f'{difference:.3f}'},{where}\n")
     return results
 
 
@@ -148,7 +156,10 @@ def main(argv):
         print(f"model_check: {error}", file=sys.stderr)
         return 1
     for corner, curve, difference, where in results:
-        print(f"{corner:8s} {curve:16s} largest model less transistors {difference:+.2f} dB at {where}")
+        if difference is None:
+            print(f"{corner:8s} {curve:16s} not compared, the model has no mid-gain mode")
+        else:
+            print(f"{corner:8s} {curve:16s} largest model less transistors {difference:+.2f} dB at {where}")
     return 0
 
 

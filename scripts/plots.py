@@ -30,6 +30,8 @@ import numpy as np  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 MODES = {"hg": "high gain", "lg": "low gain"}
+SWEEP_MODES = {"hg": "high gain", "mg": "mid gain", "lg": "low gain"}
+SWEEP_STYLES = {"hg": "-", "mg": "-.", "lg": "--"}
 IF_TICKS_MHZ = (1, 2, 5, 10, 20, 40, 60)
 SWEEP_COLUMNS = ("mode", "rf_dbm", "gain_i_db", "gain_q_db")
 IF_COLUMNS = ("f_if_hz", "gain_i_db", "gain_q_db")
@@ -60,38 +62,49 @@ def table(folder, name, columns):
     return rows
 
 
-def sweep_table(folder, name):
+def sweep_table(folder, name, expected=tuple(SWEEP_MODES)):
     rows = table(folder, name, SWEEP_COLUMNS)
     modes = {row["mode"] for row in rows}
-    if modes != set(MODES):
-        sys.exit(f"plots: {os.path.join(folder, name)} has the modes {sorted(modes)}, expected hg and lg")
+    if modes != set(expected):
+        sys.exit(f"plots: {os.path.join(folder, name)} has the modes {sorted(modes)}, expected {', '.join(expected)}")
     return rows
+
+
+def removed_curve(rows):
+    """One curve from the high- and low-gain runs of the switch-removed variant."""
+    # Without the switch high and low gain are one circuit, so their runs make
+    # one curve. The variant keeps the mid-gain branch, so its mid-gain runs
+    # are left out.
+    by_power = {}
+    for row in sorted((row for row in rows if row["mode"] in MODES), key=lambda row: row["mode"] != "hg"):
+        by_power.setdefault(row["rf_dbm"], row)
+    return [by_power[power] for power in sorted(by_power)]
 
 
 def worse(rows):
     return [min(row["gain_i_db"], row["gain_q_db"]) for row in rows]
 
 
-def save(figure, axes, path, legend_size, title=None):
+def save(figure, axes, path, legend_size, title=None, outside=False):
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=legend_size, ncol=2 if legend_size < 7 else 1, title=title, title_fontsize=legend_size)
+    if outside:
+        axes.legend(fontsize=legend_size, title=title, title_fontsize=legend_size,
+                    loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0)
+    else:
+        axes.legend(fontsize=legend_size, ncol=2 if legend_size < 7 else 1, title=title, title_fontsize=legend_size)
     figure.tight_layout()
     figure.savefig(path)
 
 
 def compression(sweeps, removed, model, out_dir):
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(7.5, 4.0), dpi=100)
     for index, corner in enumerate(CORNERS):
-        for mode, style in (("hg", "-"), ("lg", "--")):
+        for mode, style in SWEEP_STYLES.items():
             picked = [row for row in sweeps[corner] if row["mode"] == mode]
             axes.plot([row["rf_dbm"] for row in picked], worse(picked), style, marker="o", markersize=3,
-                      color=f"C{index}", label=f"{corner}, {MODES[mode]}")
+                      color=f"C{index}", label=f"{corner}, {SWEEP_MODES[mode]}")
 
-    # Without the switch both modes are one circuit, so their runs make one curve.
-    by_power = {}
-    for row in sorted(removed, key=lambda row: row["mode"] != "hg"):
-        by_power.setdefault(row["rf_dbm"], row)
-    picked = [by_power[power] for power in sorted(by_power)]
+    picked = removed_curve(removed)
     axes.plot([row["rf_dbm"] for row in picked], worse(picked), ":", marker="x", markersize=4,
               color="C4", label="tt, schematic, switch removed")
 
@@ -102,7 +115,7 @@ def compression(sweeps, removed, model, out_dir):
 
     axes.set_xlabel("RF power at the port (dBm)")
     axes.set_ylabel("Conversion gain (dB)")
-    save(figure, axes, os.path.join(out_dir, "compression.png"), 6, "extracted core unless marked")
+    save(figure, axes, os.path.join(out_dir, "compression.png"), 6, "extracted core unless marked", outside=True)
 
 
 def if_response(transistors, model, out_dir):
@@ -222,7 +235,7 @@ def main(argv):
     # inputs
     sweeps = {corner: sweep_table(sweep_dir, f"{corner}.csv") for corner in CORNERS}
     removed = sweep_table(sweep_dir, "removed_tt.csv")
-    model_compression = sweep_table(os.path.join(model_dir, "tt"), "compression.csv")
+    model_compression = sweep_table(os.path.join(model_dir, "tt"), "compression.csv", tuple(MODES))
     transistors_if = table(if_dir, "tt.csv", IF_COLUMNS)
     model_if = table(os.path.join(model_dir, "tt"), "if_response.csv", IF_COLUMNS)
     s11 = {mode: np.loadtxt(source(match_dir, f"s11_{mode}.txt")) for mode in MODES}

@@ -477,3 +477,23 @@ def test_check_fails_on_missing_or_garbled_input(tmp_path):
     (model / "model.json").write_text("{}")
     with pytest.raises(model_check.CheckError):
         model_check.load_model(str(model / "model.json"))
+
+
+def test_check_reports_mid_gain_without_a_model_curve(tmp_path):
+    data = json.dumps({"parameters": frontend.to_data(make_frontend(lna_curve=linear_curve(0.02, v0=0.7)))})
+    sweep = "mode,rf_dbm,gain_i_db,gain_q_db\n" + "".join(
+        f"{mode},{power},20,20\n" for mode in ("hg", "mg", "lg") for power in (-50, -30))
+    for corner in model_check.CORNERS:
+        os.makedirs(tmp_path / "model" / corner)
+        (tmp_path / "model" / corner / "model.json").write_text(data)
+        os.makedirs(tmp_path / "sweep", exist_ok=True)
+        (tmp_path / "sweep" / f"{corner}.csv").write_text(sweep)
+    os.makedirs(tmp_path / "if")
+    (tmp_path / "if" / "tt.csv").write_text("f_if_hz,gain_i_db,gain_q_db\n20000000,20,20\n")
+    results = model_check.check(str(tmp_path / "model"), str(tmp_path / "sweep"), str(tmp_path / "if"),
+                                str(tmp_path / "out"))
+    assert [(corner, curve) for corner, curve, difference, _ in results if difference is None] == \
+        [(corner, "compression mg") for corner in model_check.CORNERS]
+    assert len(results) == 13
+    curves = (tmp_path / "out" / "tt" / "compression.csv").read_text().splitlines()
+    assert [line.split(",")[0] for line in curves[1:]] == ["hg", "hg", "lg", "lg"]
