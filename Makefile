@@ -102,7 +102,7 @@ unswitched: build
 	@grep -H "^conversion\|^compression" build/unswitched/*.log
 
 # -----------------------------------------------------------------------------
-# Compression curves in both modes
+# Compression curves in the three gain modes
 # -----------------------------------------------------------------------------
 # The corners run side by side in one call, and a corner that gives no curve
 # is reported and leaves no file.

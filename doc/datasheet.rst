@@ -207,35 +207,42 @@ The curves below come from ``make sweep`` with the core extracted, and the
 plot is drawn by ``make plots`` (scripts/plots.py), which also draws the
 S11 plot of section 5.1, the IF response of section 10.4 and the layout of
 section 12. The sweep runs one 250 ns transient for each RF power in each
-mode at each sign-off corner. The dotted curve is the same sweep at tt with
-Msw, Csw and the bleed resistor removed (``make sweep_removed``, schematic,
-because the variant has no layout), and the thin black lines are the
-model's curves at tt (section 10.4).
+of the three gain modes at each sign-off corner. The dotted curve is the
+same sweep at tt with Msw, Csw and the bleed resistor removed (``make
+sweep_removed``, schematic, because the variant has no layout). It is drawn
+from the high- and low-gain runs only, because the variant keeps the
+mid-gain branch. The thin black lines are the model's high- and low-gain
+curves at tt (section 10.4). The model has no mid-gain mode, so mid gain
+has no model curve.
 The input 1 dB compression point is the available power at the port where
 the worse of I and Q has fallen 1 dB below its value at the lowest power.
 
 .. image:: compression.png
 
-The table below gives the compression points read from the same runs.
+The table below gives the compression points as ``make sweep`` printed
+them, with the core extracted.
 
-=========  ==============  ==============
-Corner     P1dB, high      P1dB, low
-           gain            gain
-=========  ==============  ==============
-tt         -34.2 dBm       -14.3 dBm
-ss_hot     -33.3 dBm       -16.5 dBm
-ss_cold    -35.2 dBm       -15.8 dBm
-ff_cold    -34.9 dBm       -10.5 dBm
-=========  ==============  ==============
+=========  ==============  ==============  ==============
+Corner     P1dB, high      P1dB, mid       P1dB, low
+           gain            gain            gain
+=========  ==============  ==============  ==============
+tt         -34.248 dBm     -27.225 dBm     -14.163 dBm
+ss_hot     -33.246 dBm     -26.551 dBm     -16.395 dBm
+ss_cold    -35.213 dBm     -28.294 dBm     -15.71 dBm
+ff_cold    -34.993 dBm     -28.19 dBm      -10.326 dBm
+=========  ==============  ==============  ==============
 
-The low-gain mode lifts the compression point by 17 to 24 dB. The
+The mid-gain mode lifts the compression point by 6.7 to 7.0 dB, close to
+its gain step, and the low-gain mode by 17 to 25 dB. The mid-gain sweep
+runs from -50 to -18 dBm in steps of 3 to 4 dB near the point, which puts
+its last power at least 8.5 dB past the point at every corner. The
 low-gain sweep runs to -6 dBm, because at ff_cold the gain has not fallen
 1 dB at -14 dBm. With the switch removed, the front end has one gain of
-24.25 dB at tt and compresses 1 dB at -31.5 dBm (schematic), so the
-switched low-gain mode holds 1 dB up to 17 dB more power. The switched
-high-gain point at tt (-34.2 dBm) comes from the extracted core, with about
-1.6 dB more gain than this schematic run, and the two were not compared on
-one netlist.
+24.444 dB at tt and compresses 1 dB at -31.676 dBm (schematic), so the
+switched low-gain mode holds 1 dB up to 17.5 dB more power. The switched
+high-gain point at tt (-34.248 dBm) comes from the extracted core, with
+about 1.4 dB more gain than this schematic run, and the two were not
+compared on one netlist.
 
 6 Power-down, wake-up and mode changes
 ======================================
@@ -546,7 +553,9 @@ drawn in the compression plot of section 5.3.
 .. image:: if_response.png
 
 The table below gives the largest difference of each comparison, model less
-transistors, over I and Q and every point of the curve.
+transistors, over I and Q and every point of the curve. The model has no
+mid-gain mode, so ``make model_check`` reports the mid-gain curves of the
+sweep as not compared.
 
 =========  ==================  ==================  ========================
 Corner     Curve               Largest difference  At
@@ -696,6 +705,10 @@ first, the faults took 425 s against 576 s in the run before.
 The runs outside CI took, on the same machine, 16.5 CPU minutes for
 ``make if_response`` (seven 250 ns to 1.05 us transients) and 8.9 CPU
 minutes for the switch-removed sweep of ``make sweep_removed`` (schematic).
+With the mid-gain curves added, ``make sweep`` (26 transients of 250 ns at
+each of the four corners, extracted core) took 67.2 CPU minutes and 17
+minutes of wall time on another machine, on which ``make if_response``
+took 7.5 CPU minutes and ``make sweep_removed`` 8.1.
 
 13.2 Planted faults
 -------------------
@@ -736,10 +749,10 @@ crossing-corner runs, sections 2 and 3).
 ----------
 
 ``make pytest`` runs the tests of every measurement that the project
-writes: the IF fits, the I/Q model and its bench, the front-end model, its
-block readers and decks, and the model check. They hold signals with known
-answers, worst picks in both orders wherever a worst is picked, and missing
-or garbled inputs, which must fail.
+writes: the IF fits, the inputs of the compression plot, the I/Q model and
+its bench, the front-end model, its block readers and decks, and the model
+check. They hold signals with known answers, worst picks in both orders
+wherever a worst is picked, and missing or garbled inputs, which must fail.
 
 13.5 Logic
 ----------

@@ -329,6 +329,20 @@ neither. ngspice still bounds the step by tstep for the whole run, so this
 saves only the Newton iterations of the settling phase: 151 against 174 CPU
 seconds at tt, with every figure within 0.002 dB and 0.04 mV.
 
+4.9 Memory of the compression sweep
+-----------------------------------
+
+The first ``make sweep`` with the mid-gain curves (26 transients a corner,
+extracted core) gave curves at tt and ff_cold only. At ss_hot and ss_cold
+ngspice was killed by the kernel for want of memory (exit code -9), at
+6.3 GB and 7.6 GB, because ngspice keeps every plot of a deck and each
+250 ns run of the extracted core adds about 0.3 GB. The sweep now destroys
+every plot once its file is written, and each corner stays near 0.2 GB.
+On a shortened copy of the tt deck the files were identical with and
+without it, and the tt and ff_cold figures of the next run were the same as
+in the first. The compression points of that run, in all three modes, are
+given in section 5.3 of the datasheet.
+
 5 Layout
 ========
 

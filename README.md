@@ -102,9 +102,9 @@ make test       # build, tests, signoff run on every configuration in signoff/, 
 `make build` sweeps the gm/ID tables and draws the core (build/gds/core.gds)
 with layout/core.py. Longer runs are make targets whose results are recorded
 in doc/: `make crossings` (the crossing corners), `make sweep` (compression
-curves in both modes), `make unswitched` and `make sweep_removed` (the front
-end with Msw removed), `make if_response` (conversion gain from 1 to 60 MHz
-IF), `make model_check` (the model against the last two and the sweep),
+curves in the three gain modes), `make unswitched` and `make sweep_removed`
+(the front end with Msw removed), `make if_response` (conversion gain from 1
+to 60 MHz IF), `make model_check` (the model against the last two and the sweep),
 `make iq_check` (the I/Q model's mismatch spread against transient runs of
 the whole front end) and `make plots`, which draws the datasheet plots
 doc/compression.png, doc/if_response.png, doc/s11.png and
