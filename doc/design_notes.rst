@@ -338,16 +338,16 @@ seconds at tt, with every figure within 0.002 dB and 0.04 mV.
 
 With the mid branch in the core, the first CI run with the wake bench gave
 a wake_settle of 5.18 mV at ss_hot against 4.54 mV before the branch, and
-the wake bench alone at tt gave 4.45 mV against 3.72 mV. The mixer outputs still fell by 3.8 mV after
-the window had closed, following vrfb, which was 40 mV short of its level
-1 us after enable at tt and ff_cold. vrfb approaches its level through the
-replica's output resistance, 1/gm plus the tail resistors (about 5 kohm),
-on about 20 pF (the decoupling, Csw, C_c and C_mid), while the bleed
+the wake bench alone at tt gave 4.45 mV against 3.72 mV. The mixer outputs
+still fell by 3.8 mV after the window had closed, following vrfb, which was
+40 mV short of its level 1 us after enable at tt and ff_cold. vrfb
+approaches its level through the replica's output resistance, 1/gm plus
+the tail resistors (about 5 kohm), on about 20 pF (the decoupling, Csw, C_c and C_mid), while the bleed
 recharges Csw. Three changes were tried (`signoff sim signoff/kanrix.toml
 wake --corner CORNER`, extracted core, the bias and high-pass from their
 schematic).
 
-========  ==============================  ======  ======  =======  =======
+========  ==============================  ======  ======  =======  
 Attempt   Change                          tt      ss_hot  ss_cold  ff_cold
 ========  ==============================  ======  ======  =======  =======
 before    none                            4.45    5.18
@@ -362,6 +362,20 @@ ff_cold, where the replica carries least current. The replica now carries
 100 uA (two times the width of the pfet and the nfet slice, and eight tail
 resistors), which halves its output resistance and doubles its slew, at
 about 0.09 mW more supply power. The bleeds stay at 54 kohm.
+=======
+4.10 Memory of the compression sweep
+------------------------------------
+
+The first ``make sweep`` with the mid-gain curves (26 transients a corner,
+extracted core) gave curves at tt and ff_cold only. At ss_hot and ss_cold
+ngspice was killed by the kernel for want of memory (exit code -9), at
+6.3 GB and 7.6 GB, because ngspice keeps every plot of a deck and each
+250 ns run of the extracted core adds about 0.3 GB. The sweep now destroys
+every plot once its file is written, and each corner stays near 0.2 GB.
+On a shortened copy of the tt deck the files were identical with and
+without it, and the tt and ff_cold figures of the next run were the same as
+in the first. The compression points of that run, in all three modes, are
+given in section 5.3 of the datasheet.
 
 5 Layout
 ========
