@@ -228,7 +228,7 @@ less, because the tank is tuned for the extracted capacitance on rf. At
 -30 dBm the mid-gain gain lies 0.43 to 0.63 dB below its value at -50 dBm,
 with rf swinging about 50 mV.
 
-The input match in the high- and low-gain modes at tt, from the match bench, is plotted below
+The input match in the three modes at tt, from the match bench, is plotted below
 (the band is shaded, and the dotted line is the -9 dB limit).
 
 .. image:: s11.png
@@ -570,34 +570,38 @@ and Q.
 ====================================  ======  ======  =======  =======
 Figure                                tt      ss_hot  ss_cold  ff_cold
 ====================================  ======  ======  =======  =======
-Conversion gain, model (dB)           26.05   26.86   25.78    25.08
-Conversion gain, transistors (dB)     25.88   26.83   25.65    24.78
-Model less transistors (dB)           0.17    0.03    0.13     0.32
-Low-gain gain, model (dB)             4.97    9.26    5.44     1.17
-Gain step, model (dB)                 21.08   17.60   20.34    23.91
-Port to rf, high gain (dB)            21.89   21.69   21.41    21.89
-Port to rf, low gain (dB)             0.81    4.08    1.07     -2.02
+Conversion gain, model (dB)           26.12   26.90   25.83    25.23
+Conversion gain, transistors (dB)     25.83   26.76   25.59    24.78
+Model less transistors (dB)           0.31    0.14    0.24     0.49
+Low-gain gain, model (dB)             4.88    9.17    5.35     1.09
+Gain step, model (dB)                 21.24   17.74   20.48    24.14
+Port to rf, high gain (dB)            21.99   21.75   21.48    22.06
+Port to rf, low gain (dB)             0.75    4.02    1.00     -2.08
 gm_rf (mS)                            2.48    3.29    2.97     1.94
 R_L (ohm)                             1492    1328    1241     1659
-C_IF (fF)                             1024    1020    1019     1027
-eta                                   0.733   0.701   0.756    0.753
-IF pole (MHz)                         104.2   117.5   125.9    93.4
-R_hp as ngspice gives it (kohm)       599.1   509.2   509.2    688.9
-R_hp with the kit's coefficient       596.1   423.5   591.8    814.1
+C_IF (fF)                             1086    1083    1081     1086
+eta                                   0.735   0.702   0.758    0.754
+IF pole (MHz)                         98.3    110.6   118.7    88.3
+R_hp as ngspice gives it (kohm)       599.1   508.8   509.2    688.9
+R_hp with the kit's coefficient       596.1   423.2   591.8    814.1
 (kohm)
-C_node (pF)                           21.08   18.84   18.84    23.43
-High-pass corner (kHz)                12.7    19.9    14.3     8.3
-Noise figure, port to rf (dB)         3.75    4.33    2.98     3.16
-DSB noise figure, estimate (dB)       6.00    6.51    4.87     5.42
-IIP3, high gain (dBm)                 -22.5   -21.6   -23.2    -21.9
-IIP3, low gain (dBm)                  4.6     -5.0    1.2      -6.8
-P1dB, high gain, model (dBm)          -33.8   -32.3   -34.4    -35.4
-P1dB, high gain, transistors (dBm)    -34.2   -33.3   -35.2    -34.9
-P1dB, low gain, model (dBm)           -12.2   -14.8   -13.7    -10.4
-P1dB, low gain, transistors (dBm)     -14.3   -16.5   -15.8    -10.5
+C_node (pF)                           21.15   18.91   18.91    23.50
+High-pass corner (kHz)                12.6    19.9    14.2     8.3
+Noise figure, port to rf (dB)         3.75    4.33    2.98     3.17
+DSB noise figure, estimate (dB)       5.95    6.48    4.84     5.34
+IIP3, high gain (dBm)                 -22.7   -21.6   -23.3    -22.1
+IIP3, low gain (dBm)                  4.8     -4.9    1.3      -6.8
+P1dB, high gain, model (dBm)          -33.9   -32.3   -34.5    -35.6
+P1dB, high gain, transistors (dBm)    -34.2   -33.2   -35.2    -35.0
+P1dB, low gain, model (dBm)           -12.2   -14.8   -13.6    -10.3
+P1dB, low gain, transistors (dBm)     -14.2   -16.4   -15.7    -10.3
 S11 at 2.441 GHz, model (dB)          -24.2   -21.0   -25.2    -22.9
 ====================================  ======  ======  =======  =======
 
+C_IF is 59 to 63 fF higher than in the first release. Each pin now carries
+a settle switch and its dummy, whose junction and overlap capacitance,
+estimated from their widths, is about that much, and C_hp passes it to the
+mixer output at the IF. The IF pole at ff_cold fell from 93.4 to 88.3 MHz.
 The transistors' compression points are those of section 5.3. In low-gain
 mode M1's third-order term is expansive at three corners and partly cancels
 the RF pair's, which is why the low-gain IIP3 lies as much as 17 dB above
@@ -626,21 +630,22 @@ sweep as not compared.
 =========  ==================  ==================  ========================
 Corner     Curve               Largest difference  At
 =========  ==================  ==================  ========================
-tt         IF response         +0.20 dB            5 MHz, Q
-tt         high-gain curve     -1.11 dB            -28 dBm, I
-tt         low-gain curve      +0.84 dB            -14 dBm, Q
-ss_hot     high-gain curve     -0.53 dB            -28 dBm, Q
-ss_hot     low-gain curve      +0.73 dB            -6 dBm, I
-ss_cold    high-gain curve     -0.76 dB            -28 dBm, Q
-ss_cold    low-gain curve      +1.34 dB            -6 dBm, I
-ff_cold    high-gain curve     -1.55 dB            -28 dBm, I
-ff_cold    low-gain curve      +1.40 dB            -14 dBm, Q
+tt         IF response         +0.32 dB            5 MHz, Q
+tt         high-gain curve     -1.01 dB            -28 dBm, I
+tt         low-gain curve      +0.87 dB            -14 dBm, Q
+ss_hot     high-gain curve     -0.46 dB            -28 dBm, I
+ss_hot     low-gain curve      +0.72 dB            -6 dBm, Q
+ss_cold    high-gain curve     -0.68 dB            -28 dBm, Q
+ss_cold    low-gain curve      +1.33 dB            -6 dBm, I
+ff_cold    high-gain curve     -1.40 dB            -28 dBm, I
+ff_cold    low-gain curve      +1.44 dB            -14 dBm, Q
 =========  ==================  ==================  ========================
 
-Over the IF band the model sits 0.14 to 0.20 dB above the transistors,
-close to its offset at 20 MHz (0.16 dB for I and 0.17 dB for Q). The
-droop from 20 to 60 MHz is 1.09 dB in the model and 1.06 dB on the
-transistors. In high-gain mode the model compresses more sharply than the
+The figures come from the ``make model_check`` run on the final netlists
+(mid-gain branch, settle window and 100 uA vrfb replica). Over the IF band
+the model sits 0.26 to 0.32 dB above the transistors, close to its offset
+at 20 MHz (0.29 dB for I and 0.31 dB for Q). The droop from 20 to 60 MHz
+is 1.20 dB in the model and 1.17 dB on the transistors. In high-gain mode the model compresses more sharply than the
 transistors beyond the 1 dB point, because its RF-pair curve is a DC curve
 with the outputs held, in which the bleed sources cut a switch off at once,
 while at 2.4 GHz the drain capacitance softens that edge. In low-gain mode

@@ -10,7 +10,7 @@
 SWEEP_DIR holds CORNER.csv from 'make sweep' and removed_tt.csv from 'make
 sweep_removed', IF_DIR tt.csv from 'make if_response', MODEL_DIR
 tt/compression.csv and tt/if_response.csv from 'make model_check', MATCH_DIR
-the s11_hg.txt and s11_lg.txt of one match run, CORE_GDS the drawn core.
+the s11_hg.txt, s11_mg.txt and s11_lg.txt of one match run, CORE_GDS the drawn core.
 Every input is read before any picture is drawn. The PNG files are generated
 and are committed in OUT_DIR. The wake form takes the wake_pins.txt of a wake
 run at tt and of one with the settle window held closed.
@@ -141,9 +141,9 @@ def if_response(transistors, model, out_dir):
 
 def match(s11, out_dir):
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
-    for mode in MODES:
+    for mode in SWEEP_MODES:
         data = s11[mode]
-        axes.plot(data[:, 0] / 1e9, data[:, 1], label=MODES[mode])
+        axes.plot(data[:, 0] / 1e9, data[:, 1], label=SWEEP_MODES[mode])
     axes.axvspan(2.400, 2.4835, color="0.9")
     axes.axhline(-9, color="0.5", linestyle=":")
     axes.set_xlabel("Frequency (GHz)")
@@ -238,7 +238,7 @@ def main(argv):
     model_compression = sweep_table(os.path.join(model_dir, "tt"), "compression.csv", tuple(MODES))
     transistors_if = table(if_dir, "tt.csv", IF_COLUMNS)
     model_if = table(os.path.join(model_dir, "tt"), "if_response.csv", IF_COLUMNS)
-    s11 = {mode: np.loadtxt(source(match_dir, f"s11_{mode}.txt")) for mode in MODES}
+    s11 = {mode: np.loadtxt(source(match_dir, f"s11_{mode}.txt")) for mode in SWEEP_MODES}
     library = gdstk.read_gds(source(os.path.dirname(gds_path) or ".", os.path.basename(gds_path)))
 
     # pictures
