@@ -81,6 +81,10 @@ ff_cold, and a row with a window gives its range.
 | Supply current with enable low (project row) | at most 0.5 uA | 0.053 uA | ss_hot | extracted core |
 | Supply power over the settle window (project row) | at most 4.9 mW | 3.98 mW | tt | extracted core |
 
+A clean clone with an empty HOME ran `.ci/run` green in 15 min 5 s of wall
+time and 48.2 CPU minutes on 8 cores, with SIGNOFF PASS on kanrix and core
+and every figure above as printed there.
+
 Every row is met. signoff/pending, which `make test` prints, lists the parts
 of the second release that are not built yet: the layouts and LEFs of the
 LNA, the bias and the high-pass, the core's LEF, and the three faults that
