@@ -58,9 +58,9 @@ xmpvbp    vbp        vbp        vdd        vdd  sky130_fd_pr__pfet_01v8    w=5  
 * -----------------------------------------------------------------------------
 * 100 uA, four times the loop. The replica must slew the 10 pF vrfb decoupling
 * and the gain switch's MIMs within 0.2 us of enable, and then settle them
-* through its own output resistance, 1/gm plus the tail. At 50 uA that tail
-* left vrfb 40 mV short 1 us after enable at ff_cold, and the IF pins up to
-* 5.2 mV off at 2 us.
+* through its own output resistance, 1/gm plus the tail. At 50 uA, vrfb was
+* still about 35 mV short when the settle window closed at ff_cold, and the IF
+* pins up to 5.2 mV off at 2 us.
 xmprfb    vrfb       pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=80    l=1     nf=8  ad=11.6    as=13.05   pd=86.32  ps=97.11
 * RF-pair slice (1/4), gm/ID 17, 4.2 uA/um
 xmnrfb    vrfb       vrfb       tail       vss  sky130_fd_pr__nfet_01v8    w=24    l=0.15  nf=8  ad=3.48    as=4.35    pd=28.64  ps=35.8

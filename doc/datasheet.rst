@@ -177,12 +177,12 @@ Supply power over the window (mW)      3.98    4.64    3.65     3.41
 
 The extracted core gains 0.7 to 1.7 dB in high-gain mode, 1.8 to 2.4 dB of
 step and 1.4 to 1.7 dB of mid-gain step over its schematic. The tank at
-lna_out and rf was tuned with the estimated wire loads (about 55 fF on rf and the shunt node), which the
-schematic has lost, while the extraction puts about 61 fF on rf and 18 fF
-on lna_out. On the first cut, the conversion bench at tt gave 0.5 dB more
-high-gain gain and 0.5 dB less low-gain gain with the core's wire loads
-than without them, which accounts for about half of the difference in
-step. The rest was not traced.
+lna_out and rf was tuned with the estimated wire loads (about 55 fF on rf
+and the shunt node), which the schematic has lost, while the extraction puts
+about 61 fF on rf and 18 fF on lna_out. On the first cut, the conversion
+bench at tt gave 0.5 dB more high-gain gain and 0.5 dB less low-gain gain
+with the core's wire loads than without them, which accounts for about half
+of the difference in step. The rest was not traced.
 
 5 Gain modes
 ============
@@ -202,15 +202,16 @@ change moves no DC level.
 
 In mid-gain mode a second shunt joins rf to vss. It is C_mid (one 27 um MIM
 unit, -j43 ohm at 2.44 GHz) in series with R_mid (175 ohm, res_high_po
-5.73/1.85) and the mid switch (nfet_01v8_lvt 20/0.15, 30 ohm at tt, 55 ohm
-at ss_hot and 19 ohm at ff_cold), about 205 - j43 ohm at tt against the
-260 to 290 ohm that rf sees in high-gain mode. The branch is kept mostly
-resistive, because a capacitive shunt detunes the tank and tilts the gain
-across the band instead of lowering it, and most of it is R_mid, so that the
-switch's spread moves the step little. A NOR of low_gain and the inverted
-mid_gain drives the mid switch, so low_gain takes precedence and the
-low-gain mode keeps exactly its own shunt. The node between C_mid and R_mid
-has its own 54 kohm bleed.
+5.73/1.85) and the mid switch (nfet_01v8_lvt 20/0.15). Its sizing gave the
+switch 30 ohm at tt, 55 ohm at ss_hot and 19 ohm at ff_cold, and the branch
+about 205 - j43 ohm at tt against the 260 to 290 ohm that rf sees in
+high-gain mode, but those sizing runs were not recorded. The branch is kept
+mostly resistive, because a capacitive shunt detunes the tank and tilts the
+gain across the band instead of lowering it, and most of it is R_mid, so
+that the switch's spread moves the step little. A NOR of low_gain and the
+inverted mid_gain drives the mid switch, so low_gain takes precedence and
+the low-gain mode keeps exactly its own shunt. The node between C_mid and
+R_mid has its own 54 kohm bleed.
 
 The table below gives the modes.
 
@@ -336,8 +337,7 @@ core's gain-switch bleed does. vrfb sets the last millivolts of the mixer
 outputs, so its replica runs at 100 uA, which settles vrfb within the
 window at every corner (design notes, section 4.9). Each pin keeps
 vcm_fast's level when the window closes and returns to the divider's level
-only with R_hp C_hp. During the window the front end is already at its
-enabled gain, but its IF pins are held at vcm_fast.
+only with R_hp C_hp.
 
 6.3 Figures
 -----------
@@ -455,7 +455,8 @@ extracted            -0.011 dB   0.082 dB   0.157 dB     40 of 40
 schematic            0.030 dB    0.078 dB   0.171 dB     40 of 40
 ===================  ==========  =========  ===========  ==========
 
-The 0.6 dB limit lies about 7 sigma from the mean of the extracted core. ``make iq_check``
+The 0.6 dB limit lies about 7 sigma from the mean of the extracted core.
+``make iq_check``
 compares the model's spread with transient runs of the whole front end. It
 runs the conversion bench over 20 mismatch samples at tt and takes the I/Q
 gain error of each (the gain of Q less that of I).
@@ -645,7 +646,9 @@ The figures come from the ``make model_check`` run on the final netlists
 (mid-gain branch, settle window and 100 uA vrfb replica). Over the IF band
 the model sits 0.26 to 0.32 dB above the transistors, close to its offset
 at 20 MHz (0.29 dB for I and 0.31 dB for Q). The droop from 20 to 60 MHz
-is 1.20 dB in the model and 1.17 dB on the transistors. In high-gain mode the model compresses more sharply than the
+is 1.20 dB in the model and 1.17 dB on the transistors.
+
+In high-gain mode the model compresses more sharply than the
 transistors beyond the 1 dB point, because its RF-pair curve is a DC curve
 with the outputs held, in which the bleed sources cut a switch off at once,
 while at 2.4 GHz the drain capacitance softens that edge. In low-gain mode
@@ -745,8 +748,8 @@ starts from the operating point, except iq_model and model, which are
 commands. The table below gives the CPU time of each bench at tt with the
 core extracted, from ``signoff sim signoff/kanrix.toml BENCH --corner tt``
 under /usr/bin/time, before the changes of the second release (on the
-first release's netlists) and now. The second column ran alone, and the
-third ran three benches at a time on 8 cores, which slows each a little.
+first release's netlists) and now. The runs of the last column shared
+8 cores three at a time, which slows each a little.
 Each transient's step was chosen against a 10 ps run (design notes,
 section 4.8).
 

@@ -338,16 +338,17 @@ seconds at tt, with every figure within 0.002 dB and 0.04 mV.
 
 With the mid branch in the core, the first CI run with the wake bench gave
 a wake_settle of 5.18 mV at ss_hot against 4.54 mV before the branch, and
-the wake bench alone at tt gave 4.45 mV against 3.72 mV. The mixer outputs
-still fell by 3.8 mV after the window had closed, following vrfb, which was
-40 mV short of its level 1 us after enable at tt and ff_cold. vrfb
-approaches its level through the replica's output resistance, 1/gm plus
-the tail resistors (about 5 kohm), on about 20 pF (the decoupling, Csw, C_c and C_mid), while the bleed
+the wake bench alone at tt gave 4.45 mV against 3.72 mV. At ss_hot the
+mixer outputs still fell by 3.8 mV after the window had closed, following
+vrfb. When the window closed, vrfb was still about 30 mV short of its level
+at tt and about 35 mV at ff_cold. vrfb approaches its level through the
+replica's output resistance, 1/gm plus the tail resistors (about 5 kohm),
+on about 20 pF (the decoupling, Csw, C_c and C_mid), while the bleed
 recharges Csw. Three changes were tried (`signoff sim signoff/kanrix.toml
 wake --corner CORNER`, extracted core, the bias and high-pass from their
 schematic).
 
-========  ==============================  ======  ======  =======  
+========  ==============================  ======  ======  =======  =======
 Attempt   Change                          tt      ss_hot  ss_cold  ff_cold
 ========  ==============================  ======  ======  =======  =======
 before    none                            4.45    5.18
@@ -362,7 +363,7 @@ ff_cold, where the replica carries least current. The replica now carries
 100 uA (two times the width of the pfet and the nfet slice, and eight tail
 resistors), which halves its output resistance and doubles its slew, at
 about 0.09 mW more supply power. The bleeds stay at 54 kohm.
-=======
+
 4.10 Memory of the compression sweep
 ------------------------------------
 

@@ -55,6 +55,7 @@ ff_cold, and a row with a window gives its range.
 |---|---|---|---|---|
 | Conversion gain, high-gain mode, -60 dBm | at least 13 dB | 24.73 dB | ff_cold | extracted core |
 | Gain step between high and low gain | at least 12 dB | 17.71 dB | ss_hot | extracted core |
+| Gain step on the core alone (signoff/core.toml) | at least 12 dB | 17.71 dB | ss_hot | extracted core |
 | Low-gain compression, -34 against -50 dBm | within 1 dB | 0.008 dB | ff_cold | extracted core |
 | S11 over 2.400 to 2.4835 GHz, three modes | at most -9 dB | -17.50 dB | ss_hot | extracted core |
 | LNA noise figure into the mixer load | at most 6 dB | 4.33 dB | ss_hot | extracted core |
@@ -81,9 +82,9 @@ ff_cold, and a row with a window gives its range.
 | Supply current with enable low (project row) | at most 0.5 uA | 0.053 uA | ss_hot | extracted core |
 | Supply power over the settle window (project row) | at most 4.9 mW | 3.98 mW | tt | extracted core |
 
-A clean clone with an empty HOME ran `.ci/run` green in 15 min 5 s of wall
-time and 48.2 CPU minutes on 8 cores, with SIGNOFF PASS on kanrix and core
-and every figure above as printed there.
+On commit fe0a87b, a clean clone with an empty HOME ran `.ci/run` green in
+15 min 5 s of wall time and 48.2 CPU minutes on 8 cores, with SIGNOFF PASS
+on kanrix and core and every figure above as printed there.
 
 Every row is met. signoff/pending, which `make test` prints, lists the parts
 of the second release that are not built yet: the layouts and LEFs of the
