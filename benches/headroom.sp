@@ -29,7 +29,7 @@ eb  bb  0  b  0  1
 xm  dd  gg  ss  bb  sky130_fd_pr__pfet_01v8  w={w} l={l} nf={nf}
 .ends shadow_pfet
 
-xsh_i_tail     xdut.xcore.xmix_i_tail     xdut.vbn                   0                          shadow_nfet w=64 l=0.5 nf=16
+xsh_i_tail     xdut.xcore.xmix_i_tail     xdut.vbn_mix               0                          shadow_nfet w=64 l=0.5 nf=16
 xsh_i_rf_p     xdut.xcore.xmix_i_drain_p  xdut.xcore.rf              xdut.xcore.xmix_i_tail     shadow_nfet w=48 l=0.15 nf=8
 xsh_i_rf_n     xdut.xcore.xmix_i_drain_n  xdut.vrfb                  xdut.xcore.xmix_i_tail     shadow_nfet w=48 l=0.15 nf=8
 xsh_i_sw_1     xdut.mix_in     xdut.xcore.xmix_i_gate_p   xdut.xcore.xmix_i_drain_p  shadow_nfet w=8 l=0.15 nf=2
@@ -39,7 +39,7 @@ xsh_i_sw_4     xdut.mix_in     xdut.xcore.xmix_i_gate_n   xdut.xcore.xmix_i_drai
 xsh_i_bleed_p  xdut.xcore.xmix_i_drain_p  xdut.vbp                   vdd                        vdd shadow_pfet w=50 l=1 nf=10
 xsh_i_bleed_n  xdut.xcore.xmix_i_drain_n  xdut.vbp                   vdd                        vdd shadow_pfet w=50 l=1 nf=10
 
-xsh_q_tail     xdut.xcore.xmix_q_tail     xdut.vbn                   0                          shadow_nfet w=64 l=0.5 nf=16
+xsh_q_tail     xdut.xcore.xmix_q_tail     xdut.vbn_mix               0                          shadow_nfet w=64 l=0.5 nf=16
 xsh_q_rf_p     xdut.xcore.xmix_q_drain_p  xdut.xcore.rf              xdut.xcore.xmix_q_tail     shadow_nfet w=48 l=0.15 nf=8
 xsh_q_rf_n     xdut.xcore.xmix_q_drain_n  xdut.vrfb                  xdut.xcore.xmix_q_tail     shadow_nfet w=48 l=0.15 nf=8
 xsh_q_sw_1     xdut.mix_qn     xdut.xcore.xmix_q_gate_p   xdut.xcore.xmix_q_drain_p  shadow_nfet w=8 l=0.15 nf=2
@@ -87,7 +87,7 @@ save v(xdut.mix_qp)
 save v(xdut.mix_qn)
 save v(xdut.xcore.xmix_q_gate_p)
 save v(xdut.xcore.xmix_q_gate_n)
-save v(xdut.xcore.rf) v(xdut.vrfb) v(xdut.vbn) v(xdut.vbp) v(vdd)
+save v(xdut.xcore.rf) v(xdut.vrfb) v(xdut.vbn_mix) v(xdut.vbp) v(vdd)
 
 * 20 ns with the LO running, margins taken over the last 15 ns on a 10 ps grid
 tran 10p 20n 0 10p

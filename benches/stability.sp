@@ -6,6 +6,7 @@ Kanrix LNA port resistance from 0.1 to 20 GHz
 .include frontend.spice
 
 .param lg = 0
+.param lp = 0
 
 * -----------------------------------------------------------------------------
 * Supply, pins and the held LO
@@ -17,6 +18,8 @@ vlg     lgraw    0        {lg*vdd}
 rlg     lgraw    low_gain 1k
 vmg     mgraw    0        0
 rmg     mgraw    mid_gain 1k
+vlp     lpraw    0        {lp*vdd}
+rlp     lpraw    low_power 1k
 vloip   loipraw  0        0
 vloin   loinraw  0        0
 vloqp   loqpraw  0        0

@@ -15,6 +15,8 @@ vlg     lgraw    0        0
 rlg     lgraw    low_gain 1k
 vmg     mgraw    0        0
 rmg     mgraw    mid_gain 1k
+vlp     lpraw    0        0
+rlp     lpraw    low_power 1k
 vrf     rfraw    0        0
 rrf     rfraw    rfin     50
 vloip   loipraw  0        0

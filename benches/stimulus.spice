@@ -10,6 +10,7 @@
 * lo_on     1 runs the LO, 0 holds the sources at 0 V
 * lg        1 selects the low-gain mode
 * mg        1 selects the mid-gain mode (with lg = 0)
+* lp        1 selects the low-power mode
 * en_start  enable level at the operating point, 1 or 0
 * t_enable  time of the enable edge when en_start = 0
 * mg_step   1 raises mid_gain at t_mid
@@ -20,6 +21,7 @@
 .param lo_on    = 1
 .param lg       = 0
 .param mg       = 0
+.param lp       = 0
 .param en_start = 1
 .param t_enable = 20n
 .param mg_step  = 0
@@ -65,13 +67,15 @@ Vlg      lg_s  0         pwl(0 {lg*vdd} {t_low} {lg*vdd} {t_low+1n} {max(lg, lg_
 Rlg      lg_s  low_gain  1k
 Vmg      mg_s  0         pwl(0 {mg*vdd} {t_mid} {mg*vdd} {t_mid+1n} {max(mg, mg_step)*vdd})
 Rmg      mg_s  mid_gain  1k
+Vlp      lp_s  0         {lp*vdd}
+Rlp      lp_s  low_power 1k
 Ven      en_s  0         pwl(0 {en_start*vdd} {t_enable} {en_start*vdd} {t_enable+1n} {vdd})
 Ren      en_s  enable    1k
 
 * -----------------------------------------------------------------------------
 * Front end and IF loads
 * -----------------------------------------------------------------------------
-Xdut     rfin lo_ip lo_in lo_qp lo_qn low_gain mid_gain enable if_ip if_in if_qp if_qn vdd 0  kanrix
+Xdut     rfin lo_ip lo_in lo_qp lo_qn low_gain mid_gain low_power enable if_ip if_in if_qp if_qn vdd 0  kanrix
 Cif_ip   if_ip  0  1p
 Cif_in   if_in  0  1p
 Cif_qp   if_qp  0  1p

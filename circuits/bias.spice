@@ -2,7 +2,7 @@
 * bias.spice          constant-gm bias with start-up and replicas
 * =============================================================================
 
-.subckt bias enable iref_lna vbn vbp vrfb vlo vcm vcm_fast window window_b vdd vss
+.subckt bias enable low_power iref_lna vbn vbn_mix vbp vrfb vlo vcm vcm_fast window window_b vdd vss
 
 * -----------------------------------------------------------------------------
 * Enable buffer
@@ -11,6 +11,20 @@ xmpinv1   disable    enable     vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.8
 xmninv1   disable    enable     vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xmpinv2   enable_int disable    vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 xmninv2   enable_int disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+
+* -----------------------------------------------------------------------------
+* Low-power buffer and the switched legs' gate
+* -----------------------------------------------------------------------------
+xmplpinv1 full_power low_power  vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xmnlpinv1 full_power low_power  vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xmplpinv2 low_int    full_power vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.84  l=0.15  nf=1  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xmnlpinv2 low_int    full_power vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+* pgate_sw follows pgate in full power and sits at vdd in low power. A
+* transmission gate, because pgate lies between 0.3 V (ss_cold) and 1 V.
+* It carries no DC current, so minimum devices do.
+xmnlppass pgate_sw   full_power pgate      vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xmplppass pgate_sw   low_int    pgate      vdd  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xmplpoff  pgate_sw   full_power vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * -----------------------------------------------------------------------------
 * Beta multiplier
@@ -43,13 +57,29 @@ xmkickoff kick       disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.4
 * -----------------------------------------------------------------------------
 * 18 uA at tt, 12.6 uA (ff_cold) to 26.7 uA (ss_hot). The mirror is 0.78 of the
 * loop rather than 0.8, so the constant-gm spread stays within 40% of 20 uA.
-xmpiref   iref_lna   pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=15.5  l=1     nf=1  ad=4.495   as=4.495   pd=31.58  ps=31.58
+* Two equal legs, the second off in low power. 7.46 um and not half of the
+* single 15.5 um device, because the kit's threshold rises as a pfet narrows,
+* and this holds the LNA current at tt within 0.1% of the single device.
+xmpiref   iref_lna   pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=7.46  l=1     nf=1  ad=2.1634  as=2.1634  pd=15.5   ps=15.5
+xmpirefsw iref_lna   pgate_sw   vdd        vdd  sky130_fd_pr__pfet_01v8    w=7.46  l=1     nf=1  ad=2.1634  as=2.1634  pd=15.5   ps=15.5
+
+* -----------------------------------------------------------------------------
+* Mixer tail reference
+* -----------------------------------------------------------------------------
+* A copy of the loop's vbn diode on its own net, so that the tails (16x)
+* halve in low power while the loop stays at 25 uA. Two legs of about half
+* the loop mirror, the second off in low power. 9.72 um holds the tail
+* current at tt within 0.1% of the tails on vbn, as above.
+xmpmix    vbn_mix    pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=9.72  l=1     nf=1  ad=2.8188  as=2.8188  pd=20.02  ps=20.02
+xmpmixsw  vbn_mix    pgate_sw   vdd        vdd  sky130_fd_pr__pfet_01v8    w=9.72  l=1     nf=1  ad=2.8188  as=2.8188  pd=20.02  ps=20.02
+xmnmix    vbn_mix    vbn_mix    vss        vss  sky130_fd_pr__nfet_01v8    w=4     l=0.5   nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
 
 * -----------------------------------------------------------------------------
 * vbp reference
 * -----------------------------------------------------------------------------
 * 10 uA. 1.8 um rather than 1.6 um, because the narrow device carries less per um.
-xmnvbp    vbp        vbn        vss        vss  sky130_fd_pr__nfet_01v8    w=1.8   l=0.5   nf=1  ad=0.522   as=0.522   pd=4.18   ps=4.18
+* On vbn_mix, so that each bleed stays a quarter of its tail in low power.
+xmnvbp    vbp        vbn_mix    vss        vss  sky130_fd_pr__nfet_01v8    w=1.8   l=0.5   nf=1  ad=0.522   as=0.522   pd=4.18   ps=4.18
 * bleed slice, gm/ID 8, 1.95 uA/um
 xmpvbp    vbp        vbp        vdd        vdd  sky130_fd_pr__pfet_01v8    w=5     l=1     nf=1  ad=1.45    as=1.45    pd=10.58  ps=10.58
 
@@ -94,6 +124,7 @@ xrdrain4  rfdrain    vss        vss             sky130_fd_pr__res_high_po  w=0.3
 xmoffpg   pgate      enable_int vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xmoffbp   vbp        enable_int vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xmoffbn   vbn        disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xmoffbnm  vbn_mix    disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xmoffrfb  vrfb       disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xmofflo   vlo        disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xmoffiref iref_lna   disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
@@ -182,6 +213,11 @@ Cw_disable    disable    vss  39f
 Cw_enable_int enable_int vss  17f
 Cw_pgate      pgate      vss  26f
 Cw_vbn        vbn        vss  20f
+Cw_vbn_mix    vbn_mix    vss  14f
+Cw_pgate_sw   pgate_sw   vss  12f
+Cw_full_power full_power vss  9f
+Cw_low_int    low_int    vss  9f
+Cw_low_power  low_power  vss  11f
 Cw_loopsource loopsource vss  11f
 Cw_kick       kick       vss  11f
 Cw_iref_lna   iref_lna   vss  12f

@@ -8,7 +8,7 @@
 .include core.spice
 .include highpass.spice
 
-.subckt kanrix rfin lo_ip lo_in lo_qp lo_qn low_gain mid_gain enable if_ip if_in if_qp if_qn vdd vss
+.subckt kanrix rfin lo_ip lo_in lo_qp lo_qn low_gain mid_gain low_power enable if_ip if_in if_qp if_qn vdd vss
 
 * -----------------------------------------------------------------------------
 * LNA and its coils
@@ -21,14 +21,14 @@ Xld     vdd     lna_out  coil  l=10.4n
 * -----------------------------------------------------------------------------
 * Bias
 * -----------------------------------------------------------------------------
-Xbias   enable iref_lna vbn vbp vrfb vlo vcm vcm_fast window window_b vdd vss  bias
+Xbias   enable low_power iref_lna vbn vbn_mix vbp vrfb vlo vcm vcm_fast window window_b vdd vss  bias
 
 * -----------------------------------------------------------------------------
 * Core
 * -----------------------------------------------------------------------------
 * All four LO-gate bias ports join vlo here. They are separate core ports so
 * that a static LO can be applied to the core alone.
-Xcore   lna_out vrfb vbn vbp vlo vlo vlo vlo lo_ip lo_in lo_qp lo_qn low_gain mid_gain
+Xcore   lna_out vrfb vbn_mix vbp vlo vlo vlo vlo lo_ip lo_in lo_qp lo_qn low_gain mid_gain
 +       mix_ip mix_in mix_qp mix_qn vdd vss  core
 
 * -----------------------------------------------------------------------------
@@ -43,7 +43,7 @@ Xhp_q   mix_qp mix_qn if_qp if_qn vcm vcm_fast window window_b vss  highpass
 * rfin carries the pad and its route. Coil and LNA nets carry their own in lna.spice.
 Cw_rfin      rfin      vss  100f
 Cw_lna_out   lna_out   vss  25f
-Cw_vbn       vbn       vss  35f
+Cw_vbn_mix   vbn_mix   vss  35f
 Cw_vbp       vbp       vss  35f
 Cw_vrfb      vrfb      vss  35f
 Cw_vlo       vlo       vss  35f

@@ -48,6 +48,7 @@ lo_qp       input      Q LO, lagging the I LO by 90 degrees
 lo_qn       input      Q LO, opposite phase
 low_gain    input      1 selects the low-gain mode, whatever mid_gain is
 mid_gain    input      1 selects the mid-gain mode while low_gain is 0
+low_power   input      1 halves the LNA and mixer currents, changes only while enable is 0
 enable      input      0 powers every block down, the vcm divider included
 if_ip       output     I output, AC-coupled, biased at vcm, 1 pF load
 if_in       output     I output, opposite phase

@@ -141,6 +141,7 @@ $bias
 $loads
 vsup     vdd      0        {vdd}
 venable  enable   0        {vdd}
+vpower   low_power 0       {lp*vdd}
 $port
 vlna_out lna_out  lna_pin  0
 vhold    held     0        {vdd}
@@ -157,7 +158,7 @@ set num_threads=1
 * operating point
 op
 let op_vrfb = v(vrfb)
-let op_vbn  = v(vbn)
+let op_vbn  = v(vbn_mix)
 let op_vbp  = v(vbp)
 let op_vlo  = v(vlo)
 let op_vcm  = v(vcm)
@@ -226,7 +227,7 @@ def lna_deck(header, netlist, elements):
         header=header, netlist=netlist, root=ROOT, params="\n".join(params),
         lna=element(elements, "xlna", {"lna_out": "lna_pin"}),
         bias="\n".join(element(elements, name) for name in ("xbias", "xlg", "xls", "xld")),
-        loads="\n".join(wire_loads(elements, {"rfin", "lna_out", "vbn", "vbp", "vrfb", "vlo", "vcm"})),
+        loads="\n".join(wire_loads(elements, {"rfin", "lna_out", "vbn_mix", "vbp", "vrfb", "vlo", "vcm"})),
         port=resistor, source_ohm=source_ohm)
 
 
@@ -264,7 +265,7 @@ $params
 
 vsup       vdd      0        {vdd}
 vbias_rfb  vrfb     0        {vrfb_op}
-vbias_bn   vbn      0        {vbn_op}
+vbias_bn   vbn_mix  0        {vbn_op}
 vbias_bp   vbp      0        {vbp_op}
 vbias_cm   vcm      0        {vcm_op}
 vmode      low_gain 0        {lg*vdd}
@@ -273,7 +274,7 @@ vbias_ip   vlo_ip   0        {vlo_op + lo_state*lo_offset}
 vbias_in   vlo_in   0        {vlo_op - lo_state*lo_offset}
 vbias_qp   vlo_qp   0        {vlo_op + lo_state*lo_offset}
 vbias_qn   vlo_qn   0        {vlo_op - lo_state*lo_offset}
-xcore   lna_out vrfb vbn vbp vlo_ip vlo_in vlo_qp vlo_qn lo_ip lo_in lo_qp lo_qn low_gain mid_gain
+xcore   lna_out vrfb vbn_mix vbp vlo_ip vlo_in vlo_qp vlo_qn lo_ip lo_in lo_qp lo_qn low_gain mid_gain
 +       mix_ip mix_in mix_qp mix_qn vdd 0  core
 """)
 
@@ -431,6 +432,7 @@ $loads
 $port
 $lo_pins
 venable  enable   0        {vdd}
+vpower   low_power 0       {lp*vdd}
 vrf      rf_emf   0        dc 0 ac 1
 
 .control
@@ -453,10 +455,10 @@ print rf_inoise_lg
 def front_noise_deck(header, netlist, elements, op):
     """The LNA biased by its own block, loaded by the core with the quads held."""
     _, (resistor,) = stimulus(["Rrf"])
-    bias_outputs = {name: f"{name}_bias" for name in ("vbn", "vbp", "vrfb", "vlo", "vcm")}
+    bias_outputs = {name: f"{name}_bias" for name in ("vbn_mix", "vbp", "vrfb", "vlo", "vcm")}
     lna = [element(elements, "xbias", bias_outputs)] + [element(elements, name) for name in ("xlna", "xlg", "xls", "xld")]
     return FRONT_NOISE.substitute(head=core_head(header, netlist, op), lna="\n".join(lna),
-                                  loads="\n".join(wire_loads(elements, {"rfin", "lna_out", "vrfb", "vbn", "vbp", "vcm"})),
+                                  loads="\n".join(wire_loads(elements, {"rfin", "lna_out", "vrfb", "vbn_mix", "vbp", "vcm"})),
                                   port=resistor, lo_pins=lo_pins_at_rest(),
                                   f_rf_next=f"{frequencies()['f_rf'] * NEXT_POINT:.10g}", **hertz())
 
@@ -533,7 +535,7 @@ def gate_nets(netlist_text):
 
 def mixer_loads(elements):
     loads = [element(elements, name) for name in ("xld", "xhp_i", "xhp_q")]
-    loads += wire_loads(elements, {"lna_out", "vbn", "vbp", "vrfb", "vcm", "lo_ip", "lo_in", "lo_qp", "lo_qn"})
+    loads += wire_loads(elements, {"lna_out", "vbn_mix", "vbp", "vrfb", "vcm", "lo_ip", "lo_in", "lo_qp", "lo_qn"})
     return "\n".join(loads + [WINDOW_CLOSED])
 
 

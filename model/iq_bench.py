@@ -37,7 +37,7 @@ IF_HZ = 20e6
 LO_OFFSET_V = 0.3
 
 # nets of the core bench, as named at the top level
-BENCH_NETS = {"vdd", "vss", "lna_out", "vrfb", "vbn", "vbp", "vcm", "low_gain", "mid_gain",
+BENCH_NETS = {"vdd", "vss", "lna_out", "vrfb", "vbn_mix", "vbp", "vcm", "low_gain", "mid_gain", "low_power",
               "vcm_fast", "window", "window_b",
               "lo_ip", "lo_in", "lo_qp", "lo_qn", "mix_ip", "mix_in", "mix_qp", "mix_qn",
               "if_ip", "if_in", "if_qp", "if_qn"}
@@ -86,6 +86,8 @@ vlg     lgraw    0        0
 rlg     lgraw    low_gain 1k
 vmg     mgraw    0        0
 rmg     mgraw    mid_gain 1k
+vlp     lpraw    0        0
+rlp     lpraw    low_power 1k
 vloip   loipraw  0        0
 vloin   loinraw  0        0
 vloqp   loqpraw  0        0
@@ -106,7 +108,7 @@ set num_threads=1
 * bias
 op
 let op_vrfb = v(vrfb)
-let op_vbn  = v(vbn)
+let op_vbn  = v(vbn_mix)
 let op_vbp  = v(vbp)
 let op_vlo  = v(vlo)
 let op_vcm  = v(vcm)
@@ -149,7 +151,7 @@ Kanrix iq_model core with a static LO
 * -----------------------------------------------------------------------------
 vsup    vdd      0        {vdd}
 vrfb    vrfb     0        {vrfb_op}
-vbn     vbn      0        {vbn_op}
+vbn     vbn_mix  0        {vbn_op}
 vbp     vbp      0        {vbp_op}
 vcm     vcm      0        {vcm_op}
 vlg     low_gain 0        0
@@ -182,7 +184,7 @@ ilna    0        lna_out  dc 0 ac 1m
 * -----------------------------------------------------------------------------
 * Core and its loads at the top level
 * -----------------------------------------------------------------------------
-xcore   lna_out vrfb vbn vbp vlo_ip vlo_in vlo_qp vlo_qn lo_ip lo_in lo_qp lo_qn low_gain mid_gain
+xcore   lna_out vrfb vbn_mix vbp vlo_ip vlo_in vlo_qp vlo_qn lo_ip lo_in lo_qp lo_qn low_gain mid_gain
 +       mix_ip mix_in mix_qp mix_qn vdd 0  core
 $loads
 

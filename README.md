@@ -36,9 +36,26 @@ simulates its extracted layout.
                 |                         vrfb, Csw +---| Q mixer     |-----| highpass |--- if_qp/if_qn
                vss                        + Msw     |   | (LO Q)      |     +----------+
                                           to vss        +-------------+
- enable --> [ bias: beta multiplier, start-up, settle one-shot ] --> iref_lna, vbn, vbp, vrfb, vlo, vcm, vcm_fast, window
+ enable --> [ bias: beta multiplier, start-up, settle one-shot ] --> iref_lna, vbn_mix, vbp, vrfb, vlo, vcm, vcm_fast, window
  low_gain, mid_gain --> [ decoder ] --> Msw and mid switch gates   |<------------- core ------------->|
+ low_power --> [ bias: switched legs of the LNA and mixer-tail references ]
 ```
+
+## Pins
+
+The top-level subcircuit kanrix has the pins below. Digital pins are static
+CMOS levels, driven in every bench through 1 kohm with 1 ns edges.
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfin | input | 50 ohm RF port, 2.400 to 2.4835 GHz |
+| lo_ip, lo_in, lo_qp, lo_qn | input | quadrature LO, 200 mV peak a pin from 50 ohm, Q lagging I by 90 degrees |
+| low_gain | input | 1 selects the low-gain mode |
+| mid_gain | input | 1 selects the mid-gain mode while low_gain is 0 |
+| low_power | input | 1 halves the LNA and mixer currents, and changes only while enable is 0 |
+| enable | input | 0 powers every block down |
+| if_ip, if_in, if_qp, if_qn | output | I and Q outputs, AC-coupled, biased at vcm, 1 pF load a pin |
+| vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Results
 
