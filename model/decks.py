@@ -131,7 +131,7 @@ def stimulus_value(name, text=None):
 # =============================================================================
 
 LNA = string.Template("""\
-Kanrix model LNA block
+Kanrix model $title
 .include "$header"
 .include "$netlist"
 .include "$root/circuits/coil.spice"
@@ -155,6 +155,11 @@ vrf      rf_emf   0        dc 0 ac {ac_port}
 .control
 set num_threads=1
 
+${runs}.endc
+.end
+""")
+
+LNA_OPERATING_POINT = """\
 * operating point
 op
 let op_vrfb = v(vrfb)
@@ -166,7 +171,9 @@ let op_vgs  = v(gate) - v(source)
 let op_vs   = v(source)
 let op_id   = i(vlna_out)
 print op_vrfb op_vbn op_vbp op_vlo op_vcm op_vgs op_vs op_id
+"""
 
+LNA_AC = string.Template("""\
 * output shorted to the supply
 ac lin 1 $f_rf $f_rf
 let gm   = -i(vlna_out)/v(rfin)
@@ -193,8 +200,6 @@ let ytank_im = imag(ytank)
 let ypin_re  = real(ypin)
 let ypin_im  = imag(ypin)
 print ytank_re ytank_im ypin_re ypin_im
-.endc
-.end
 """)
 
 LNA_CURVE = string.Template("""\
@@ -220,15 +225,25 @@ wrdata lna_curve.txt vgs i(vlna_out)
 """)
 
 
-def lna_deck(header, netlist, elements):
+def lna_block(header, netlist, elements, title, runs):
     params, (resistor,) = stimulus(["Rrf"])
-    source_ohm = resistor.split()[3]
-    return LNA.substitute(f_rf=hertz()["f_rf"],
-        header=header, netlist=netlist, root=ROOT, params="\n".join(params),
+    return LNA.substitute(
+        title=title, header=header, netlist=netlist, root=ROOT, params="\n".join(params),
         lna=element(elements, "xlna", {"lna_out": "lna_pin"}),
         bias="\n".join(element(elements, name) for name in ("xbias", "xlg", "xls", "xld")),
         loads="\n".join(wire_loads(elements, {"rfin", "lna_out", "vbn_mix", "vbp", "vrfb", "vlo", "vcm"})),
-        port=resistor, source_ohm=source_ohm)
+        port=resistor, runs=runs)
+
+
+def lna_deck(header, netlist, elements):
+    _, (resistor,) = stimulus(["Rrf"])
+    runs = LNA_AC.substitute(f_rf=hertz()["f_rf"], source_ohm=resistor.split()[3])
+    return lna_block(header, netlist, elements, "LNA block", LNA_OPERATING_POINT + "\n" + runs)
+
+
+def operating_point_deck(header, netlist, elements):
+    """The bias outputs with the LNA and its coils in place, as the LNA block finds them."""
+    return lna_block(header, netlist, elements, "bias operating point", LNA_OPERATING_POINT)
 
 
 def lna_curve_deck(header, netlist, elements, op):
@@ -279,13 +294,13 @@ xcore   lna_out vrfb vbn_mix vbp vlo_ip vlo_in vlo_qp vlo_qn lo_ip lo_in lo_qp l
 """)
 
 CORE = string.Template("""\
-Kanrix model core with a static LO
+Kanrix model $title
 $head
 $lo_pins
 
 * drive and probes
-.param ac_rf  = 1
-.param ac_out = 0
+.param ac_rf  = $ac_rf
+.param ac_out = $ac_out
 rdc     lna_out  vdd      1e9
 iin     0        lna_out  dc 0 ac {ac_rf}
 iout_ip 0        mix_ip   dc 0 ac {ac_out}
@@ -296,6 +311,11 @@ iout_qn 0        mix_qn   dc 0 ac {ac_out} 180
 .control
 set num_threads=1
 
+${runs}.endc
+.end
+""")
+
+CORE_INPUT = string.Template("""\
 * input of the core at the RF, each mode
 ac lin 1 $f_rf $f_rf
 let ycore = 1/v(lna_out)
@@ -319,13 +339,28 @@ print ycore_lg_re ycore_lg_im k_lg_re k_lg_im
 * RF pair to IF, quads held one way, then the other
 alterparam lg = 0
 reset
-$states
+""")
 
-* output admittance
-alterparam lo_state = 1
-alterparam ac_rf = 0
-alterparam ac_out = 1
+STATE_OPERATING_POINT = string.Template("""\
+op
+let ${state}_dc_ip = v(mix_ip)
+let ${state}_dc_in = v(mix_in)
+let ${state}_dc_qp = v(mix_qp)
+let ${state}_dc_qn = v(mix_qn)
+print ${state}_dc_ip ${state}_dc_in ${state}_dc_qp ${state}_dc_qn
+""")
+
+STATE = string.Template("""\
+alterparam lo_state = $sign
 reset
+${operating_point}ac lin 1 $f_if $f_if
+let ${state}_if_i = mag(v(mix_ip) - v(mix_in))/mag(v(xcore.rf))
+let ${state}_if_q = mag(v(mix_qp) - v(mix_qn))/mag(v(xcore.rf))
+print ${state}_if_i ${state}_if_q
+""")
+
+OUTPUT_ADMITTANCE = string.Template("""\
+* output admittance
 ac lin 1 $f_if $f_if
 let yout_i = 2/(v(mix_ip) - v(mix_in))
 let yout_q = 2/(v(mix_qp) - v(mix_qn))
@@ -334,25 +369,15 @@ let yout_i_im = imag(yout_i)
 let yout_q_re = real(yout_q)
 let yout_q_im = imag(yout_q)
 print yout_i_re yout_i_im yout_q_re yout_q_im
-
-.endc
-.end
 """)
 
-STATE = string.Template("""\
-alterparam lo_state = $sign
+OUTPUTS_DRIVEN = """\
+* outputs driven, state a
+alterparam lo_state = 1
+alterparam ac_rf = 0
+alterparam ac_out = 1
 reset
-op
-let ${state}_dc_ip = v(mix_ip)
-let ${state}_dc_in = v(mix_in)
-let ${state}_dc_qp = v(mix_qp)
-let ${state}_dc_qn = v(mix_qn)
-print ${state}_dc_ip ${state}_dc_in ${state}_dc_qp ${state}_dc_qn
-ac lin 1 $f_if $f_if
-let ${state}_if_i = mag(v(mix_ip) - v(mix_in))/mag(v(xcore.rf))
-let ${state}_if_q = mag(v(mix_qp) - v(mix_qn))/mag(v(xcore.rf))
-print ${state}_if_i ${state}_if_q
-""")
+"""
 
 # The outputs are held at their operating point, so the load resistors carry
 # a fixed current and the holding sources read the quad's current alone. The
@@ -408,9 +433,19 @@ def lo_pins_at_rest():
 
 
 def core_deck(header, netlist, op):
-    states = [STATE.substitute(state=state, sign=sign, **hertz()) for state, sign in (("a", 1), ("b", -1))]
-    return CORE.substitute(head=core_head(header, netlist, op), lo_pins=lo_pins_at_rest(),
-                           states="\n".join(states), **hertz())
+    states = [STATE.substitute(state=state, sign=sign, operating_point=STATE_OPERATING_POINT.substitute(state=state),
+                               **hertz())
+              for state, sign in (("a", 1), ("b", -1))]
+    runs = [CORE_INPUT.substitute(hertz()), *states, OUTPUTS_DRIVEN + OUTPUT_ADMITTANCE.substitute(hertz())]
+    return CORE.substitute(title="core with a static LO", head=core_head(header, netlist, op),
+                           lo_pins=lo_pins_at_rest(), ac_rf=1, ac_out=0, runs="\n".join(runs))
+
+
+def core_output_deck(header, netlist, op):
+    """The outputs' bias in state a and their admittance, in one load of the circuit."""
+    runs = [STATE_OPERATING_POINT.substitute(state="a"), OUTPUT_ADMITTANCE.substitute(hertz())]
+    return CORE.substitute(title="core outputs with a static LO", head=core_head(header, netlist, op),
+                           lo_pins=lo_pins_at_rest(), ac_rf=0, ac_out=1, runs="\n".join(runs))
 
 
 def pair_curve_deck(header, netlist, op, core):

@@ -68,10 +68,14 @@ class RfNode:
 
 
 @dataclasses.dataclass(frozen=True)
-class Mixer:
-    gm_rf: float        # RF-pair transconductance, S
+class MixerOutput:
     R_L: float          # load resistance at one output, ohm
     C_out: float        # core capacitance at one output, F
+
+
+@dataclasses.dataclass(frozen=True)
+class Mixer(MixerOutput):
+    gm_rf: float        # RF-pair transconductance, S
     G_tran: float       # IF over v(rf) with the LO running, at the bench IF
     T_a: float          # IF over v(rf) with the quads held one way
     T_b: float          # and the other way
@@ -167,12 +171,12 @@ def coupling_impedance(node):
 # 3 Mixer conversion and IF pole
 # =============================================================================
 
-def if_capacitance(mixer, highpass):
-    return mixer.C_out + highpass.C_in
+def if_capacitance(output, highpass):
+    return output.C_out + highpass.C_in
 
 
-def if_pole(mixer, highpass):
-    return 1 / (2 * math.pi * mixer.R_L * if_capacitance(mixer, highpass))
+def if_pole(output, highpass):
+    return 1 / (2 * math.pi * output.R_L * if_capacitance(output, highpass))
 
 
 def if_response(f, mixer, highpass):
@@ -212,16 +216,16 @@ def hp_response(f, highpass, temp):
 # =============================================================================
 
 def conversion_gain(f, frontend, mode, path, eta=None):
-    mixer, highpass = frontend.mixer[path], output_highpass(frontend, path)
+    mixer, highpass = frontend.mixer[path], output_highpass(frontend.highpass, path)
     if eta is None:
         eta = switching_efficiency(mixer, highpass, frontend.f_if)
     return (abs(rf_gain(frontend.lna, frontend.node[mode])) * mixer_gain(f, mixer, highpass, eta)
             * abs(hp_response(f, highpass, frontend.temp)))
 
 
-def output_highpass(frontend, path):
+def output_highpass(highpass, path):
     """The high-pass of a path's positive output, which carries the same parts as its negative one."""
-    return frontend.highpass[PATHS.index(path) * 2]
+    return highpass[PATHS.index(path) * 2]
 
 
 # =============================================================================
@@ -241,7 +245,7 @@ def hp_noise_density(highpass, temp, f):
 
 def dsb_noise_factor(frontend, path):
     """An estimate, with the mixer's noise from .noise with its quads held."""
-    lna, mixer, highpass = frontend.lna, frontend.mixer[path], output_highpass(frontend, path)
+    lna, mixer, highpass = frontend.lna, frontend.mixer[path], output_highpass(frontend.highpass, path)
     f = frontend.f_noise
     front = 1 + frontend.rf_inoise ** 2 / source_density(lna)
     source_to_rf = abs(rf_gain(lna, frontend.node["hg"]) * port_over_source(lna))
@@ -343,6 +347,16 @@ def worst_by_magnitude(values):
     return max(values, key=abs)
 
 
+def passband(outputs, highpass, temp):
+    """IF pole of each path and the lower, and the highest high-pass corner."""
+    check_passband(outputs, highpass)
+    found = {f"if_pole_{path}_mhz": 1e-6 * if_pole(outputs[path], output_highpass(highpass, path)) for path in PATHS}
+    found["if_pole_mhz"] = min(found["if_pole_i_mhz"], found["if_pole_q_mhz"])
+    found["hp_corner_khz"] = 1e-3 * max(hp_corner(h, temp) for h in highpass)
+    found["r_hp_kohm"] = 1e-3 * min(hp_resistance(h, temp) for h in highpass)
+    return found
+
+
 def figures(frontend, transistor_gains):
     """Model figures, with the gain error against the transistors' gain of each path in dB."""
     found = {}
@@ -350,9 +364,8 @@ def figures(frontend, transistor_gains):
         for mode in MODES:
             found[f"gain_{mode}_{path}_db"] = db(conversion_gain(frontend.f_if, frontend, mode, path))
         found[f"gain_error_{path}_db"] = found[f"gain_hg_{path}_db"] - transistor_gains[path]
-        found[f"eta_{path}"] = switching_efficiency(frontend.mixer[path], output_highpass(frontend, path),
+        found[f"eta_{path}"] = switching_efficiency(frontend.mixer[path], output_highpass(frontend.highpass, path),
                                                     frontend.f_if)
-        found[f"if_pole_{path}_mhz"] = 1e-6 * if_pole(frontend.mixer[path], output_highpass(frontend, path))
         found[f"nf_dsb_{path}_db"] = 10 * math.log10(dsb_noise_factor(frontend, path))
         for mode in MODES:
             found[f"iip3_{mode}_{path}_dbm"] = iip3_dbm(frontend, mode, path)
@@ -361,9 +374,7 @@ def figures(frontend, transistor_gains):
     found["gain_error_db"] = worst_by_magnitude([found["gain_error_i_db"], found["gain_error_q_db"]])
     found["gain_hg_db"] = min(found["gain_hg_i_db"], found["gain_hg_q_db"])
     found["step_db"] = min(found[f"gain_hg_{p}_db"] - found[f"gain_lg_{p}_db"] for p in PATHS)
-    found["if_pole_mhz"] = min(found["if_pole_i_mhz"], found["if_pole_q_mhz"])
-    found["hp_corner_khz"] = 1e-3 * max(hp_corner(h, frontend.temp) for h in frontend.highpass)
-    found["r_hp_kohm"] = 1e-3 * min(hp_resistance(h, frontend.temp) for h in frontend.highpass)
+    found.update(passband(frontend.mixer, frontend.highpass, frontend.temp))
     found["nf_dsb_db"] = max(found["nf_dsb_i_db"], found["nf_dsb_q_db"])
     found["nf_rf_db"] = 10 * math.log10(1 + frontend.rf_inoise ** 2 / source_density(frontend.lna))
     for mode in MODES:
@@ -432,10 +443,27 @@ def from_data(data):
     return frontend
 
 
+def check_passband(outputs, highpass):
+    """The mixer outputs and the high-pass blocks hold numbers that their poles need."""
+    require(sorted(outputs) == sorted(PATHS), f"mixer outputs {sorted(outputs)}, expected I and Q")
+    require(len(highpass) == 2 * len(PATHS), f"{len(highpass)} high-pass outputs, expected 4")
+    for path, output in outputs.items():
+        for name in ("R_L", "C_out"):
+            value = getattr(output, name)
+            require(math.isfinite(value) and value > 0, f"the {path} mixer's {name} of {value!r} is not positive")
+    for block in highpass:
+        for name in ("R_sim", "C_hp", "C_node", "C_in"):
+            value = getattr(block, name)
+            require(math.isfinite(value) and value > 0, f"a high-pass {name} of {value!r} is not positive")
+        require(block.C_node >= block.C_hp, "the high-pass output node holds less than C_hp")
+        for name in ("tc1", "tc2", "tnom"):
+            require(math.isfinite(getattr(block, name)), f"the high-pass {name} is not a number")
+
+
 def check(frontend):
     """Every parameter is a finite number of the sign that its equation needs."""
     lna = frontend.lna
-    require(len(frontend.highpass) == 2 * len(PATHS), f"{len(frontend.highpass)} high-pass outputs, expected 4")
+    check_passband(frontend.mixer, frontend.highpass)
     numbers = [frontend.temp, frontend.f_rf, frontend.f_if, frontend.f_noise, lna.R_s, frontend.rf_inoise]
     numbers += [abs(lna.Gm), abs(lna.Z_in), abs(lna.A_gs), abs(lna.Y_tank)]
     for value in numbers:
@@ -446,19 +474,12 @@ def check(frontend):
         require(cmath.isfinite(node.Y_core) and cmath.isfinite(node.k) and abs(node.k) > 0,
                 f"the {mode} RF node is not measured")
     for path, mixer in frontend.mixer.items():
-        for name in ("gm_rf", "R_L", "C_out", "G_tran", "T_a", "T_b"):
+        for name in ("gm_rf", "G_tran", "T_a", "T_b"):
             value = getattr(mixer, name)
             require(math.isfinite(value) and value > 0, f"the {path} mixer's {name} of {value!r} is not positive")
         require(math.isfinite(mixer.V_a) and math.isfinite(mixer.V_b), f"the {path} mixer's offsets are not numbers")
         require(math.isfinite(frontend.if_onoise[path]) and frontend.if_onoise[path] > 0,
                 f"the {path} mixer has no output noise")
-    for highpass in frontend.highpass:
-        for name in ("R_sim", "C_hp", "C_node", "C_in"):
-            value = getattr(highpass, name)
-            require(math.isfinite(value) and value > 0, f"a high-pass {name} of {value!r} is not positive")
-        require(highpass.C_node >= highpass.C_hp, "the high-pass output node holds less than C_hp")
-        for name in ("tc1", "tc2", "tnom"):
-            require(math.isfinite(getattr(highpass, name)), f"the high-pass {name} is not a number")
     for curve in [frontend.lna_curve, *frontend.pair_curve.values()]:
         require(curve.v.ndim == 1 and curve.v.shape == curve.i.shape and curve.v.size > 2 * TAYLOR_ORDER,
                 "a transfer curve is empty or its columns differ")

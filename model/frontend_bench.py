@@ -26,36 +26,27 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "scripts"))
 
+import blocks  # noqa: E402
 import decks  # noqa: E402
 import fit  # noqa: E402
 import frontend  # noqa: E402
 import iq  # noqa: E402
-from iq_bench import BenchError, read_values, simulate  # noqa: E402
+from blocks import complex_value  # noqa: E402
+from iq_bench import BenchError, command, read_values, simulate  # noqa: E402
 
-LNA_NAMES = ("op_vrfb", "op_vbn", "op_vbp", "op_vlo", "op_vcm", "op_vgs", "op_vs", "op_id",
-             "gm_re", "gm_im", "zin_re", "zin_im", "ags_re", "ags_im",
-             "ytank_re", "ytank_im", "ypin_re", "ypin_im")
+LNA_NAMES = blocks.OPERATING_POINT_NAMES + ("gm_re", "gm_im", "zin_re", "zin_im", "ags_re", "ags_im",
+                                            "ytank_re", "ytank_im", "ypin_re", "ypin_im")
 CORE_NAMES = (tuple(f"{name}_{mode}_{part}" for mode in frontend.MODES for name in ("ycore", "k")
                     for part in ("re", "im"))
               + tuple(f"{state}_{name}" for state in "ab"
                       for name in ("dc_ip", "dc_in", "dc_qp", "dc_qn", "if_i", "if_q"))
-              + tuple(f"yout_{path}_{part}" for path in frontend.PATHS for part in ("re", "im")))
+              + blocks.OUTPUT_NAMES)
 FRONT_NAMES = ("rf_inoise_hg", "rf_inoise_lg")
-HIGHPASS_NAMES = (("kit_tc1", "kit_tc2", "kit_tnom")
-                  + tuple(f"{name}_{pin}" for name in ("op_if", "g_hp", "c_node", "c_in") for pin in decks.PINS)
-                  + tuple(f"a_hp_{pin}_{part}" for pin in decks.PINS for part in ("re", "im")))
 
 MIXER_COLUMNS = ("rf", "mix_ip", "mix_in", "mix_qp", "mix_qn", "gate_ip", "gate_in", "gate_qp", "gate_qn")
 
 # held LO offsets across a quarter period for the noise average
 NOISE_PHASES = 8
-
-# the high-pass outputs must sit at vcm, or res_xhigh_po gave a false operating point
-OUTPUT_BIAS_TOLERANCE_V = 0.01
-
-
-def complex_value(values, name):
-    return complex(values[f"{name}_re"], values[f"{name}_im"])
 
 
 def read_curve(path, columns):
@@ -88,37 +79,16 @@ def core_blocks(values, curve_data, transients, f_if):
             for mode in frontend.MODES}
     mixers, curves = {}, {}
     for index, path in enumerate(frontend.PATHS):
-        admittance = complex_value(values, f"yout_{path}")
-        if not admittance.real > 0:
-            raise BenchError(f"the {path} mixer output has a conductance of {admittance.real:g} S")
-        load = 1 / admittance.real
+        output = blocks.mixer_output(values, path, f_if)
         transfer = 0.5 * (values[f"a_if_{path}"] + values[f"b_if_{path}"])
         mixers[path] = frontend.Mixer(
-            gm_rf=transfer / load, R_L=load, C_out=admittance.imag / (2 * math.pi * f_if),
-            G_tran=transients[path], T_a=values[f"a_if_{path}"], T_b=values[f"b_if_{path}"],
+            R_L=output.R_L, C_out=output.C_out, gm_rf=transfer / output.R_L, G_tran=transients[path],
+            T_a=values[f"a_if_{path}"], T_b=values[f"b_if_{path}"],
             V_a=values[f"a_dc_{path}p"] - values[f"a_dc_{path}n"], V_b=values[f"b_dc_{path}p"] - values[f"b_dc_{path}n"])
         # holding sources of the two outputs in columns 2 and 4 (I) or 6 and 8 (Q)
         positive, negative = curve_data[:, 4 * index + 1], curve_data[:, 4 * index + 3]
         curves[path] = frontend.Curve(v=curve_data[:, 0], i=positive - negative, v0=0.0)
     return node, mixers, curves
-
-
-def highpass_blocks(values, vcm, f_if):
-    blocks = []
-    for pin in decks.PINS:
-        if abs(values[f"op_if_{pin}"] - vcm) > OUTPUT_BIAS_TOLERANCE_V:
-            raise BenchError(f"the high-pass output if_{pin} sits at {values[f'op_if_{pin}']:g} V, not at vcm")
-        conductance = values[f"g_hp_{pin}"]
-        if not conductance > 0:
-            raise BenchError(f"R_hp at if_{pin} has a conductance of {conductance:g} S")
-        omega = 2 * math.pi * f_if
-        node_capacitance = values[f"c_node_{pin}"]
-        transfer = complex_value(values, f"a_hp_{pin}")
-        coupling = (transfer * (conductance + 1j * omega * node_capacitance) / (1j * omega)).real
-        blocks.append(frontend.Highpass(R_sim=1 / conductance, C_hp=coupling, C_node=node_capacitance,
-                                        C_in=values[f"c_in_{pin}"], tc1=values["kit_tc1"], tc2=values["kit_tc2"],
-                                        tnom=values["kit_tnom"]))
-    return blocks
 
 
 def mixer_transient(path, hertz):
@@ -202,9 +172,7 @@ def measure(header, netlist, folder, temp):
 
     front = read_values(simulate(decks.front_noise_deck(header, netlist, elements, lna_values),
                                  "model_front_noise", folder), FRONT_NAMES)
-    highpass_values = read_values(simulate(decks.highpass_deck(header, netlist, elements, lna_values, core),
-                                           "model_highpass", folder), HIGHPASS_NAMES)
-    highpass = highpass_blocks(highpass_values, lna_values["op_vcm"], hertz["f_if"])
+    highpass = blocks.highpass_run(header, netlist, folder, "model_highpass", elements, lna_values, core)
 
     pin = complex_value(lna_values, "ypin")
     if not (pin.real > 0 and pin.imag > 0):
@@ -233,30 +201,22 @@ def measure(header, netlist, folder, temp):
     return model, {path: fit.db(gains[path]) for path in frontend.PATHS}
 
 
-def main():
-    try:
-        header, netlist, folder, temp = (os.environ[f"SIGNOFF_{key}"] for key in ("HEADER", "NETLIST", "DIR", "TEMP"))
-        temp = float(temp)
-    except KeyError as error:
-        print(f"frontend_bench: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    except ValueError:
-        print("frontend_bench: SIGNOFF_TEMP is not a temperature", file=sys.stderr)
-        return 2
-    try:
-        model, transistors = measure(header, netlist, folder, temp)
-        figures = frontend.figures(model, transistors)
-        with open(os.path.join(folder, "model.json"), "w") as handle:
-            json.dump({"parameters": frontend.to_data(model), "transistor_gain_db": transistors}, handle, indent=1)
-    except (BenchError, decks.DeckError, fit.FitError, frontend.ModelError, iq.ModelError, OSError) as error:
-        print(f"frontend_bench: {error}", file=sys.stderr)
-        return 1
+def run(header, netlist, folder, temp):
+    """The model's figures, with model.json written beside them."""
+    model, transistors = measure(header, netlist, folder, temp)
+    figures = frontend.figures(model, transistors)
+    with open(os.path.join(folder, "model.json"), "w") as handle:
+        json.dump({"parameters": frontend.to_data(model), "transistor_gain_db": transistors}, handle, indent=1)
     for path in frontend.PATHS:
         figures[f"gain_transistors_{path}_db"] = transistors[path]
     print("frontend_bench: nf_dsb_db is an estimate from .noise with the quads held, flicker left out", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return figures
+
+
+def main():
+    return command("frontend_bench", run,
+                   (BenchError, decks.DeckError, fit.FitError, frontend.ModelError, iq.ModelError, OSError),
+                   ("HEADER", "NETLIST", "DIR", "TEMP"))
 
 
 if __name__ == "__main__":

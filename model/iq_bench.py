@@ -20,6 +20,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import decks  # noqa: E402
 import iq  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -203,13 +204,7 @@ $states
 
 STATE = string.Template("""\
 * state $state
-op
-let ${state}_dc_ip = v(mix_ip)
-let ${state}_dc_in = v(mix_in)
-let ${state}_dc_qp = v(mix_qp)
-let ${state}_dc_qn = v(mix_qn)
-print ${state}_dc_ip ${state}_dc_in ${state}_dc_qp ${state}_dc_qn
-ac lin 1 $if_hz $if_hz
+${operating_point}ac lin 1 $if_hz $if_hz
 let ${state}_rf   = mag(v(xcore.rf))
 let ${state}_if_i = mag(v(mix_ip) - v(mix_in))
 let ${state}_if_q = mag(v(mix_qp) - v(mix_qn))
@@ -269,9 +264,10 @@ def core_deck(header, netlist, point, top_level):
         raise BenchError(f"the LNA output conductance is {point['lna_g']:g} S, not positive")
     if not point["lna_b"] > 0:
         raise BenchError(f"the LNA output susceptance is {point['lna_b']:g} S, not capacitive")
-    states = [STATE.substitute(state="a", if_hz=f"{IF_HZ:g}"),
-              "alterparam lo_state = -1\nreset",
-              STATE.substitute(state="b", if_hz=f"{IF_HZ:g}")]
+    states = [STATE.substitute(state=state, if_hz=f"{IF_HZ:g}",
+                               operating_point=decks.STATE_OPERATING_POINT.substitute(state=state))
+              for state in "ab"]
+    states.insert(1, "alterparam lo_state = -1\nreset")
     return CORE.substitute(
         header=header, netlist=netlist, root=ROOT,
         **{name: f"{point[name]:.10g}" for name in ("op_vrfb", "op_vbn", "op_vbp", "op_vlo", "op_vcm")},
@@ -359,20 +355,41 @@ def run(header, netlist, folder):
     return iq.figures(*mixers(states))
 
 
-def main():
+def environment(names):
+    """The signoff variables SIGNOFF_NAME of a command bench, TEMP as a number."""
+    values = []
+    for name in names:
+        key = f"SIGNOFF_{name}"
+        if key not in os.environ:
+            raise BenchError(f"{key} is not set")
+        values.append(os.environ[key])
+        if name == "TEMP":
+            try:
+                values[-1] = float(values[-1])
+            except ValueError:
+                raise BenchError(f"{key} is not a temperature") from None
+    return values
+
+
+def command(program, measure, errors, names=("HEADER", "NETLIST", "DIR")):
+    """Run a command bench and print its figures, or exit non-zero with none."""
     try:
-        header, netlist, folder = (os.environ[f"SIGNOFF_{key}"] for key in ("HEADER", "NETLIST", "DIR"))
-    except KeyError as error:
-        print(f"iq_bench: {error.args[0]} is not set", file=sys.stderr)
+        settings = environment(names)
+    except BenchError as error:
+        print(f"{program}: {error}", file=sys.stderr)
         return 2
     try:
-        figures = run(header, netlist, folder)
-    except (BenchError, iq.ModelError, OSError) as error:
-        print(f"iq_bench: {error}", file=sys.stderr)
+        figures = measure(*settings)
+    except errors as error:
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
+
+
+def main():
+    return command("iq_bench", run, (BenchError, iq.ModelError, OSError))
 
 
 if __name__ == "__main__":
