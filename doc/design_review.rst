@@ -11,7 +11,9 @@ calculation with the kit's model cards, before circuit work began (findings
 plan, to one more review by reading and hand calculation (findings 9 to
 14). Finding 15 was met while the core's LO-gate bias was wired. Findings
 16 to 20 are those of the third review of the plan, for the second release
-(Kanrix plan review, section 5). Each
+(Kanrix plan review, section 5), and findings 21 to 24 those of the fourth,
+for the low-power mode and the repairs of the third release (Kanrix plan
+review, section 6). Each
 finding below has a failing case, its severity, the fix taken and the run or
 test that covers it.
 
@@ -231,3 +233,51 @@ test that covers it.
        interval.
      - mode_change and mode_kick at every corner over the three-mode walk
        of the mode bench
+   * - 21
+     - Held as the worst difference over the high-, mid- and low-gain
+       compression curves, model_agreement would fail where the -60 dBm
+       row is met today (-1.01 dB at tt in high gain, +1.33 dB at ss_cold
+       in low gain, -1.40 and +1.44 dB at ff_cold), because the model
+       compresses too sharply far past P1dB.
+     - high
+     - model_agreement stays the high-gain conversion gain at -60 dBm. The
+       model of the mid-gain and low-power modes, which holds the row in
+       both power modes and compares every operating point in ``make
+       model_check``, is not built yet.
+     - open. model_agreement is held in high gain at full power at every
+       corner, and signoff/pending lists the model of every mode.
+   * - 22
+     - A replica's output is its slice's Vgs plus its current through the
+       tail resistors, so turning the 100 uA vrfb replica down to 50 uA
+       after the window, or halving either replica in low power, lowers
+       vrfb by about 0.15 V and takes the mixer tails out of saturation.
+     - high
+     - REPLICA_FIX
+     - tail_headroom and lp_tail_headroom at every corner, wake_settle
+       and lp_wake_settle with the boost unit, and the wake bench's
+       printed vrfb before the close less its enabled level in both power
+       modes (datasheet, section 6.3)
+   * - 23
+     - The window source and the vcm divider are two dividers whose levels
+       differ by resistor mismatch, about 3.1 mV sigma as first sized, of
+       which 91% is still on the pins 2.0 us after enable, so 20 samples
+       all within 5 mV happen about one time in six.
+     - high
+     - DIVIDER_FIX
+     - the wake_settle_mc row at tt over 20 seeded mismatch samples, which
+       also prints the worst differential IF offset, and the dividers'
+       sizes and sigma in the datasheet, section 6.2
+   * - 24
+     - hp_resistor_short fails highpass_corner, a figure of the model
+       bench, so it reran the whole model bench (about 73 CPU seconds) at
+       every corner, and the low-power runs add to the budget before the
+       drawn blocks slow anything.
+     - medium
+     - if_pole and highpass_corner are read from the passband bench, a
+       command bench of one bias operating point and AC runs of the core
+       and the high-pass alone (about 4 CPU seconds a corner), with the
+       model's equations, and hp_resistor_short is aimed at it.
+     - the passband bench's figures, equal to the model bench's at every
+       corner, the fault's rerun on it, the CPU seconds of each bench in
+       the datasheet, section 13.1, and the clean-clone CI time in the
+       README
