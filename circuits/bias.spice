@@ -86,24 +86,44 @@ xmpvbp    vbp        vbp        vdd        vdd  sky130_fd_pr__pfet_01v8    w=5  
 * -----------------------------------------------------------------------------
 * vrfb replica
 * -----------------------------------------------------------------------------
-* 100 uA, four times the loop. The replica must slew the 10 pF vrfb decoupling
-* and the gain switch's MIMs within 0.2 us of enable, and then settle them
-* through its own output resistance, 1/gm plus the tail. At 50 uA, vrfb was
-* still about 35 mV short when the settle window closed at ff_cold, and the IF
-* pins up to 5.2 mV off at 2 us.
-xmprfb    vrfb       pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=80    l=1     nf=8  ad=11.6    as=13.05   pd=86.32  ps=97.11
-* RF-pair slice (1/4), gm/ID 17, 4.2 uA/um
-xmnrfb    vrfb       vrfb       tail       vss  sky130_fd_pr__nfet_01v8    w=24    l=0.15  nf=8  ad=3.48    as=4.35    pd=28.64  ps=35.8
-* 8 x 21 kohm stand in for the tail slice. A saturated slice fed from a mirror has
+* 25 uA, the loop's current. vrfb is the slice's Vgs plus the current through
+* the tail resistors, so every unit keeps 1.25 uA/um in the pfet, 4.2 uA/um in
+* the slice and 12.5 uA a tail resistor, and vrfb keeps its level.
+xmprfb    vrfb       pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=20    l=1     nf=2  ad=2.9     as=4.35    pd=21.58  ps=32.37
+* RF-pair slice, gm/ID 17, 4.2 uA/um
+xmnrfb    vrfb       vrfb       tail       vss  sky130_fd_pr__nfet_01v8    w=6     l=0.15  nf=2  ad=0.87    as=1.74    pd=7.16   ps=14.32
+* 2 x 21 kohm stand in for the tail slice. A saturated slice fed from a mirror has
 * no defined drain voltage, while this drop tracks the tail overdrive under constant gm.
 xrtail1   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
 xrtail2   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
-xrtail3   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
-xrtail4   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
-xrtail5   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
-xrtail6   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
-xrtail7   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
-xrtail8   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+
+* -----------------------------------------------------------------------------
+* vrfb boost during the settle window
+* -----------------------------------------------------------------------------
+* A second unit of 75 uA at the same density, joined to vrfb only while the
+* window is open, slews the decoupling and the gain switch's MIMs at enable.
+* At its own level it carries only the mismatch current through the join.
+xmpboost  vrfb_boost boost_gate vdd        vdd  sky130_fd_pr__pfet_01v8    w=60    l=1     nf=6  ad=8.7     as=10.15   pd=64.74  ps=75.53
+xmnboost  vrfb_boost vrfb_boost boost_tail vss  sky130_fd_pr__nfet_01v8    w=18    l=0.15  nf=6  ad=2.61    as=3.48    pd=21.48  ps=28.64
+xrboost1  boost_tail vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+xrboost2  boost_tail vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+xrboost3  boost_tail vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+xrboost4  boost_tail vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+xrboost5  boost_tail vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+xrboost6  boost_tail vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
+
+* The join follows window, and the boost's gate follows source_on, which
+* falls 5 to 13 ns later, so the join opens while both units still sit at
+* their level. The nfet carries the slew from 0 V at enable. At the settled
+* 0.92 to 1.08 V an nfet is off, and a standard pfet with its body on vdd
+* gives 36 kohm at ss_cold, so the pfet is lvt (about 0.6 kohm there).
+xmnjoin   vrfb_boost window     vrfb       vss  sky130_fd_pr__nfet_01v8    w=4     l=0.15  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
+xmpjoin   vrfb_boost window_b   vrfb       vdd  sky130_fd_pr__pfet_01v8_lvt w=24   l=0.35  nf=4  ad=3.48    as=5.22    pd=26.32  ps=39.48
+
+* The boost turns off by its gate, pulled to vdd after the window
+xmnbstpg  boost_gate source_on  pgate      vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xmpbstpg  boost_gate source_off pgate      vdd  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xmpbstoff boost_gate source_on  vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * -----------------------------------------------------------------------------
 * vlo replica
@@ -135,10 +155,32 @@ xmoffiref iref_lna   disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.4
 * 3 uA at tt, off at power-down. Each lvt switch sits between its resistor and
 * vcm in its own isolated p-well with the body on its source, so both legs drop
 * the same and vcm stays at the resistor ratio.
-xrcmtop   vdd        cm_top     vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+* Each leg is three chains of three 0.35 x 300 um units, the resistance of one
+* unit over 945 um2. With the window source's 2 x 2 legs this puts the sigma
+* of the two levels' difference at 1.28 mV (1.8 V, body mismatch 3.47%/sqrt(WL)
+* with the kit's head term), and at 0.83 mV with the kit's own 2.06%/sqrt(WL).
+* top leg
+xrcmt1a   vdd        cmt1a      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmt1b   cmt1a      cmt1b      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmt1c   cmt1b      cm_top     vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmt2a   vdd        cmt2a      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmt2b   cmt2a      cmt2b      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmt2c   cmt2b      cm_top     vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmt3a   vdd        cmt3a      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmt3b   cmt3a      cmt3b      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmt3c   cmt3b      cm_top     vss             sky130_fd_pr__res_high_po  w=0.35  l=300
 xmcmtop   cm_top     enable_int vcm        vcm  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
 xmcmbot   vcm        enable_int cm_bot  cm_bot  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
-xrcmbot   cm_bot     vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+* bottom leg
+xrcmb1a   cm_bot     cmb1a      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmb1b   cmb1a      cmb1b      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmb1c   cmb1b      vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmb2a   cm_bot     cmb2a      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmb2b   cmb2a      cmb2b      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmb2c   cmb2b      vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmb3a   cm_bot     cmb3a      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmb3b   cmb3a      cmb3b      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmb3c   cmb3b      vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=300
 * 0.8 pF, 1.3 MHz with the 150 kohm source
 xccm      vcm        vss                        sky130_fd_pr__cap_mim_m3_1 w=20    l=20
 
@@ -149,15 +191,22 @@ xmkeepbot vss        vss        vcm        vcm  sky130_fd_pr__pfet_01v8    w=0.4
 * -----------------------------------------------------------------------------
 * Window source
 * -----------------------------------------------------------------------------
-* Copy of the divider at 1/247 of its resistance on its own net vcm_fast,
+* Copy of the divider at 1/232 of its resistance on its own net vcm_fast,
 * 0.73 mA at tt, 610 ohm. The leg switches are wide enough (about 20 ohm at
 * tt) that their uneven drops leave the level within about 1 mV of the
 * divider's. Their channel charge lands on vcm_fast when they open, away
-* from vcm and the pins.
-xrsrctop  vdd        src_top    vss             sky130_fd_pr__res_high_po  w=5.73  l=20
+* from vcm and the pins. Each leg is two chains of two 5.73 x 20 um units
+* (458 um2), for the mismatch given at the divider.
+xrsrct1a  vdd        srct1      vss             sky130_fd_pr__res_high_po  w=5.73  l=20
+xrsrct1b  srct1      src_top    vss             sky130_fd_pr__res_high_po  w=5.73  l=20
+xrsrct2a  vdd        srct2      vss             sky130_fd_pr__res_high_po  w=5.73  l=20
+xrsrct2b  srct2      src_top    vss             sky130_fd_pr__res_high_po  w=5.73  l=20
 xmsrctop  src_top    source_on  vcm_fast   vcm_fast sky130_fd_pr__nfet_01v8_lvt w=207.36 l=0.15 nf=48 ad=30.067 as=31.32  pd=221.28 ps=230.5
 xmsrcbot  vcm_fast   source_on  src_bot src_bot sky130_fd_pr__nfet_01v8_lvt w=207.36 l=0.15 nf=48 ad=30.067 as=31.32  pd=221.28 ps=230.5
-xrsrcbot  src_bot    vss        vss             sky130_fd_pr__res_high_po  w=5.73  l=20
+xrsrcb1a  src_bot    srcb1      vss             sky130_fd_pr__res_high_po  w=5.73  l=20
+xrsrcb1b  srcb1      vss        vss             sky130_fd_pr__res_high_po  w=5.73  l=20
+xrsrcb2a  src_bot    srcb2      vss             sky130_fd_pr__res_high_po  w=5.73  l=20
+xrsrcb2b  srcb2      vss        vss             sky130_fd_pr__res_high_po  w=5.73  l=20
 * 3 pF limits the fall of vcm_fast when the source opens
 xcfast1   vcm_fast   vss                        sky130_fd_pr__cap_mim_m3_1 w=27    l=27
 xcfast2   vcm_fast   vss                        sky130_fd_pr__cap_mim_m3_1 w=27    l=27
@@ -224,6 +273,9 @@ Cw_iref_lna   iref_lna   vss  12f
 Cw_vbp        vbp        vss  12f
 Cw_vrfb       vrfb       vss  12f
 Cw_tail       tail       vss  11f
+Cw_vrfb_boost vrfb_boost vss  14f
+Cw_boost_tail boost_tail vss  11f
+Cw_boost_gate boost_gate vss  9f
 Cw_vlo        vlo        vss  12f
 Cw_rfdrain    rfdrain    vss  11f
 Cw_vcm        vcm        vss  13f
@@ -232,6 +284,23 @@ Cw_cm_bot     cm_bot     vss  11f
 Cw_vcm_fast   vcm_fast   vss  13f
 Cw_src_top    src_top    vss  14f
 Cw_src_bot    src_bot    vss  14f
+* jumpers between resistor units
+Cw_cmt1a      cmt1a      vss  2f
+Cw_cmt1b      cmt1b      vss  2f
+Cw_cmt2a      cmt2a      vss  2f
+Cw_cmt2b      cmt2b      vss  2f
+Cw_cmt3a      cmt3a      vss  2f
+Cw_cmt3b      cmt3b      vss  2f
+Cw_cmb1a      cmb1a      vss  2f
+Cw_cmb1b      cmb1b      vss  2f
+Cw_cmb2a      cmb2a      vss  2f
+Cw_cmb2b      cmb2b      vss  2f
+Cw_cmb3a      cmb3a      vss  2f
+Cw_cmb3b      cmb3b      vss  2f
+Cw_srct1      srct1      vss  2f
+Cw_srct2      srct2      vss  2f
+Cw_srcb1      srcb1      vss  2f
+Cw_srcb2      srcb2      vss  2f
 Cw_tref       tref       vss  8f
 Cw_tref_low   tref_low   vss  7f
 Cw_ramp       ramp       vss  11f

@@ -362,7 +362,8 @@ into the window but left the replica's own settling, which is slowest at
 ff_cold, where the replica carries least current. The replica now carries
 100 uA (two times the width of the pfet and the nfet slice, and eight tail
 resistors), which halves its output resistance and doubles its slew, at
-about 0.09 mW more supply power. The bleeds stay at 54 kohm.
+about 0.09 mW more supply power. The bleeds stay at 54 kohm. Section 4.11
+keeps the doubled current for the window alone.
 
 4.10 Memory of the compression sweep
 ------------------------------------
@@ -377,6 +378,106 @@ On a shortened copy of the tt deck the files were identical with and
 without it, and the tt and ff_cold figures of the next run were the same as
 in the first. The compression points of that run, in all three modes, are
 given in section 5.3 of the datasheet.
+
+4.11 Join of the vrfb boost unit at ss_cold
+-------------------------------------------
+
+The 100 uA vrfb replica of section 4.9 is needed only to slew and settle vrfb
+inside the settle window, and costs about 0.13 mW for the rest of the time
+it is enabled. The replica now runs at 25 uA, with the pfet, the slice and
+the tail resistors scaled to a quarter so that vrfb keeps its level, and a
+boost unit of 75 uA at the same current density is joined to vrfb while the
+window is open. The join opens on window, and the boost's gate is pulled to
+vdd on source_on, which falls 5.5 ns (ff_cold) to 12.9 ns (ss_hot) later, so
+the join opens while both units still sit at their level and carries only
+the current of their difference (about 1 mV without mismatch).
+
+The first join was a transmission gate of standard devices (nfet 4 um, pfet
+8 um, L = 0.15 um). The nfet has no overdrive near the settled vrfb, and the
+pfet with its body on vdd gave 36 kohm at ss_cold with both ends at 1.0 V
+(311 kohm at 0.9 V), so the boost unit fell away before vrfb had settled.
+The wake bench gave a wake_settle of 5.76 mV at ss_cold, with vrfb 32 mV
+below its enabled level just before the window closed. The pfet of the join
+is now a pfet_01v8_lvt of 24 um at L = 0.35 um (the shortest that the kit
+models), which a run of one 8 um device put at 1.9 kohm at ss_cold and 1.0 V.
+
+The table below gives the wake figures of each step at every corner
+(`signoff sim signoff/kanrix.toml wake`, extracted core, the bias and
+high-pass from their schematic, full power).
+
+=============================  =========================  ======  ======  =======  =======
+Replica                        Figure                     tt      ss_hot  ss_cold  ff_cold
+=============================  =========================  ======  ======  =======  =======
+100 uA                         wake_settle_mv             1.35    2.07    1.69     1.16
+100 uA                         vrfb_close_mv              -10.6   -9.8    -4.7     -12.4
+25 + 75 uA, standard join      wake_settle_mv             1.75    2.74    5.76     0.77
+25 + 75 uA, standard join      vrfb_close_mv              -16.2   -15.1   -32.2    -12.7
+25 + 75 uA, lvt join           wake_settle_mv             1.27    2.31    1.84     0.73
+25 + 75 uA, lvt join           vrfb_close_mv              -11.9   -12.2   -6.5     -12.3
+50 + 50 uA, lvt join           wake_settle_mv             1.36    2.16    1.74     1.12
+50 + 50 uA, lvt join           vrfb_close_mv              -11.2   -10.5   -5.1     -12.7
+=============================  =========================  ======  ======  =======  =======
+
+Both splits meet every wake row. The 25 + 75 uA split was kept, because it
+leaves the low-power supply power at 1.855 mW at tt against 1.897 mW for
+50 + 50 uA and 1.982 mW with the 100 uA replica (lp_power, at most 2.0 mW).
+In full power, enabled, after the window, it saves 0.129 mW at tt (3.525
+to 3.396 mW, RF and LO held). The mode bench (`signoff sim
+signoff/kanrix.toml mode`) gave a mode_kick of at most 3.7 mV (ff_cold)
+and a mode_change of at most 0.028 dB with the 25 uA replica alone after
+the window, and the headroom bench left the tail margin at 79.9 mV
+(ss_cold), as with the 100 uA replica. Because the 25 uA replica settles
+the last millivolts of vrfb more slowly, the enable bench's gain 1.0 us
+after enable moved from -0.010 to -0.048 dB of its enabled value at tt
+(`signoff sim signoff/kanrix.toml enable --corner tt`).
+
+4.12 Window source against the divider under mismatch
+-----------------------------------------------------
+
+Each pin keeps the window source's level when the window closes, and about
+91% of any difference from the divider's level is still on it 2.0 us after
+enable. The divider legs were single 0.35 x 300 um res_high_po units and the
+source legs single 5.73 x 20 um units, about 105 and 115 um2. The kit's
+model card (models_global.spice of the combined models) gives the
+res_high_po body a mismatch of 2.06%/sqrt(W*L) and the head 6.3%/sqrt(W)
+on its own resistance. Against the 3.47%/sqrt(W*L) used in the plan review
+(Kanrix plan review, section 6, finding 23), the sigma of the difference of
+the two levels at 1.8 V was 3.03 mV, and 1.92 mV with the kit's own
+coefficient.
+
+Each divider leg is now three parallel chains of three 0.35 x 300 um units
+(945 um2, 280 kohm as before), and each source leg two parallel chains of
+two 5.73 x 20 um units (458 um2, 1.21 kohm as before), so the leg switches
+and the source's resistance are unchanged. The sigma of the difference is
+1.28 mV with 3.47%/sqrt(W*L) and 0.83 mV with the kit's coefficients, both
+with the head term. Without mismatch the source level less the divider's is
+-0.40 mV at tt (-0.36 mV before the change).
+
+The wake_mc bench runs the full-power wake-up with the kit's mismatch on,
+one sample a run, and the row wake_settle_mc takes 20 samples at tt, which
+signoff seeds 1 to 20. The table below gives each sample (`signoff sim
+signoff/kanrix.toml wake_mc --corner tt --samples 20`, extracted core, the
+bias and high-pass from their schematic). The pin error is the largest
+over the four pins, and the offset the larger of the two pairs, each
+against the sample's own enabled operating point.
+
+======  ===============  ===========  ======  ===============  ===========
+Seed    Pin error (mV)   Offset (mV)  Seed    Pin error (mV)   Offset (mV)
+======  ===============  ===========  ======  ===============  ===========
+1       1.052            0.104        11      0.613            0.201
+2       1.407            0.024        12      0.346            0.038
+3       1.678            0.199        13      1.726            0.131
+4       1.170            0.116        14      0.788            0.049
+5       0.460            0.207        15      0.398            0.216
+6       1.231            0.186        16      0.260            0.126
+7       1.865            0.102        17      1.108            0.198
+8       0.500            0.094        18      0.914            0.079
+9       0.263            0.095        19      1.019            0.159
+10      0.916            0.105        20      1.353            0.113
+======  ===============  ===========  ======  ===============  ===========
+
+The worst pin error is 1.87 mV (seed 7) and the worst differential offset
+0.22 mV (seed 15). The 20 samples took 72 CPU seconds.
 
 5 Layout
 ========
