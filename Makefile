@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := conversion compression match noise stability startup enable headroom mode wake iq_model model passband
+BENCHES := conversion compression match noise stability startup enable headroom mode wake iq_model model passband wake_mc
 
 .PHONY: all build gmid layout typical steps crossings unswitched sweep sweep_removed if_response model_check plots wake_plot test pytest signoff pending iq_check clean
 
