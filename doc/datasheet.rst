@@ -335,10 +335,34 @@ The window is timed by a current of a res_high_po leg of the bias, (vdd -
 Vsg)/R, into one 27 um MIM unit, and closes when the ramp crosses an
 inverter. It therefore scales with R*C, as the settling of vrfb through the
 core's gain-switch bleed does. vrfb sets the last millivolts of the mixer
-outputs, so its replica runs at 100 uA, which settles vrfb within the
-window at every corner (design notes, section 4.9). Each pin keeps
-vcm_fast's level when the window closes and returns to the divider's level
-only with R_hp C_hp.
+outputs. Its replica runs at 25 uA, and a boost unit of 75 uA at the same
+current density (its own pfet from pgate, RF-pair slice and tail resistors)
+is joined to vrfb while the window is open, so that vrfb settles within the
+window at every corner (design notes, sections 4.9 and 4.11). The join is a
+transmission gate of an nfet (4/0.15 um) and an lvt pfet (24/0.35 um). It
+turns off when the window closes, 5.5 to 12.9 ns before the boost unit's
+gate is pulled to vdd, so it carries only the two units' difference. After the
+window the boost unit draws no current.
+
+Each pin keeps vcm_fast's level when the window closes and returns to the
+divider's level only with R_hp C_hp, so the two levels must agree under
+mismatch too. Both dividers are sized from the res_high_po mismatch for a
+sigma of their level difference of at most 1.4 mV, as the table below
+gives. The sigma is computed with the plan review's body coefficient of
+3.47%/sqrt(W*L) and, in the last column, with the kit's own 2.06%/sqrt(W*L)
+(models_global.spice of the kit's combined models), both with the kit's head
+term of 6.3%/sqrt(W) (design notes, section 4.12).
+
+==============  =====================================  ==========  ==========
+Divider         Each leg                               Resistance  Area
+==============  =====================================  ==========  ==========
+vcm divider     three chains of three 0.35 x 300 um    280 kohm    945 um2
+window source   two chains of two 5.73 x 20 um         1.21 kohm   458 um2
+==============  =====================================  ==========  ==========
+
+The sigma of the difference of the two levels at 1.8 V is 1.28 mV with the
+review's coefficient and 0.83 mV with the kit's, against 3.03 and 1.92 mV
+with the single units of the second release.
 
 6.3 Figures
 -----------
