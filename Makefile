@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion compression match noise stability startup enable headroom mode wake iq_model model
 
-.PHONY: all build gmid layout typical steps crossings unswitched sweep sweep_removed if_response model_check plots wake_plot test pytest signoff pending iq_check clean
+.PHONY: all build gmid layout typical steps crossings unswitched sweep sweep_removed if_response low_power model_check plots wake_plot test pytest signoff pending iq_check clean
 
 all: build
 
@@ -134,6 +134,24 @@ if_response: layout
 	@mkdir -p build/if_response
 	$(SIGNOFF) sim benches/sweeps.toml if_response --corner tt
 	cp build/signoff/kanrix-sweeps.sim.if_response/spec/if_response/tt/if_response.csv build/if_response/tt.csv
+
+# -----------------------------------------------------------------------------
+# Low-power operating points, outside CI
+# -----------------------------------------------------------------------------
+# The four corners run side by side in one call. Each corner's figures are
+# kept in build/low_power/CORNER.txt, and a corner whose fit failed is reported.
+LOW_POWER := build/low_power
+
+low_power: build
+	rm -rf $(LOW_POWER)
+	mkdir -p $(LOW_POWER)
+	-$(SIGNOFF) sim benches/low_power.toml low_power -j 2 > $(LOW_POWER)/run.log 2>&1
+	@for corner in $(CORNERS); do \
+		result=build/signoff/kanrix-low-power.sim.low_power/spec/low_power/$$corner/post.log; \
+		if [ -s $$result ] && ! grep -q "^fit:" $$result; then cp $$result $(LOW_POWER)/$$corner.txt; \
+		else echo "low_power: no figures at $$corner"; fi; \
+	done
+	@grep -h "^low_power " $(LOW_POWER)/run.log || echo "low_power: no figures"
 
 # -----------------------------------------------------------------------------
 # Model against the transistor sweeps, outside CI

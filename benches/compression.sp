@@ -1,6 +1,6 @@
-Kanrix low- and mid-gain compression
+Kanrix low- and mid-gain compression, full and low power
 * =============================================================================
-* compression.sp     low- and mid-gain conversion gain at two RF levels each
+* compression.sp     conversion gain at two RF levels, three operating points
 * =============================================================================
 
 .include ../circuits/kanrix.spice
@@ -40,5 +40,21 @@ reset
 tran 25p 250n 0 25p
 linearize
 wrdata compression_mg_30.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd) v(xdut.xcore.rf)
+
+* low gain in low power
+alterparam mg=0
+alterparam lg=1
+alterparam lp=1
+alterparam rf_dbm=-50
+reset
+tran 25p 250n 0 25p
+linearize
+wrdata compression_lp_50.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd) v(xdut.xcore.rf)
+
+alterparam rf_dbm=-34
+reset
+tran 25p 250n 0 25p
+linearize
+wrdata compression_lp_34.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd) v(xdut.xcore.rf)
 .endc
 .end

@@ -1,6 +1,6 @@
 Kanrix conversion gain, gain step, quadrature and power
 * =============================================================================
-* conversion.sp      conversion gain in the three modes at -60 dBm
+* conversion.sp      conversion gain at -60 dBm, four operating points
 * =============================================================================
 
 .include ../circuits/kanrix.spice
@@ -32,5 +32,13 @@ reset
 tran 18p 250n 0 18p
 linearize
 wrdata conversion_mg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
+
+* high gain in low power
+alterparam mg=0
+alterparam lp=1
+reset
+tran 18p 250n 0 18p
+linearize
+wrdata conversion_lp.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 .endc
 .end

@@ -1,6 +1,6 @@
 Kanrix LNA noise figure into the mixer load
 * =============================================================================
-* noise.sp           LNA noise figure at 2.44 GHz, three modes
+* noise.sp           LNA noise figure at 2.44 GHz, six operating points
 * =============================================================================
 
 .include ../circuits/kanrix.spice
@@ -35,5 +35,31 @@ noise v(xdut.xcore.rf) vrf lin 2 2.44G 2.45G
 setplot previous
 let nf_mg = 10*log10(1 + inoise_spectrum[0]^2/source_density)
 echo "nf_mg_db = $&nf_mg"
+
+* low power, high-gain mode
+alterparam mg=0
+alterparam lp=1
+reset
+noise v(xdut.xcore.rf) vrf lin 2 2.44G 2.45G
+setplot previous
+let lp_nf_hg = 10*log10(1 + inoise_spectrum[0]^2/source_density)
+echo "lp_nf_db = $&lp_nf_hg"
+
+* low power, low-gain mode
+alterparam lg=1
+reset
+noise v(xdut.xcore.rf) vrf lin 2 2.44G 2.45G
+setplot previous
+let lp_nf_lg = 10*log10(1 + inoise_spectrum[0]^2/source_density)
+echo "lp_nf_lg_db = $&lp_nf_lg"
+
+* low power, mid-gain mode
+alterparam lg=0
+alterparam mg=1
+reset
+noise v(xdut.xcore.rf) vrf lin 2 2.44G 2.45G
+setplot previous
+let lp_nf_mg = 10*log10(1 + inoise_spectrum[0]^2/source_density)
+echo "lp_nf_mg_db = $&lp_nf_mg"
 .endc
 .end

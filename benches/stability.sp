@@ -1,6 +1,6 @@
 Kanrix LNA port resistance from 0.1 to 20 GHz
 * =============================================================================
-* stability.sp       real part of the LNA port impedances
+* stability.sp       LNA port resistance and supply currents
 * =============================================================================
 
 .include frontend.spice
@@ -40,7 +40,14 @@ iout    0        lna_out  dc 0 ac 0
 
 .control
 set num_threads=1
-save v(rfin) v(lna_out) i(vlna_out)
+save v(rfin) v(lna_out) i(vlna_out) i(vsup)
+
+* LNA and supply currents at the operating point, LO held
+op
+let lna_ma    = 1e3*i(vlna_out)
+let supply_ma = -1e3*i(vsup)
+set lna_ma    = "$&lna_ma"
+set supply_ma = "$&supply_ma"
 
 * high-gain mode
 ac dec 50 0.1G 20G
@@ -85,5 +92,17 @@ echo "rout_hg_ohm = $&rout_hg"
 echo "rin_lg_ohm = $&rin_lg"
 echo "rout_lg_ohm = $&rout_lg"
 echo "re_min_ohm = $&worst"
+
+* currents in low power
+alterparam lg=0
+alterparam lp=1
+reset
+op
+let lp_lna_ma    = 1e3*i(vlna_out)
+let lp_supply_ma = -1e3*i(vsup)
+echo "lna_ma = $lna_ma"
+echo "supply_ma = $supply_ma"
+echo "lp_lna_ma = $&lp_lna_ma"
+echo "lp_supply_ma = $&lp_supply_ma"
 .endc
 .end

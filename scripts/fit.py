@@ -10,6 +10,7 @@
     python3 scripts/fit.py mode DIR
     python3 scripts/fit.py sweep DIR
     python3 scripts/fit.py if_response DIR
+    python3 scripts/fit.py low_power DIR
 
 DIR holds the ngspice wrdata files that the bench wrote (DIR defaults to
 $SIGNOFF_DIR). Figures are printed as 'name = value'. Any missing, empty or
@@ -145,6 +146,18 @@ def mean_over(wave, name, start, stop):
     return float(np.mean(wave[name][pick]))
 
 
+def supply_voltage():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise FitError("SIGNOFF_VDD is not a voltage, so supply power is unknown") from None
+
+
+def supply_power(wave, vdd):
+    """Mean supply power over the fit window, in mW."""
+    return 1e3 * vdd * abs(mean_over(wave, "isupply", *window(wave)))
+
+
 def worst_by_magnitude(values):
     """The value of largest magnitude; on a tie the first."""
     return max(values, key=abs)
@@ -170,16 +183,13 @@ def conversion(folder):
     high = read_wave(os.path.join(folder, "conversion_hg.txt"))
     low = read_wave(os.path.join(folder, "conversion_lg.txt"))
     mid = read_wave(os.path.join(folder, "conversion_mg.txt"))
+    low_power_run = read_wave(os.path.join(folder, "conversion_lp.txt"))
     start, stop = window(high)
     gains_high, lead, rf_amplitude = channel_gains(high, start, stop)
     gains_low, _, _ = channel_gains(low, *window(low))
     gains_mid, _, _ = channel_gains(mid, *window(mid))
-
-    supply = abs(mean_over(high, "isupply", start, stop))
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise FitError("SIGNOFF_VDD is not a voltage, so supply power is unknown") from None
+    gains_low_power, _, _ = channel_gains(low_power_run, *window(low_power_run))
+    vdd = supply_voltage()
 
     figures = {}
     for name in ("i", "q"):
@@ -188,6 +198,7 @@ def conversion(folder):
         figures[f"step_{name}_db"] = figures[f"gain_hg_{name}_db"] - figures[f"gain_lg_{name}_db"]
         figures[f"gain_mg_{name}_db"] = db(gains_mid[name])
         figures[f"mg_step_{name}_db"] = figures[f"gain_hg_{name}_db"] - figures[f"gain_mg_{name}_db"]
+        figures[f"lp_gain_{name}_db"] = db(gains_low_power[name])
     figures["gain_hg_db"] = min(figures["gain_hg_i_db"], figures["gain_hg_q_db"])
     figures["gain_lg_db"] = min(figures["gain_lg_i_db"], figures["gain_lg_q_db"])
     figures["step_db"] = min(figures["step_i_db"], figures["step_q_db"])
@@ -196,36 +207,61 @@ def conversion(folder):
     figures["iq_phase_deg"] = lead
     figures["iq_gain_error_db"] = figures["gain_hg_q_db"] - figures["gain_hg_i_db"]
     figures["rf_port_mv"] = 1e3 * rf_amplitude
-    figures["power_mw"] = 1e3 * vdd * supply
+    figures["power_mw"] = supply_power(high, vdd)
+    figures["power_lg_mw"] = supply_power(low, vdd)
+    figures["power_mg_mw"] = supply_power(mid, vdd)
+    figures["lp_gain_db"] = min(figures["lp_gain_i_db"], figures["lp_gain_q_db"])
+    figures["lp_power_lo_mw"] = supply_power(low_power_run, vdd)
+    return figures
+
+
+def compression_pair(folder, small_name, large_name, prefix, small_dbm, large_dbm):
+    """Gain at two RF levels, its change and the swing at rf on the larger."""
+    columns = COLUMNS + ("rf_node",)
+    small = read_wave(os.path.join(folder, small_name), columns)
+    large = read_wave(os.path.join(folder, large_name), columns)
+    gains_small, _, _ = channel_gains(small, *window(small))
+    gains_large, _, _ = channel_gains(large, *window(large))
+    swing, _, _ = fit_tone(large["time"], large["rf_node"], RF_HZ, *window(large))
+    figures = {f"rf_swing_{prefix}{large_dbm}_mv": 1e3 * swing}
+    for name in ("i", "q"):
+        gain_small = db(gains_small[name])
+        gain_large = db(gains_large[name])
+        figures[f"gain_{prefix}{small_dbm}_{name}_db"] = gain_small
+        figures[f"gain_{prefix}{large_dbm}_{name}_db"] = gain_large
+        figures[f"{prefix}delta_{name}_db"] = gain_large - gain_small
+    figures[f"{prefix}delta_db"] = worst_by_magnitude([figures[f"{prefix}delta_i_db"],
+                                                       figures[f"{prefix}delta_q_db"]])
     return figures
 
 
 def compression(folder):
-    columns = COLUMNS + ("rf_node",)
-    small = read_wave(os.path.join(folder, "compression_50.txt"), columns)
-    large = read_wave(os.path.join(folder, "compression_34.txt"), columns)
-    gains_small, _, _ = channel_gains(small, *window(small))
-    gains_large, _, _ = channel_gains(large, *window(large))
-    swing, _, _ = fit_tone(large["time"], large["rf_node"], RF_HZ, *window(large))
-    figures = {"rf_swing_34_mv": 1e3 * swing}
-    for name in ("i", "q"):
-        figures[f"gain_50_{name}_db"] = db(gains_small[name])
-        figures[f"gain_34_{name}_db"] = db(gains_large[name])
-        figures[f"delta_{name}_db"] = figures[f"gain_34_{name}_db"] - figures[f"gain_50_{name}_db"]
-    figures["delta_db"] = worst_by_magnitude([figures["delta_i_db"], figures["delta_q_db"]])
+    figures = compression_pair(folder, "compression_50.txt", "compression_34.txt", "", 50, 34)
+    figures.update(compression_pair(folder, "compression_mg_50.txt", "compression_mg_30.txt", "mg_", 50, 30))
+    figures.update(compression_pair(folder, "compression_lp_50.txt", "compression_lp_34.txt", "lp_", 50, 34))
+    return figures
 
-    # mid gain at -50 and -30 dBm
-    small = read_wave(os.path.join(folder, "compression_mg_50.txt"), columns)
-    large = read_wave(os.path.join(folder, "compression_mg_30.txt"), columns)
-    gains_small, _, _ = channel_gains(small, *window(small))
-    gains_large, _, _ = channel_gains(large, *window(large))
-    swing, _, _ = fit_tone(large["time"], large["rf_node"], RF_HZ, *window(large))
-    figures["rf_swing_mg_30_mv"] = 1e3 * swing
-    for name in ("i", "q"):
-        figures[f"gain_mg_50_{name}_db"] = db(gains_small[name])
-        figures[f"gain_mg_30_{name}_db"] = db(gains_large[name])
-        figures[f"mg_delta_{name}_db"] = figures[f"gain_mg_30_{name}_db"] - figures[f"gain_mg_50_{name}_db"]
-    figures["mg_delta_db"] = worst_by_magnitude([figures["mg_delta_i_db"], figures["mg_delta_q_db"]])
+
+def low_power(folder):
+    figures = compression_pair(folder, "full_hg_-60.txt", "full_hg_-40.txt", "hg_", 60, 40)
+    figures.update(compression_pair(folder, "lp_hg_-60.txt", "lp_hg_-40.txt", "lp_hg_", 60, 40))
+    figures.update(compression_pair(folder, "lp_mg_-50.txt", "lp_mg_-30.txt", "lp_mg_", 50, 30))
+
+    columns = COLUMNS + ("rf_node",)
+    vdd = supply_voltage()
+    gains = {}
+    for mode in ("hg", "mg", "lg"):
+        wave = read_wave(os.path.join(folder, f"lp_{mode}_-60.txt"), columns)
+        channels, _, _ = channel_gains(wave, *window(wave))
+        gains[mode] = {name: db(channels[name]) for name in ("i", "q")}
+        figures[f"lp_gain_{mode}_db"] = min(gains[mode].values())
+        figures[f"lp_power_{mode}_mw"] = supply_power(wave, vdd)
+    figures["lp_step_db"] = min(gains["hg"][name] - gains["lg"][name] for name in ("i", "q"))
+    figures["lp_mg_step_db"] = worst_in_window([gains["hg"][name] - gains["mg"][name] for name in ("i", "q")],
+                                               *MID_STEP_DB)
+
+    wave = read_wave(os.path.join(folder, "full_hg_-60.txt"), columns)
+    figures["power_hg_mw"] = supply_power(wave, vdd)
     return figures
 
 
@@ -336,7 +372,7 @@ def if_response(folder):
 
 
 BENCHES = {"conversion": conversion, "compression": compression, "enable": enable, "mode": mode,
-           "sweep": sweep, "if_response": if_response}
+           "sweep": sweep, "if_response": if_response, "low_power": low_power}
 
 
 def main(argv):

@@ -93,10 +93,13 @@ def test_tone_window_outside_waveform_fails():
 # Benches
 # =============================================================================
 
-def conversion_case(folder, gain_i_hg, gain_q_hg, gain_i_lg, gain_q_lg, lead=90.0, mid=(4.0, 4.0)):
+def conversion_case(folder, gain_i_hg, gain_q_hg, gain_i_lg, gain_q_lg, lead=90.0, mid=(4.0, 4.0),
+                    low_power=(7.0, 7.0), low_power_ma=1.1):
     write_wave(folder / "conversion_hg.txt", 0, 250e-9, 0.632, gain_i_hg, gain_q_hg, lead_deg=lead)
     write_wave(folder / "conversion_lg.txt", 0, 250e-9, 0.632, gain_i_lg, gain_q_lg, lead_deg=lead)
     write_wave(folder / "conversion_mg.txt", 0, 250e-9, 0.632, mid[0], mid[1], lead_deg=lead)
+    write_wave(folder / "conversion_lp.txt", 0, 250e-9, 0.632, low_power[0], low_power[1], lead_deg=lead,
+               current_ma=low_power_ma)
 
 
 def test_conversion_known_gains(tmp_path):
@@ -184,7 +187,42 @@ def test_conversion_garbled_mid_gain_fails(tmp_path):
     assert result.stdout == ""
 
 
-def compression_case(folder, low=(1.0, 1.0), mid=(1.0, 1.0), rf_node=True):
+def test_conversion_low_power_known_answer(tmp_path):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0, low_power=(7.0, 7.0), low_power_ma=1.1)
+    result = run("conversion", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["lp_gain_db"] == pytest.approx(20 * math.log10(7.0), abs=0.02)
+    assert values["lp_power_lo_mw"] == pytest.approx(1.98, rel=1e-3)
+    assert values["power_mw"] == pytest.approx(3.6, rel=1e-3)
+    assert values["power_lg_mw"] == pytest.approx(3.6, rel=1e-3)
+    assert values["gain_hg_db"] == pytest.approx(20.0, abs=0.02)
+
+
+@pytest.mark.parametrize("gains", [(7.0, 5.0), (5.0, 7.0)])
+def test_conversion_low_power_picks_worst_channel(tmp_path, gains):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0, low_power=gains)
+    values = figures(run("conversion", tmp_path).stdout)
+    assert values["lp_gain_db"] == pytest.approx(20 * math.log10(5.0), abs=0.02)
+    assert values["lp_gain_i_db"] == pytest.approx(20 * math.log10(gains[0]), abs=0.02)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "truncated"])
+def test_conversion_bad_low_power_run_fails(tmp_path, case):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
+    target = tmp_path / "conversion_lp.txt"
+    if case == "missing":
+        target.unlink()
+    elif case == "garbled":
+        shutil.copy(os.path.join(CASES, "garbled_wave.txt"), target)
+    else:
+        write_wave(target, 0, 120e-9, 0.632, 7.0, 7.0)
+    result = run("conversion", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def compression_case(folder, low=(1.0, 1.0), mid=(1.0, 1.0), low_power=(1.0, 1.0), rf_node=True):
     node = {"rf_node_mv": 2.0} if rf_node else {}
     write_wave(folder / "compression_50.txt", 0, 250e-9, 2.0, 1.0, 1.0, **node)
     write_wave(folder / "compression_34.txt", 0, 250e-9, 12.6, low[0], low[1],
@@ -192,6 +230,9 @@ def compression_case(folder, low=(1.0, 1.0), mid=(1.0, 1.0), rf_node=True):
     write_wave(folder / "compression_mg_50.txt", 0, 250e-9, 2.0, 3.0, 3.0, **node)
     write_wave(folder / "compression_mg_30.txt", 0, 250e-9, 20.0, 3.0 * mid[0], 3.0 * mid[1],
                **({"rf_node_mv": 30.0} if rf_node else {}))
+    write_wave(folder / "compression_lp_50.txt", 0, 250e-9, 2.0, 0.6, 0.6, **node)
+    write_wave(folder / "compression_lp_34.txt", 0, 250e-9, 12.6, 0.6 * low_power[0], 0.6 * low_power[1],
+               **({"rf_node_mv": 8.0} if rf_node else {}))
 
 
 @pytest.mark.parametrize("order", [(0.89, 1.0), (1.0, 0.89)])
@@ -218,6 +259,34 @@ def test_compression_mid_gain_expansion_counts(tmp_path, order):
     assert values["mg_delta_db"] == pytest.approx(20 * math.log10(1.2), abs=0.02)
 
 
+@pytest.mark.parametrize("order", [(0.85, 1.02), (1.02, 0.85)])
+def test_compression_low_power_picks_worst_channel(tmp_path, order):
+    compression_case(tmp_path, low_power=order)
+    result = run("compression", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["lp_delta_db"] == pytest.approx(20 * math.log10(0.85), abs=0.02)
+    assert values["gain_lp_50_i_db"] == pytest.approx(20 * math.log10(0.6), abs=0.02)
+    assert values["rf_swing_lp_34_mv"] == pytest.approx(8.0, rel=1e-2)
+    assert values["delta_db"] == pytest.approx(0.0, abs=0.02)
+    assert values["mg_delta_db"] == pytest.approx(0.0, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(1.15, 0.95), (0.95, 1.15)])
+def test_compression_low_power_expansion_counts(tmp_path, order):
+    compression_case(tmp_path, low_power=order)
+    values = figures(run("compression", tmp_path).stdout)
+    assert values["lp_delta_db"] == pytest.approx(20 * math.log10(1.15), abs=0.02)
+
+
+def test_compression_garbled_low_power_run_fails(tmp_path):
+    compression_case(tmp_path)
+    shutil.copy(os.path.join(CASES, "garbled_wave.txt"), tmp_path / "compression_lp_34.txt")
+    result = run("compression", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 def test_compression_without_rf_node_fails(tmp_path):
     compression_case(tmp_path, rf_node=False)
     result = run("compression", tmp_path)
@@ -225,11 +294,83 @@ def test_compression_without_rf_node_fails(tmp_path):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("name", ["compression_mg_50.txt", "compression_mg_30.txt"])
-def test_compression_without_mid_gain_run_fails(tmp_path, name):
+@pytest.mark.parametrize("name", ["compression_mg_50.txt", "compression_mg_30.txt",
+                                  "compression_lp_50.txt", "compression_lp_34.txt"])
+def test_compression_without_a_run_fails(tmp_path, name):
     compression_case(tmp_path)
     (tmp_path / name).unlink()
     result = run("compression", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# high, mid and low gain in low power at 5, 2.2 and 0.5, with each compressed
+# point given as a factor on the gain of its reference point
+def low_power_case(folder, full_hg=(1.0, 1.0), lp_hg=(1.0, 1.0), lp_mg=(1.0, 1.0), mid=(2.2, 2.2)):
+    node = {"rf_node_mv": 2.0}
+    write_wave(folder / "full_hg_-60.txt", 0, 250e-9, 0.632, 10.0, 10.0, **node)
+    write_wave(folder / "full_hg_-40.txt", 0, 250e-9, 6.32, 10.0 * full_hg[0], 10.0 * full_hg[1],
+               rf_node_mv=20.0)
+    write_wave(folder / "lp_hg_-60.txt", 0, 250e-9, 0.632, 5.0, 5.0, current_ma=1.1, **node)
+    write_wave(folder / "lp_hg_-40.txt", 0, 250e-9, 6.32, 5.0 * lp_hg[0], 5.0 * lp_hg[1], rf_node_mv=14.0)
+    write_wave(folder / "lp_mg_-60.txt", 0, 250e-9, 0.632, mid[0], mid[1], current_ma=1.2, **node)
+    write_wave(folder / "lp_mg_-50.txt", 0, 250e-9, 2.0, 2.2, 2.2, **node)
+    write_wave(folder / "lp_mg_-30.txt", 0, 250e-9, 20.0, 2.2 * lp_mg[0], 2.2 * lp_mg[1], rf_node_mv=25.0)
+    write_wave(folder / "lp_lg_-60.txt", 0, 250e-9, 0.632, 0.5, 0.5, current_ma=1.3, **node)
+
+
+def test_low_power_known_answer(tmp_path):
+    low_power_case(tmp_path)
+    result = run("low_power", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["lp_gain_hg_db"] == pytest.approx(20 * math.log10(5.0), abs=0.02)
+    assert values["lp_gain_mg_db"] == pytest.approx(20 * math.log10(2.2), abs=0.02)
+    assert values["lp_gain_lg_db"] == pytest.approx(20 * math.log10(0.5), abs=0.02)
+    assert values["lp_step_db"] == pytest.approx(20.0, abs=0.03)
+    assert values["lp_mg_step_db"] == pytest.approx(20 * math.log10(5.0 / 2.2), abs=0.03)
+    assert values["lp_power_hg_mw"] == pytest.approx(1.98, rel=1e-3)
+    assert values["lp_power_mg_mw"] == pytest.approx(2.16, rel=1e-3)
+    assert values["lp_power_lg_mw"] == pytest.approx(2.34, rel=1e-3)
+    assert values["power_hg_mw"] == pytest.approx(3.6, rel=1e-3)
+    assert values["hg_delta_db"] == pytest.approx(0.0, abs=0.02)
+    assert values["lp_mg_delta_db"] == pytest.approx(0.0, abs=0.02)
+    assert values["rf_swing_lp_hg_40_mv"] == pytest.approx(14.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("order", [(0.8, 0.97), (0.97, 0.8)])
+@pytest.mark.parametrize("point", ["full_hg", "lp_hg", "lp_mg"])
+def test_low_power_compression_picks_worst_channel(tmp_path, point, order):
+    low_power_case(tmp_path, **{point: order})
+    result = run("low_power", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    name = {"full_hg": "hg_delta_db", "lp_hg": "lp_hg_delta_db", "lp_mg": "lp_mg_delta_db"}
+    for key, figure in name.items():
+        expected = 20 * math.log10(0.8) if key == point else 0.0
+        assert values[figure] == pytest.approx(expected, abs=0.02), figure
+
+
+@pytest.mark.parametrize("mid", [(2.2, 1.6), (1.6, 2.2)])
+def test_low_power_mid_step_picks_the_edge(tmp_path, mid):
+    low_power_case(tmp_path, mid=mid)
+    values = figures(run("low_power", tmp_path).stdout)
+    assert values["lp_mg_step_db"] == pytest.approx(20 * math.log10(5.0 / 1.6), abs=0.03)
+    assert values["lp_gain_mg_db"] == pytest.approx(20 * math.log10(1.6), abs=0.02)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "truncated"])
+@pytest.mark.parametrize("name", ["full_hg_-40.txt", "lp_mg_-60.txt", "lp_lg_-60.txt"])
+def test_low_power_bad_input_fails(tmp_path, name, case):
+    low_power_case(tmp_path)
+    target = tmp_path / name
+    if case == "missing":
+        target.unlink()
+    elif case == "garbled":
+        shutil.copy(os.path.join(CASES, "garbled_wave.txt"), target)
+    else:
+        write_wave(target, 0, 120e-9, 0.632, 1.0, 1.0, rf_node_mv=2.0)
+    result = run("low_power", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
 
@@ -316,6 +457,7 @@ def test_truncated_run_fails(tmp_path):
     write_wave(tmp_path / "conversion_hg.txt", 0, 120e-9, 0.632, 10.0, 10.0)
     write_wave(tmp_path / "conversion_lg.txt", 0, 250e-9, 0.632, 1.0, 1.0)
     write_wave(tmp_path / "conversion_mg.txt", 0, 250e-9, 0.632, 4.0, 4.0)
+    write_wave(tmp_path / "conversion_lp.txt", 0, 250e-9, 0.632, 7.0, 7.0)
     result = run("conversion", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
