@@ -8,6 +8,7 @@ Kanrix conversion gain, gain step, quadrature and power
 
 .control
 set num_threads=1
+* reset drops the saves, so each run sets them again
 save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
 
 * The 18 ps step holds each row's figure within 0.05 dB of a 10 ps run
@@ -21,6 +22,7 @@ wrdata conversion_hg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 * low-gain mode
 alterparam lg=1
 reset
+save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
 tran 18p 250n 0 18p
 linearize
 wrdata conversion_lg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
@@ -29,6 +31,7 @@ wrdata conversion_lg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 alterparam lg=0
 alterparam mg=1
 reset
+save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
 tran 18p 250n 0 18p
 linearize
 wrdata conversion_mg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
@@ -37,6 +40,7 @@ wrdata conversion_mg.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 alterparam mg=0
 alterparam lp=1
 reset
+save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
 tran 18p 250n 0 18p
 linearize
 wrdata conversion_lp.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)

@@ -8,6 +8,7 @@ Kanrix wake-up from power-down with RF and LO running
 
 .control
 set num_threads=1
+* reset drops the saves, so each run sets them again
 save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
 
 * The 25 ps step holds the row's figure within 0.05 dB of a 10 ps run
@@ -21,6 +22,7 @@ wrdata enable_ref.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
 * wake-up, from the powered-down operating point
 alterparam en_start=0
 reset
+save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
 tran 25p 1.25u 0 25p
 linearize
 wrdata enable_wake.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)

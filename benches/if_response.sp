@@ -12,6 +12,7 @@ Kanrix high-gain conversion gain against IF frequency
 
 .control
 set num_threads=1
+* reset drops the saves, so each run sets them again
 save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
 
 * The fit takes 50 ns of settling and then 200 ns or one IF period, whichever
@@ -19,6 +20,7 @@ save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
 foreach mhz 1 2 5 10 20 40 60
   alterparam f_if={$mhz}e6
   reset
+  save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
   let tstop = 250e-9
   if 1e-6/$mhz > 200e-9
     let tstop = 50e-9 + 1e-6/$mhz

@@ -8,6 +8,7 @@ Kanrix conversion gain against RF power in the three gain modes
 
 .control
 set num_threads=1
+* reset drops the saves, so each run sets them again
 save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
 
 * Every plot is destroyed once its file is written. ngspice otherwise keeps
@@ -19,6 +20,7 @@ foreach power -60 -50 -44 -40 -36 -32 -28 -24
   alterparam mg=0
   alterparam rf_dbm=$power
   reset
+  save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
   tran 10p 250n 0 10p
   linearize
   wrdata sweep_hg_{$power}.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
@@ -30,6 +32,7 @@ foreach power -50 -40 -34 -30 -27 -24 -21 -18
   alterparam mg=1
   alterparam rf_dbm=$power
   reset
+  save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
   tran 10p 250n 0 10p
   linearize
   wrdata sweep_mg_{$power}.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)
@@ -41,6 +44,7 @@ foreach power -50 -40 -34 -30 -26 -22 -18 -14 -10 -6
   alterparam mg=0
   alterparam rf_dbm=$power
   reset
+  save v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) vdd#branch
   tran 10p 250n 0 10p
   linearize
   wrdata sweep_lg_{$power}.txt v(rfin) v(if_ip) v(if_in) v(if_qp) v(if_qn) i(vdd)

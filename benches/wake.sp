@@ -23,6 +23,7 @@ xshadow    shadow_d  shadow_g  shadow_s  shadow_s  sky130_fd_pr__nfet_01v8_lvt w
 * -----------------------------------------------------------------------------
 .control
 set num_threads=1
+* reset drops the saves, so each run sets them again
 save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.window) v(xdut.vcm) v(xdut.vcm_fast) v(xdut.vrfb) v(xdut.mix_ip) v(xdut.mix_in) v(xdut.mix_qp) v(xdut.mix_qn) v(vdd) vdd#branch vshadow#branch
 
 * Timing of the transient. Enable rises at t_enable after a stretch at
@@ -51,6 +52,7 @@ foreach lp_level 0 1
   * pin levels at the enabled operating point
   alterparam en_start = 1
   reset
+  save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.window) v(xdut.vcm) v(xdut.vcm_fast) v(xdut.vrfb) v(xdut.mix_ip) v(xdut.mix_in) v(xdut.mix_qp) v(xdut.mix_qn) v(vdd) vdd#branch vshadow#branch
   op
   let op_ip   = v(if_ip)
   let op_in   = v(if_in)
@@ -71,6 +73,7 @@ foreach lp_level 0 1
   alterparam en_start = 0
   alterparam t_enable = $&t_en
   reset
+  save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.window) v(xdut.vcm) v(xdut.vcm_fast) v(xdut.vrfb) v(xdut.mix_ip) v(xdut.mix_in) v(xdut.mix_qp) v(xdut.mix_qn) v(vdd) vdd#branch vshadow#branch
   tran $&step $&t_stop 0 $&step
   linearize
 

@@ -11,7 +11,8 @@ Kanrix wake-up of one mismatch sample with RF and LO held
 * -----------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.window)
+* reset drops the saves, so each run sets them again
+save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.window) v(vdd)
 
 * Timing as in the wake bench, less the standby stretch before enable
 let step   = 1e-9
@@ -25,6 +26,7 @@ alterparam lo_on = 0
 alterparam lp = 0
 alterparam en_start = 1
 reset
+save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.window) v(vdd)
 op
 let op_ip = v(if_ip)
 let op_in = v(if_in)
@@ -39,6 +41,7 @@ set op_qn = "$&op_qn"
 alterparam en_start = 0
 alterparam t_enable = $&t_en
 reset
+save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.window) v(vdd)
 tran $&step $&t_stop 0 $&step
 linearize
 
