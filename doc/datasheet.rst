@@ -21,6 +21,13 @@ enable pin powers everything down to tens of nA. At enable a one-shot opens
 a settle window, during which each IF pin is joined to a low-resistance
 copy of the output common-mode divider, so the pins settle within 2 us.
 
+A low-power mode halves the LNA and mixer currents for a short, strong
+link. It lives in the bias alone, where the LNA reference and the mixers'
+tail reference each have a second leg that low_power turns off by its gate,
+so the drawn core is unchanged. It combines with each gain mode, which gives
+six operating points, and takes the supply power at tt from 3.40 to
+1.85 mW.
+
 The core, which holds both mixers, the gain switch and their MIM
 capacitors, is drawn and extracted. Unless a section says otherwise, every
 figure comes from ``signoff sim signoff/kanrix.toml BENCH --corner CORNER``,
@@ -29,7 +36,7 @@ does, with the core simulated from its extracted layout and the LNA, bias
 and high-pass from their schematics, with junction areas on every MOSFET and
 estimated wire loads. The figures of the Python model come from the model
 bench of the same run, at the same corners, and are marked as the model's
-(section 10).
+(section 11).
 
 2 Pins
 ======
@@ -64,7 +71,7 @@ vss         supply     ground
 The sign-off corners below pair slow silicon with low resistance and
 capacitance and fast silicon with high, which is where the conversion gain,
 the gain step and the IF pole are worst. The other pairings are covered by
-the crossing runs of section 13.3.
+the crossing runs of section 14.3.
 
 =========  =======  ======  ======  ===========
 Corner     Process  Supply  Temp.   Res and cap
@@ -82,8 +89,8 @@ ff_cold    ff       1.98 V  -40 C   high
 ---------------------------
 
 The table below gives every row at every corner, with the core extracted,
-from ``signoff sim signoff/kanrix.toml BENCH --corner CORNER`` for each
-bench and corner on the netlists of the sign-off run. Conversion gain is the
+from one ``signoff run signoff/kanrix.toml`` on the final netlists of the
+third release (SIGNOFF PASS, every row met). Conversion gain is the
 fitted differential IF amplitude over the fitted RF amplitude at the port,
 with a 2.441 GHz tone at -60 dBm and the LO at 2.421 GHz (20 MHz IF),
 fitted over 200 ns after 50 ns of settling. Gains and steps are the worse
@@ -92,51 +99,63 @@ of I and Q.
 =====================================  ==============  ======  ======  =======  =======
 Row                                    Limit           tt      ss_hot  ss_cold  ff_cold
 =====================================  ==============  ======  ======  =======  =======
-Conversion gain, high gain (dB)        at least 13     25.79   26.73   25.55    24.73
-Conversion gain, mid gain (dB)                         18.85   20.09   18.48    17.68
-Conversion gain, low gain (dB)                         4.69    9.02    5.17     0.85
+Conversion gain, high gain (dB)        at least 13     25.79   26.62   25.56    24.90
+Conversion gain, mid gain (dB)                         18.85   19.99   18.49    17.86
+Conversion gain, low gain (dB)                         4.70    8.91    5.18     1.03
 Gain step (dB)                         at least 12     21.09   17.71   20.38    23.85
-Mid-gain step (dB)                     5 to 10         6.94    6.64    7.07     7.04
-Gain step, port to rf, AC (dB)         at least 12     21.32   17.85   20.56    24.18
-Mid-gain step, port to rf, AC (dB)     4 to 11         7.08    6.72    7.18     7.23
-Low-gain gain, -34 less -50 dBm (dB)   within 1        -0.002  -0.004  -0.003   0.008
+Mid-gain step (dB)                     5 to 10         6.94    6.63    7.07     7.04
+Gain step, port to rf, AC (dB)         at least 12     21.32   17.84   20.56    24.18
+Mid-gain step, port to rf, AC (dB)     4 to 11         7.08    6.71    7.18     7.23
+Low-gain gain, -34 less -50 dBm (dB)   within 1        -0.001  -0.004  -0.003   0.008
 Mid-gain gain, -30 less -50 dBm (dB)   within 1        -0.51   -0.43   -0.63    -0.62
-rf swing at -34 dBm, low gain (mV)                     6.3     9.5     6.7      4.5
-rf swing at -30 dBm, mid gain (mV)                     51.3    53.8    49.0     49.5
-S11 worst in band, three modes (dB)    at most -9      -20.11  -17.50  -20.09   -19.64
-LNA noise figure, high gain (dB)       at most 6       3.75    4.33    2.98     3.16
-LNA noise figure, mid gain (dB)                        4.09    4.65    3.29     3.51
-LNA noise figure, low gain (dB)                        5.49    5.72    4.37     4.65
-Supply power, high gain (mW)           at most 4.9     3.48    4.62    3.13     2.68
+rf swing at -34 dBm, low gain (mV)                     6.3     9.4     6.7      4.5
+rf swing at -30 dBm, mid gain (mV)                     51.2    53.4    49.0     50.0
+S11 worst in band, three modes (dB)    at most -9      -20.11  -17.47  -20.09   -19.72
+LNA noise figure, high gain (dB)       at most 6       3.75    4.34    2.98     3.14
+LNA noise figure, mid gain (dB)                        4.09    4.67    3.29     3.48
+LNA noise figure, low gain (dB)                        5.49    5.74    4.37     4.61
+Supply power, high gain (mW)           at most 4.9     3.40    4.46    3.05     2.66
 Phase by which Q leads I (deg)         85 to 95        89.90   89.98   89.99    89.70
-I/Q gain error, nominal (dB)                           -0.002  -0.002  -0.000   0.011
+I/Q gain error, nominal (dB)                           -0.002  -0.002  -0.000   0.010
 Start-up current ratio                 0.95 to 1.05    1.000   1.000   1.000    1.000
-LNA reference current (uA)                             18.0    26.8    18.4     12.6
+LNA reference current (uA)                             18.0    26.4    18.4     12.8
 Least LNA port resistance (ohm)        at least 0      0.68    0.75    0.80     0.63
-Mixer tail, Vds less Vdsat (mV)        at least 50     104.6   98.4    78.9     110.7
-Mixer stack, Vds less Vdsat (mV)       at least 50     170.0   137.7   136.0    191.2
-Gain after a mode change, less (dB)    within 1        0.009   0.005   0.005    0.031
-Fall of vrfb at a mode change (mV)     at most 100     1.2     0.7     0.6      2.6
-Gain 1 us after enable, less (dB)      within 1        -0.008
-Largest IF pin error 2 us after (mV)   at most 5       1.26    2.03    1.65     1.01
-Standby current, enable low (uA)       at most 0.5     0.029   0.053   0.0005   0.029
-Supply power over the window (mW)      at most 4.9     3.98    4.62    3.63     3.42
-Model gain less transistors (dB)       within 1        0.31    0.14    0.24     0.49
-IF pole, model (MHz)                   at least 60     98.3    110.6   118.7    88.3
+Mixer tail, Vds less Vdsat (mV)        at least 50     104.6   100.9   79.9     108.6
+Mixer stack, Vds less Vdsat (mV)       at least 50     170.1   137.3   135.0    191.5
+Gain after a mode change, less (dB)    within 1        0.007   -0.008  0.005    0.028
+Fall of vrfb at a mode change (mV)     at most 100     1.8     1.0     0.7      3.7
+Gain 1 us after enable, less (dB)      within 1        -0.048
+Largest IF pin error 2 us after (mV)   at most 5       1.27    2.31    1.84     0.73
+Standby current, enable low (uA)       at most 0.5     0.0293  0.0549  0.0005   0.0293
+Supply power over the window (mW)      at most 4.9     3.91    4.51    3.58     3.40
+Low power: conversion gain (dB)        at least 13     17.18   18.75   17.33    15.68
+Low power: step, port to rf (dB)       at least 12     21.28   17.79   20.53    24.15
+Low power: -34 less -50 dBm (dB)       within 1        -0.003  -0.008  -0.003   0.016
+Low power: S11, three modes (dB)       at most -9      -15.88  -14.87  -16.55   -16.41
+Low power: LNA noise figure (dB)       at most 6       4.71    5.33    3.77     4.04
+Low power: tail margin (mV)            at least 50     170.2   187.8   134.1    160.4
+Low power: stack margin (mV)           at least 50     208.8   184.4   177.7    218.9
+Low power: pin error 2 us after (mV)   at most 5       0.43    1.16    1.32     0.11
+Low power: supply power (mW)           at most 2.0     1.855   2.439   1.667    1.448
+Pin error, 20 mismatch samples (mV)    at most 5       1.87
+Model gain less transistors (dB)       within 1        0.31    0.15    0.25     0.49
+IF pole, model (MHz)                   at least 60     98.3    110.6   118.7    88.4
 High-pass corner, model (kHz)          at most 25      12.6    19.9    14.2     8.3
-Low-gain IIP3, model (dBm)             stretch, -26    4.8     -4.9    1.3      -6.8
+Low-gain IIP3, model (dBm)             stretch, -26    4.8     -4.8    1.3      -6.6
 DSB noise figure, model estimate (dB)  stretch, 10     6.0     6.5     4.8      5.3
 =====================================  ==============  ======  ======  =======  =======
 
-The last five rows are figures of the model (section 10), fed by block runs
-with the core extracted. Supply power, the power over the settle window and
-the gain after enable are rows at tt alone, and the other corners are
-printed for information. The AC steps, the mixer headroom, the mode-change
-and the wake rows are the project's own (sections 5, 6 and 8). The least
+The last five rows are figures of the model (section 11), fed by block runs
+with the core extracted. Rows marked low power hold the same figures with
+low_power high (section 7). Supply power, the power over the settle window,
+the low-power supply power, the mismatch run of the pin error and the gain
+after enable are rows at tt alone, and the other corners are printed for
+information. The AC steps, the mixer headroom, the mode-change, the wake and
+the low-power rows are the project's own (sections 5 to 9). The least
 port resistance is the real part of the impedance seen into rfin and into
 the LNA output from 0.1 to 20 GHz in both modes. Its minimum lies at
 20 GHz, where the 100 fF of the pad shunts the port. The I/Q gain
-imbalance with mismatch is given in section 9.
+imbalance with mismatch is given in section 10.
 
 With mid_gain tied low, the pin changes no figure. Every bench at tt
 printed the same figures, to the last digit, before and after the pin was
@@ -146,38 +165,51 @@ added (``make typical`` on both commits, before the mid branch was drawn).
 ---------------------------------------
 
 The table below gives the same rows from the schematic of the core, from
-``signoff sim signoff/kanrix.toml BENCH --corner CORNER --schematic`` for
-each bench and corner. The schematic of the core carries no wire loads,
-because they were removed for LVS. The headroom and mode benches read nets
-by the flat names of the extracted core (xmix_i_tail), so they do not run
-on the schematic, and their rows here are missing.
+``signoff sim signoff/kanrix.toml BENCH --schematic`` at every corner on the
+same netlists as section 4.1. The schematic of the core carries no wire
+loads, because they were removed for LVS. The headroom and mode benches
+read nets by the flat names of the extracted core (xmix_i_tail), so they do
+not run on the schematic, and their rows here are missing. The iq_model
+bench was not run on the schematic in this release.
 
-=====================================  ======  ======  =======  =======
-Row (schematic)                        tt      ss_hot  ss_cold  ff_cold
-=====================================  ======  ======  =======  =======
-Conversion gain, high gain (dB)        24.77   26.04   24.88    23.08
-Conversion gain, mid gain (dB)         19.39   20.82   19.24    17.78
-Conversion gain, low gain (dB)         5.72    10.10   6.26     1.57
-Gain step (dB)                         19.05   15.95   18.61    21.49
-Mid-gain step (dB)                     5.38    5.22    5.63     5.30
-Gain step, port to rf, AC (dB)         18.97   15.86   18.51    21.46
-Mid-gain step, port to rf, AC (dB)     5.27    5.15    5.52     5.19
-Low-gain gain, -34 less -50 dBm (dB)   -0.001  -0.004  -0.004   0.006
-Mid-gain gain, -30 less -50 dBm (dB)   -0.48   -0.41   -0.60    -0.56
-S11 worst in band, three modes (dB)    -20.12  -17.51  -20.10   -18.78
-LNA noise figure, high gain (dB)       3.74    4.32    2.97     3.16
-LNA noise figure, mid gain (dB)        4.09    4.65    3.28     3.51
-Supply power, high gain (mW)           3.48    4.64    3.15     2.66
-Phase by which Q leads I (deg)         90.03   90.01   90.00    90.01
-Start-up current ratio                 1.000   1.000   1.000    1.000
-Gain 1 us after enable, less (dB)      -0.022
-Largest IF pin error 2 us after (mV)   1.17    1.93    1.59     0.97
-Standby current, enable low (uA)       0.029   0.053   0.0004   0.029
-Supply power over the window (mW)      3.98    4.64    3.65     3.41
-=====================================  ======  ======  =======  =======
+====================================  ======  ======  =======  =======
+Row (schematic)                       tt      ss_hot  ss_cold  ff_cold
+====================================  ======  ======  =======  =======
+Conversion gain, high gain (dB)       24.77   25.94   24.89    23.26
+Conversion gain, mid gain (dB)        19.39   20.72   19.25    17.96
+Conversion gain, low gain (dB)        5.72    9.99    6.28     1.75
+Gain step (dB)                        19.05   15.94   18.61    21.50
+Mid-gain step (dB)                    5.38    5.22    5.63     5.30
+Gain step, port to rf, AC (dB)        18.97   15.86   18.51    21.47
+Mid-gain step, port to rf, AC (dB)    5.27    5.15    5.52     5.20
+Low-gain gain, -34 less -50 dBm (dB)  -0.001  -0.004  -0.004   0.006
+Mid-gain gain, -30 less -50 dBm (dB)  -0.48   -0.41   -0.60    -0.57
+S11 worst in band, three modes (dB)   -20.12  -17.48  -20.10   -18.88
+LNA noise figure, high gain (dB)      3.74    4.34    2.97     3.14
+LNA noise figure, mid gain (dB)       4.09    4.67    3.28     3.48
+Supply power, high gain (mW)          3.40    4.48    3.07     2.63
+Phase by which Q leads I (deg)        90.03   90.01   90.00    90.02
+Start-up current ratio                1.000   1.000   1.000    1.000
+Gain 1 us after enable, less (dB)     -0.053
+Largest IF pin error 2 us after (mV)  1.23    2.21    1.77     0.72
+Standby current, enable low (uA)      0.0292  0.0546  0.0004   0.0292
+Supply power over the window (mW)     3.92    4.54    3.61     3.40
+Low power: conversion gain (dB)       16.46   18.30   17.00    14.34
+Low power: step, port to rf (dB)      18.74   15.68   18.33    21.18
+Low power: -34 less -50 dBm (dB)      -0.003  -0.006  -0.002   0.013
+Low power: S11, three modes (dB)      -15.88  -14.87  -16.56   -16.26
+Low power: LNA noise figure (dB)      4.71    5.33    3.77     4.05
+Low power: pin error 2 us after (mV)  0.46    1.16    1.30     0.14
+Low power: supply power (mW)          1.855   2.453   1.681    1.435
+Pin error, 20 mismatch samples (mV)   1.86
+Model gain less transistors (dB)      -0.04   -0.08   -0.08    0.03
+IF pole, model (MHz)                  101.1   114.0   122.2    90.7
+High-pass corner, model (kHz)         12.6    19.9    14.2     8.3
+====================================  ======  ======  =======  =======
 
-The extracted core gains 0.7 to 1.7 dB in high-gain mode, 1.8 to 2.4 dB of
-step and 1.4 to 1.7 dB of mid-gain step over its schematic. The tank at
+The extracted core gains 0.7 to 1.6 dB in high-gain mode (0.3 to 1.3 dB in
+low power), 1.8 to 2.4 dB of step and 1.4 to 1.7 dB of mid-gain step over
+its schematic. The tank at
 lna_out and rf was tuned with the estimated wire loads (about 55 fF on rf
 and the shunt node), which the schematic has lost, while the extraction puts
 about 61 fF on rf and 18 fF on lna_out. On the first cut, the conversion
@@ -265,14 +297,14 @@ at ss_cold.
 
 The curves below come from ``make sweep`` with the core extracted, and the
 plot is drawn by ``make plots`` (scripts/plots.py), which also draws the
-S11 plot of section 5.1, the IF response of section 10.4 and the layout of
-section 12. The sweep runs one 250 ns transient for each RF power in each
+S11 plot of section 5.1, the IF response of section 11.4 and the layout of
+section 13. The sweep runs one 250 ns transient for each RF power in each
 of the three gain modes at each sign-off corner. The dotted curve is the
 same sweep at tt with Msw, Csw and the bleed resistor removed (``make
 sweep_removed``, schematic, because the variant has no layout). It is drawn
 from the high- and low-gain runs only, because the variant keeps the
 mid-gain branch. The thin black lines are the model's high- and low-gain
-curves at tt (section 10.4). The model has no mid-gain mode, so mid gain
+curves at tt (section 11.4). The model has no mid-gain mode, so mid gain
 has no model curve.
 The input 1 dB compression point is the available power at the port where
 the worse of I and Q has fallen 1 dB below its value at the lowest power.
@@ -367,49 +399,65 @@ with the single units of the second release.
 6.3 Figures
 -----------
 
-The table below gives the wake figures at each corner from `signoff sim
-signoff/kanrix.toml wake --corner CORNER` (extracted core, the bias and
-high-pass from their schematic, RF and LO held, enable rising through
-1 kohm with a 1 ns edge from the powered-down operating point). The window
-source's level is the mean of vcm_fast over the 35 ns before the close,
-less vcm at the enabled operating point. Each pin's step at the close is
-the change across its coupling capacitor (pin less mixer output) from 5 ns
-before to 30 ns after the close. The on-resistance is that of a shadow
-switch in the bench at the pins' level.
+The table below gives the wake figures at each corner from the wake bench
+of the sign-off run of section 4.1 (extracted core, the bias and high-pass
+from their schematic, RF and LO held, enable rising through 1 kohm with a
+1 ns edge from the powered-down operating point). The bench wakes the front
+end once in full power and once in low power. The window source's level is
+the mean of vcm_fast over the 35 ns before the close, less vcm at the
+enabled operating point, and vrfb is read 5 ns before the close, less its
+enabled level. Each pin's step at the close is the change across its
+coupling capacitor (pin less mixer output) from 5 ns before to 30 ns after
+the close. The on-resistance is that of a shadow switch in the bench at the
+pins' level. The power after the window is the mean over the 200 ns before
+the pins are read.
 
-=====================================  ==============  ======  ======  =======  =======
-Figure                                 Limit           tt      ss_hot  ss_cold  ff_cold
-=====================================  ==============  ======  ======  =======  =======
-Window length (us)                                     0.802   0.700   0.854    0.892
-Window close after enable (us)         before 1.0      0.804   0.702   0.857    0.894
-Settle switch on-resistance (ohm)                      71.6    150.5   137.3    38.1
-Window source less divider (mV)        within 2        -0.33   -0.85   -0.96    -0.27
-Step at close, if_ip and if_qp (mV)                    -0.13   -0.44   -0.36    0.08
-Step at close, if_in and if_qn (mV)                    -0.13   -0.44   -0.36    0.07
-Largest pin error 2.0 us after (mV)    at most 5       1.26    2.03    1.65     1.01
-Standby current, enable low (uA)       at most 0.5     0.029   0.053   0.0005   0.029
-Supply power over the window (mW)      at most 4.9 tt  3.98    4.62    3.63     3.42
-=====================================  ==============  ======  ======  =======  =======
+======================================  ==============  ======  ======  =======  =======
+Figure                                  Limit           tt      ss_hot  ss_cold  ff_cold
+======================================  ==============  ======  ======  =======  =======
+Window length (us)                                      0.802   0.699   0.854    0.892
+Window close after enable (us)          before 1.0      0.804   0.701   0.857    0.894
+Settle switch on-resistance (ohm)                       71.7    151.3   137.3    38.0
+Window source less divider (mV)                         -0.40   -0.92   -0.99    -0.34
+vrfb before the close, less (mV)                        -11.9   -12.2   -6.5     -12.3
+Step at close, if_ip and if_qp (mV)                     -0.13   -0.44   -0.37    0.07
+Step at close, if_in and if_qn (mV)                     -0.13   -0.44   -0.37    0.07
+Largest pin error 2.0 us after (mV)     at most 5       1.27    2.31    1.84     0.73
+Standby current, enable low (uA)        at most 0.5     0.0293  0.0549  0.0005   0.0293
+Supply power over the window (mW)       at most 4.9 tt  3.91    4.51    3.58     3.40
+Supply power after the window (mW)                      3.396   4.459   3.047    2.650
+Low power: window source less (mV)                      -0.15   -0.64   -0.89    -0.06
+Low power: vrfb before the close (mV)                   -11.9   -12.1   -6.5     -12.4
+Low power: pin error 2.0 us (mV)        at most 5       0.43    1.16    1.32     0.11
+Low power: power over the window (mW)                   2.65    2.97    2.47     2.38
+Low power: power after the window (mW)  at most 2.0 tt  1.855   2.439   1.667    1.448
+======================================  ==============  ======  ======  =======  =======
 
 The window source's level is read while the pins still draw their last
 settling current, so part of it is that current's drop. The pin error has
-its least margin at ss_hot (2.97 mV), where the window is shortest. The
+its least margin at ss_hot (2.69 mV), where the window is shortest. The
 supply power over the window is its average from the window's opening,
-when the rest of the front end is still starting, so it lies below the
-enabled power plus the source's 1.3 mW. The resistor mismatch between the
-source and the divider was not simulated. With the window held closed
-(fault settle_removed) the pins sit 102.0 mV from their level 2.0 us after
-enable at tt. The picture below shows the pins at tt with and without the
-window (`make wake_plot`, extracted core).
+when the rest of the front end is still starting. With the window held
+closed (fault settle_removed) the pins sit 74 to 142 mV from their level
+2.0 us after enable.
+
+The row wake_settle_mc repeats the full-power wake-up over 20 fixed-seed
+mismatch samples at tt (the wake_mc bench, signoff's seeds 1 to 20, each a
+fresh draw of the kit's mismatch). The worst pin error is 1.87 mV (seed 7),
+against 5 mV, and the worst differential IF offset 2.0 us after enable is
+0.22 mV (seed 15). Each sample is in the design notes, section 4.12. The
+picture below shows the pins at tt with and without the window (`make
+wake_plot`, extracted core, second release's netlists).
 
 .. image:: wake.png
 
 After enable rises with RF and LO running, the high-gain gain 1.0 us after
-the edge lies 0.008 dB from its enabled value, and the IF common mode lies
-0.2 mV from its settled level at the fit window (`signoff sim
-signoff/kanrix.toml enable --corner tt`, extracted core). The enabled
-supply power at tt is 3.48 mW (`signoff sim signoff/kanrix.toml conversion
---corner tt`, extracted core).
+the edge lies 0.048 dB from its enabled value, and the IF common mode lies
+0.7 mV from its settled level at the fit window (enable bench of the same
+run, tt, extracted core). Both were 0.010 dB and 0.2 mV with the 100 uA
+replica, which settled the last millivolts of vrfb faster after the window.
+The enabled supply power at tt is 3.40 mW with the LO running (conversion
+bench of the same run).
 
 6.4 Mode changes
 ----------------
@@ -419,14 +467,15 @@ with RF and LO held until 1.4 us. It changes to mid gain at 1.52 us and to
 low gain at 2.27 us, and fits the IF 0.5 to 0.7 us after each change, so
 that no fit reaches the next change. Its reference gains come from runs
 that start in each mode from the enabled operating point. After each change
-the gain lies within 0.031 dB of its settled value (ff_cold, low gain), and
-vrfb falls by at most 2.6 mV (ff_cold, low gain) in the 0.75 us after the
-change. The change to mid gain moves vrfb by less than 0.1 mV. Without the
-bleed resistor vrfb fell by 232 to 258 mV and the mixer tail node by up to
-152 mV at the change to low gain, which stopped the mixers for about 0.1 us
-(design notes, section 2.4).
+the gain lies within 0.028 dB of its settled value (ff_cold), and vrfb
+falls by at most 3.7 mV (ff_cold) in the 0.75 us after the change, against
+2.6 mV with the 100 uA replica, because the 25 uA replica alone holds vrfb
+after the window. At the change to mid gain vrfb rises by at most 0.44 mV.
+Without the bleed resistor vrfb fell by 232 to 258 mV and the mixer tail
+node by up to 152 mV at the change to low gain, which stopped the mixers for
+about 0.1 us (design notes, section 2.4).
 
-7 Start-up
+8 Start-up
 ==========
 
 The start-up bench ramps vdd from 0 V in 1 us with enable low and raises
@@ -439,10 +488,12 @@ every corner and crossing, and the start-up device carries at most 5 pA at
 the sign-off corners (ss_hot).
 
 Because the reference is constant-gm, its current follows the resistor and
-the mobility. It spans 12.6 uA (ff_cold) to 26.8 uA (ss_hot), which leaves
-about 4% of margin against the bench's window at each end.
+the mobility. It spans 12.8 uA (ff_cold) to 26.4 uA (ss_hot), which leaves
+about 6% of margin against the bench's window at each end. The low-power
+legs hang on pgate outside the loop, so the loop and its start-up are the
+same in both power modes, and the bench runs in full power.
 
-8 Mixer headroom
+9 Mixer headroom
 ================
 
 The headroom bench runs the whole front end for 20 ns with the LO running
@@ -450,13 +501,17 @@ and takes, over the last 15 ns, the least Vds less Vdsat of every device of
 both mixer stacks. It reads node voltages only, and each Vdsat comes from a
 kit device of the same size in the bench whose terminals are driven to the
 mixer device's node voltages, because the extracted core has no device
-names to probe. The tail leaves at least 79.3 mV (ss_cold) and the RF
-pairs, switches and bleed sources at least 135.4 mV (the Q-mixer RF pair
-at ss_cold). vrfb sits at 0.92 V (ff_cold) to 1.08 V (ss_hot), and the tail
-node at 0.19 to 0.30 V.
+names to probe. The tail leaves at least 79.9 mV (ss_cold) and the RF
+pairs, switches and bleed sources at least 135.0 mV (ss_cold). vrfb sits at
+0.92 V (ff_cold) to 1.08 V (ss_hot), and the tail node at 0.19 to 0.30 V.
+The bench runs again in low power, where the replicas keep their current,
+so vrfb keeps its level while the tails and RF pairs carry half their
+current. The tail then leaves at least 134.1 mV and the stack at least
+177.7 mV (both ss_cold). The same shadows give each tail's current, which
+section 7 uses.
 
-9 Mismatch
-==========
+10 Mismatch
+===========
 
 The I/Q gain imbalance is a row at tt over 40 fixed-seed mismatch samples.
 The iq_model bench runs the extracted core alone for each sample, with the
@@ -468,15 +523,18 @@ at 20 MHz gives each mixer's rf-to-IF transfer in each state. The model
 (model/iq.py) takes each mixer's gain as 2/pi times the mean of the two
 states' magnitudes and prints 20*log10(G_Q/G_I).
 
-The table below gives the spread of the 40 samples, with the core extracted
-and from its schematic (``signoff sim signoff/kanrix.toml iq_model --corner
-tt``, with and without ``--schematic``, on the current netlists).
+The table below gives the spread of the 40 samples. The extracted row comes
+from the sign-off run of section 4.1. The schematic row comes from
+``signoff sim signoff/kanrix.toml iq_model --corner tt --schematic`` on the
+second release's netlists and was not run again. The worst extracted
+sample is now sample 13, where the second release's was sample 38
+(0.157 dB).
 
 ===================  ==========  =========  ===========  ==========
 Core                 Mean        Sigma      Worst        Samples
                                                          within 0.6
 ===================  ==========  =========  ===========  ==========
-extracted            -0.011 dB   0.082 dB   0.157 dB     40 of 40
+extracted            -0.011 dB   0.083 dB   0.151 dB     40 of 40
 schematic            0.030 dB    0.078 dB   0.171 dB     40 of 40
 ===================  ==========  =========  ===========  ==========
 
@@ -504,10 +562,10 @@ sigma from 20 samples is known to about 16%). The transient figure also
 carries the mismatch of the LO paths and the quads at a running LO, which
 the static-LO runs see only through the mean of the two states.
 
-10 Model
+11 Model
 ========
 
-10.1 Equations
+11.1 Equations
 --------------
 
 The model (model/frontend.py) computes the front end's figures from block
@@ -545,7 +603,7 @@ that body's temperature coefficient, so the model takes tc1, tc2 and tnom
 from the kit's res_xhigh_po model and evaluates them at the corner (tc1 is
 -2.47e-3 at nominal resistance and -2.32e-3 at res low).
 
-10.2 Block runs
+11.2 Block runs
 ---------------
 
 The bench includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in each deck, so
@@ -584,45 +642,58 @@ the switches' flicker, which a running LO brings to the IF, is left out as
 well. With the flicker of the held quads counted, the figure at tt was
 15.2 dB (design notes, section 6.1).
 
-10.3 Figures at each corner
+The rows if_pole and highpass_corner are read from a second command bench,
+passband (model/passband_bench.py), so that the fault hp_resistor_short,
+which must fail the high-pass corner, reruns a short bench at each corner
+instead of the whole model bench. It runs the LNA block's operating point
+for the bias levels, the core run's output admittance with the quads held
+and the high-pass run of the table above, and applies the IF-pole and R_hp
+equations of section 11.1. Its two figures equal the model bench's at every
+corner, because both share the same decks and code.
+
+11.3 Figures at each corner
 ---------------------------
 
 The table below gives the model's parameters and figures, from the model
-bench (``signoff sim signoff/kanrix.toml model``, the same bench and
-figures as in the sign-off run) with the core extracted. The transistors'
-gain is that of the bench's own whole-front-end transient, the worse of I
-and Q.
+bench of the sign-off run of section 4.1, with the core extracted. The
+transistors' gain is that of the bench's own whole-front-end transient, the
+worse of I and Q. The transistors' P1dB rows come from ``make sweep`` on
+the second release's netlists and were not run again.
 
 ====================================  ======  ======  =======  =======
 Figure                                tt      ss_hot  ss_cold  ff_cold
 ====================================  ======  ======  =======  =======
-Conversion gain, model (dB)           26.12   26.90   25.83    25.23
-Conversion gain, transistors (dB)     25.83   26.76   25.59    24.78
-Model less transistors (dB)           0.31    0.14    0.24     0.49
-Low-gain gain, model (dB)             4.88    9.17    5.35     1.09
+Conversion gain, model (dB)           26.13   26.80   25.84    25.41
+Conversion gain, transistors (dB)     25.83   26.65   25.60    24.95
+Model less transistors (dB)           0.31    0.15    0.25     0.49
+Low-gain gain, model (dB)             4.88    9.06    5.37     1.27
 Gain step, model (dB)                 21.24   17.74   20.48    24.14
-Port to rf, high gain (dB)            21.99   21.75   21.48    22.06
-Port to rf, low gain (dB)             0.75    4.02    1.00     -2.08
-gm_rf (mS)                            2.48    3.29    2.97     1.94
+Port to rf, high gain (dB)            21.99   21.72   21.48    22.12
+Port to rf, low gain (dB)             0.75    3.98    1.00     -2.02
+gm_rf (mS)                            2.48    3.26    2.97     1.97
 R_L (ohm)                             1492    1328    1241     1659
 C_IF (fF)                             1086    1083    1081     1086
-eta                                   0.735   0.702   0.758    0.754
-IF pole (MHz)                         98.3    110.6   118.7    88.3
+eta                                   0.735   0.702   0.758    0.756
+IF pole (MHz)                         98.3    110.6   118.7    88.4
 R_hp as ngspice gives it (kohm)       599.1   508.8   509.2    688.9
 R_hp with the kit's coefficient       596.1   423.2   591.8    814.1
 (kohm)
 C_node (pF)                           21.15   18.91   18.91    23.50
 High-pass corner (kHz)                12.6    19.9    14.2     8.3
-Noise figure, port to rf (dB)         3.75    4.33    2.98     3.17
-DSB noise figure, estimate (dB)       5.95    6.48    4.84     5.34
-IIP3, high gain (dBm)                 -22.7   -21.6   -23.3    -22.1
-IIP3, low gain (dBm)                  4.8     -4.9    1.3      -6.8
-P1dB, high gain, model (dBm)          -33.9   -32.3   -34.5    -35.6
+Noise figure, port to rf (dB)         3.75    4.35    2.98     3.15
+DSB noise figure, estimate (dB)       5.95    6.52    4.84     5.27
+IIP3, high gain (dBm)                 -22.6   -21.6   -23.3    -22.2
+IIP3, low gain (dBm)                  4.8     -4.8    1.3      -6.6
+P1dB, high gain, model (dBm)          -33.9   -32.3   -34.5    -35.7
 P1dB, high gain, transistors (dBm)    -34.2   -33.2   -35.2    -35.0
-P1dB, low gain, model (dBm)           -12.2   -14.8   -13.6    -10.3
+P1dB, low gain, model (dBm)           -12.2   -14.7   -13.6    -10.4
 P1dB, low gain, transistors (dBm)     -14.2   -16.4   -15.7    -10.3
-S11 at 2.441 GHz, model (dB)          -24.2   -21.0   -25.2    -22.9
+S11 at 2.441 GHz, model (dB)          -24.2   -21.0   -25.2    -23.2
 ====================================  ======  ======  =======  =======
+
+The model covers full power alone, so its figures are those of the
+full-power front end, and model_agreement is held there. The model of the
+mid-gain and low-power modes is not built yet (section 15).
 
 C_IF is 59 to 63 fF higher than in the first release. Each pin now carries
 a settle switch and its dummy, whose junction and overlap capacitance,
@@ -633,9 +704,9 @@ mode M1's third-order term is expansive at three corners and partly cancels
 the RF pair's, which is why the low-gain IIP3 lies as much as 17 dB above
 the compression point there. The I/Q gain error of the model is zero at
 every corner without mismatch, and its spread is the iq_model row of
-section 9.
+section 10.
 
-10.4 Model against the transistors
+11.4 Model against the transistors
 ----------------------------------
 
 ``make model_check`` (scripts/model_check.py) sets the model beside the
@@ -681,7 +752,7 @@ it compresses later, because it leaves out the nonlinear input
 capacitance of M1 and the on resistance of Msw, which moves with the rf
 swing.
 
-11 Blocks
+12 Blocks
 =========
 
 The main devices of each block are summarised below. Every size carries its
@@ -693,17 +764,21 @@ Block         Main devices
 LNA           M1 nfet_01v8 208.8/0.35 (58 fingers), cascode 122.4/0.15, C_in
               4.0 pF, R_g 10 kohm, Lg 9.0 nH, Ls 1.05 nH, Ld 10.4 nH (Q = 8)
 Bias          beta multiplier with K = 4 and 3.3 kohm res_high_po (25 uA loop
-              at tt), start-up injector, vrfb replica at 100 uA over 8 x 21
-              kohm, vlo replica at 50 uA, vcm divider with power-down
-              switches and keeper, settle one-shot, window source
+              at tt), start-up injector, LNA reference of two 7.46/1 legs
+              and mixer-tail reference vbn_mix of two 9.72/1 legs, one leg
+              of each off in low power, vrfb replica at 25 uA over 2 x 21
+              kohm and a 75 uA boost unit joined in the settle window, vlo
+              replica at 50 uA, vcm divider (legs of 945 um2) with
+              power-down switches and keeper, settle one-shot, window
+              source (legs of 458 um2)
 Gain switch   R_B 451 ohm res_high_po, Csw 5.8 pF (four 27 um MIM units), Msw
               nfet_01v8_lvt 30/0.15, bleed 54 kohm (four res_high_po
               0.35/12.5 units), two-inverter driver from low_gain, mid
               branch (C_mid one 27 um MIM unit, R_mid 175 ohm res_high_po
               5.73/1.85, nfet_01v8_lvt 20/0.15, bleed 54 kohm), NOR decoder
               of mid_gain and low_gain
-Mixer         tail 64/0.5 (0.4 mA), RF pair 48/0.15, bleed pfet 50/1 (0.1 mA
-              each), quad 8/0.15, C_lo 1 pF, R_lo 10 kohm, R_L 1.5 kohm
+Mixer         tail 64/0.5 (0.34 mA at tt, half in low power), RF pair
+              48/0.15, bleed pfet 50/1 (a quarter of the tail each), quad 8/0.15, C_lo 1 pF, R_lo 10 kohm, R_L 1.5 kohm
               res_high_po 2.85 um wide
 Core          C_c 2.9 pF (two 27 um units), vrfb decoupling 8.7 pF (six 27 um
               units), gain switch, I and Q mixers
@@ -711,11 +786,12 @@ High-pass     C_hp 20 pF MIM, R_hp 599 kohm res_xhigh_po (0.69/190), settle
               switch nfet_01v8_lvt 30/0.15 and dummy 20/0.15 on each pin
 ============  ================================================================
 
-The high-pass corner is a row of the model (section 10.3). It is highest at
+The high-pass corner is a row of the passband bench, which runs the
+model's equations (sections 11.2 and 11.3). It is highest at
 ss_hot, where the kit's coefficient takes R_hp from the 509 kohm that
 ngspice gives to 424 kohm, and the corner to 19.9 kHz.
 
-12 Layout
+13 Layout
 =========
 
 The core is drawn by layout/core.py (with the mixer cell of layout/mixer.py)
@@ -762,37 +838,39 @@ Magic also reports about 66 fF between the plates of each 27 um MIM unit
 beside the device itself (4.5% of its value), which the extracted benches
 carry and which was not checked against another extractor.
 
-13 Verification
+14 Verification
 ===============
 
-13.1 Benches
+14.1 Benches
 ------------
 
 Every bench is a plain ngspice deck that feeds the RF port from 50 ohm and
-starts from the operating point, except iq_model and model, which are
-commands. The table below gives the CPU time of each bench at tt with the
-core extracted, from ``signoff sim signoff/kanrix.toml BENCH --corner tt``
-under /usr/bin/time, before the changes of the second release (on the
-first release's netlists) and now. The runs of the last column shared
-8 cores three at a time, which slows each a little.
-Each transient's step was chosen against a 10 ps run (design notes,
-section 4.8).
+starts from the operating point, except iq_model, model and passband, which
+are commands. The table below gives the CPU time of each bench at tt with
+the core extracted, from ``signoff sim signoff/kanrix.toml BENCH --corner
+tt`` under /usr/bin/time, on the second release's netlists and on the
+third release's. The runs of the last column shared 8 cores six at a time,
+which slows each a little. Each transient's step was chosen against a 10 ps
+run (design notes, section 4.8), and every transient bench sets its saves
+again after each reset, which drops them.
 
 ===========  ==========================================================  ==========  ==========
-Bench        Analysis                                                    Before (s)  Now (s)
+Bench        Analysis                                                    Second (s)  Third (s)
 ===========  ==========================================================  ==========  ==========
-conversion   three 250 ns transients, three modes, 18 ps                 58          69
-compression  four 250 ns transients, low and mid gain, 25 ps             55          65
-match        AC, 2.35 to 2.55 GHz, three modes                           2           3
-noise        .noise at 2.44 GHz, three modes                             2           3
-stability    AC, 0.1 to 20 GHz, two ports, both modes                    2           3
-startup      two 10 us transients, LO and RF held at 0 V                 3           5
-headroom     20 ns transient with the LO running, 10 ps                  5           8
-mode         two 250 ns and one 3.02 us transient, 25 ps                 261         205
-enable       250 ns and 1.25 us transients (tt only), 25 ps              162         104
-wake         operating point and a 2.32 us transient, RF and LO held     none        6
-iq_model     operating point, two DC and two AC runs, a sample           51          59
-model        block runs (section 10.2), two 250 ns transients, 15 ps     64          73
+conversion   four 250 ns transients, three modes and low power, 18 ps    69          92
+compression  six 250 ns transients, low and mid gain, low power, 25 ps   65          96
+match        AC, 2.35 to 2.55 GHz, six operating points                  3           4
+noise        .noise at 2.44 GHz, six operating points                    3           4
+stability    AC, 0.1 to 20 GHz, two ports, both modes, two op points     3           3
+startup      two 10 us transients, LO and RF held at 0 V                 5           5
+headroom     two 20 ns transients with the LO running, 10 ps             8           10
+mode         two 250 ns and one 3.02 us transient, 25 ps                 205         202
+enable       250 ns and 1.25 us transients (tt only), 25 ps              104         98
+wake         two operating points and two 2.32 us transients, 1 ns       6           9
+wake_mc      operating point and a 2.04 us transient, 20 samples         none        88
+iq_model     operating point, two DC and two AC runs, 40 samples         59          61
+model        block runs (section 11.2), two 250 ns transients, 15 ps     73          63
+passband     operating point, DC and AC runs of the core and high-pass   none        3
 ===========  ==========================================================  ==========  ==========
 
 The extracted core holds each finger as a device of its own, dummies
@@ -810,12 +888,15 @@ both in the first release. With the mid-gain curves added, ``make sweep``
 minutes and ``make sweep_removed`` 8.1, all on the machine of the tables
 above and beside other runs.
 
-13.2 Planted faults
+14.2 Planted faults
 -------------------
 
 Each fault below is a patch that signoff applies to a copy of the project.
 The faults in the core redraw the copy's core (make -B layout) before the
-check runs. Every fault turns its item from met to missed.
+check runs. Every fault turns its item from met to missed. In the sign-off
+run of section 4.1, lp_leg_stuck took the low-power supply power at tt to
+2.77 mW (against 1.85 mW), and hp_resistor_short took the high-pass corner
+to 83 to 199 kHz.
 
 =================  ==========================================  ==================
 Fault              Slip                                        Must fail
@@ -830,14 +911,17 @@ startup_removed    the start-up injector drain is on a         spec:startup
                    misspelled net
 settle_removed     the one-shot's output inverter has its      spec:wake_settle
                    gates on vss, so the window never opens
+lp_leg_stuck       the switched leg of the LNA reference has   spec:lp_power
+                   its gate on pgate, so it stays on in low
+                   power
 hp_resistor_short  one high-pass bias resistor is drawn at a   spec:highpass_corner
-                   tenth of its length (19 um, about 60 kohm)
+                   tenth of its length (19 um, about 60 kohm)  (passband bench)
 quad_gate_swapped  one finger of a switching-quad device is    lvs of the core
                    contacted on the wrong LO net in the
                    layout script
 =================  ==========================================  ==================
 
-13.3 Crossing corners
+14.3 Crossing corners
 ---------------------
 
 Each block's shortest bench (conversion, compression, match, noise,
@@ -850,7 +934,7 @@ figure of 4.76 dB (ff at 1.62 V and 105 C with res and cap high), a step of
 -40 C with res and cap high). The figures are in the crossing-run record (Kanrix
 crossing-corner runs, sections 2 and 3).
 
-13.4 Tests
+14.4 Tests
 ----------
 
 ``make pytest`` runs the tests of every measurement that the project
@@ -859,23 +943,28 @@ its bench, the front-end model, its block readers and decks, and the model
 check. They hold signals with known answers, worst picks in both orders
 wherever a worst is picked, and missing or garbled inputs, which must fail.
 
-13.5 Logic
+14.5 Logic
 ----------
 
 The front end holds no logic beyond the static gate driver of the gain
 switch, two inverters of transistors inside the core, which every bench
 simulates. It therefore has no RTL bench and no OpenROAD flow.
 
-14 Open items
+15 Open items
 =============
 
-Every row of the specification is met at every corner. The LNA, the bias
-and the high-pass are not drawn yet, so they are simulated from their
-schematics with estimated wire loads, no block writes a LEF, and the
-faults startup_removed, hp_resistor_short and settle_removed are planted in
-the schematic alone. signoff/pending lists these parts. The start-up bench
-still reads the start-up device through a probe into the bias schematic,
-which a drawn bias would renumber. The DSB noise figure is an estimate from
-.noise (section 10.2), and the model's compression curves leave out M1's
-input capacitance and Msw's on resistance (section 10.4). The resistor
-mismatch between the window source and the vcm divider was not simulated.
+Every row of the specification and every project row is met at every
+corner, in both power modes. The LNA, the bias and the high-pass are not
+drawn yet, so they are simulated from their schematics with estimated wire
+loads, no block writes a LEF, and the faults startup_removed,
+hp_resistor_short, settle_removed and lp_leg_stuck are planted in the
+schematic alone. The start-up bench still reads the start-up device through
+a probe into the bias schematic, which a drawn bias would renumber. The
+model covers full power alone, so model_agreement is held in high gain at
+full power and ``make model_check`` does not compare the mid-gain and
+low-power operating points. signoff/pending lists these parts. The DSB noise
+figure is an estimate from .noise (section 11.2), and the model's
+compression curves leave out M1's input capacitance and Msw's on resistance
+(section 11.4). The window source and the vcm divider are sized for their
+mismatch from the kit's coefficient, and their mismatch is simulated in the
+wake_mc bench, but only at tt and in full power.

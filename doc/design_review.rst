@@ -221,7 +221,7 @@ test that covers it.
        and each transient's step was chosen against a 10 ps run.
      - the step comparisons of the design notes, section 4.8 (``make
        steps``), the CPU seconds of each bench in the datasheet, section
-       13, and the clean-clone CI time in the README
+       14.1, and the clean-clone CI time in the README
    * - 20
      - With the mode changes 0.5 us apart, the mid-gain fit opens at the
        change to low gain and reads about 13 dB low, and mode_kick's
@@ -279,5 +279,5 @@ test that covers it.
        model's equations, and hp_resistor_short is aimed at it.
      - the passband bench's figures, equal to the model bench's at every
        corner, the fault's rerun on it, the CPU seconds of each bench in
-       the datasheet, section 13.1, and the clean-clone CI time in the
+       the datasheet, section 14.1, and the clean-clone CI time in the
        README
