@@ -447,7 +447,7 @@ fresh draw of the kit's mismatch). The worst pin error is 1.87 mV (seed 7),
 against 5 mV, and the worst differential IF offset 2.0 us after enable is
 0.22 mV (seed 15). Each sample is in the design notes, section 4.12. The
 picture below shows the pins at tt with and without the window (`make
-wake_plot`, extracted core, second release's netlists).
+wake_plot`, extracted core, full power).
 
 .. image:: wake.png
 
@@ -474,6 +474,117 @@ after the window. At the change to mid gain vrfb rises by at most 0.44 mV.
 Without the bleed resistor vrfb fell by 232 to 258 mV and the mixer tail
 node by up to 152 mV at the change to low gain, which stopped the mixers for
 about 0.1 us (design notes, section 2.4).
+
+7 Low-power mode
+================
+
+7.1 Operation
+-------------
+
+With low_power high the LNA and both mixers run at half their current, in
+each of the three gain modes. The mode is made in the bias alone, so the
+drawn core keeps its layout and LVS. The beta-multiplier loop stays at
+25 uA and its start-up is unchanged. The LNA reference is two equal
+pfet legs from pgate (7.46/1 um each), and the mixers' tail reference is
+its own diode vbn_mix (the size of the loop's vbn diode) fed by two pfet
+legs from pgate (9.72/1 um each). The core's vbn port takes vbn_mix, so
+both tails follow it, and the vbp reference hangs on vbn_mix too, so each
+bleed source stays at a quarter of its tail. One leg of each reference has
+its gate on pgate_sw, which a transmission gate joins to pgate in full power
+and a small pfet pulls to vdd in low power. A leg therefore turns off by its
+gate, with no series device in its drain to cost headroom at ss_cold.
+
+The vrfb and vlo replicas keep their current in low power, because each
+replica's output is a Vgs plus its current through a resistor, and a
+replica at half current would lower vrfb by about 0.15 V and take the
+tails out of saturation. With the replicas unchanged, vrfb stays within
+0.1 mV of its full-power level and the tails gain headroom (section 9).
+
+low_power must change only while enable is low. A change while enabled
+moves each mixer's load drop by about 75 mV, and the IF pins follow it
+through C_hp and return to vcm only with R_hp C_hp (about 12 us). The
+settle window at the next enable settles them, as it does at every wake-up.
+
+7.2 Operating points
+--------------------
+
+The table below gives the six operating points at each corner, with the
+core extracted. Gain is the worse of I and Q at -60 dBm, the step is the
+high-gain gain less that mode's gain, and compression is the gain at a
+mode's test level less its small-signal gain: -40 against -60 dBm in high
+gain, -30 against -50 dBm in mid gain and -34 against -50 dBm in low gain.
+Power is the supply power with the LO running, which the gain switch does
+not change. The figures come from the sign-off run of section 4.1 where
+CI holds a row or prints a figure, and the rest (the low-power mid- and
+low-gain gain and power, and the high-gain and low-power mid-gain
+compression) from one ``make low_power`` run on the same netlists, whose
+low-power high-gain gain and power equal the sign-off run's at every
+corner.
+
+=======  ==========  =========  =========  =======  ========  ===========  ==========
+Corner   Point       Gain (dB)  Step (dB)  NF (dB)  S11 (dB)  Compr. (dB)  Power (mW)
+=======  ==========  =========  =========  =======  ========  ===========  ==========
+tt       full, high  25.79                 3.75     -23.21    -0.244       3.40
+         full, mid   18.85      6.94       4.09     -21.25    -0.511       3.40
+         full, low   4.70       21.09      5.49     -20.11    -0.001       3.40
+         low, high   17.18                 4.71     -17.01    -0.135       1.85
+         low, mid    10.23      6.95       5.28     -16.33    -0.338       1.85
+         low, low    -3.93      21.11      7.36     -15.88    -0.003       1.85
+ss_hot   full, high  26.62                 4.34     -19.05    -0.198       4.46
+         full, mid   19.99      6.63       4.67     -18.05    -0.431       4.46
+         full, low   8.91       17.71      5.74     -17.47    -0.004       4.46
+         low, high   18.75                 5.33     -15.67    -0.121       2.44
+         low, mid    12.13      6.62       5.83     -15.18    -0.310       2.44
+         low, low    1.06       17.69      7.37     -14.87    -0.008       2.44
+ss_cold  full, high  25.56                 2.98     -22.35    -0.318       3.05
+         full, mid   18.49      7.07       3.29     -20.90    -0.627       3.05
+         full, low   5.18       20.38      4.37     -20.09    -0.003       3.05
+         low, high   17.33                 3.77     -17.46    -0.177       1.67
+         low, mid    10.26      7.07       4.29     -16.91    -0.417       1.67
+         low, low    -3.06      20.39      5.95     -16.55    -0.003       1.67
+ff_cold  full, high  24.90                 3.14     -19.72    -0.293       2.66
+         full, mid   17.86      7.04       3.48     -20.71    -0.622       2.66
+         full, low   1.03       23.85      4.61     -21.23    0.008        2.66
+         low, high   15.68                 4.04     -17.20    -0.160       1.45
+         low, mid    8.61       7.08       4.64     -16.90    -0.385       1.45
+         low, low    -8.24      23.93      6.43     -16.41    0.016        1.45
+=======  ==========  =========  =========  =======  ========  ===========  ==========
+
+S11 is the worst over 2.400 to 2.4835 GHz. In low power M1 runs at half its
+current, so its transconductance and the real part of the input impedance
+fall, and S11 rises by 2.6 to 6.2 dB, to between -14.9 and -17.5 dB. The
+noise figure in high gain rises by 0.8 to 1.0 dB, to at most 5.33 dB
+(ss_hot). Compression is milder in low power, because the gain before the
+RF pairs is lower (25 against 36 mV of swing at rf at -40 dBm, ss_cold).
+
+7.3 Supply current by block
+---------------------------
+
+The table below splits the supply current at tt into its blocks. The LNA
+current is measured by the stability bench at the operating point through
+an ammeter in series with the LNA output, and the mixers' current is the
+sum of the two tail currents, which the headroom bench reads from its
+shadow tail devices with the LO running. The bias current is estimated as
+the whole supply current at the operating point, LO held, less the other
+two, so it also holds the LNA reference current through Mb.
+
+=========  ================  ===============  ==========
+Block      Full power (mA)   Low power (mA)   Source
+=========  ================  ===============  ==========
+LNA        1.041             0.539            measured
+Mixers     0.674             0.343            measured
+Bias       0.172             0.148            estimated
+Total      1.887             1.030            measured
+=========  ================  ===============  ==========
+
+In low power the LNA keeps 52% of its current and the mixers 51%. The bias
+falls by 24 uA, about the current of the switched legs of the two
+references and half of the vbp reference, while its replicas (25 uA for
+vrfb after the window and 50 uA for vlo) stay as they are. The supply power
+with RF and LO held falls from 3.40 to 1.85 mW at tt (lp_power, at most
+2.0 mW). The vrfb replica, which runs at 25 uA after the settle window
+instead of 100 uA (section 6.2), saves 0.13 mW at tt in both power modes
+(3.52 to 3.40 mW in full power, design notes, section 4.11).
 
 8 Start-up
 ==========

@@ -59,58 +59,66 @@ CMOS levels, driven in every bench through 1 kohm with 1 ns edges.
 
 ## Results
 
-The table below holds the figures of every bench at every corner, from
-`signoff sim signoff/kanrix.toml BENCH --corner CORNER` on the netlists of
-the sign-off step of `make test`. Every bench simulates the core (both
-mixers and the gain switch) from its extracted layout, and the LNA, bias
-and high-pass from their schematics with junction areas and estimated wire
-loads. Model rows come from the model bench, whose block runs use the same
-netlists. Each worst figure is over the corners tt, ss_hot, ss_cold and
-ff_cold, and a row with a window gives its range.
+The table below holds the worst figure of every row over the corners tt,
+ss_hot, ss_cold and ff_cold, from one `signoff run signoff/kanrix.toml` on
+the third release's netlists (SIGNOFF PASS). Every bench simulates the core
+(both mixers and the gain switch) from its extracted layout, and the LNA,
+bias and high-pass from their schematics with junction areas and estimated
+wire loads. Model rows come from the model and passband benches, whose
+block runs use the same netlists. A row with a window gives its range.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Conversion gain, high-gain mode, -60 dBm | at least 13 dB | 24.73 dB | ff_cold | extracted core |
+| Conversion gain, high-gain mode, -60 dBm | at least 13 dB | 24.90 dB | ff_cold | extracted core |
 | Gain step between high and low gain | at least 12 dB | 17.71 dB | ss_hot | extracted core |
 | Gain step on the core alone (signoff/core.toml) | at least 12 dB | 17.71 dB | ss_hot | extracted core |
 | Low-gain compression, -34 against -50 dBm | within 1 dB | 0.008 dB | ff_cold | extracted core |
-| S11 over 2.400 to 2.4835 GHz, three modes | at most -9 dB | -17.50 dB | ss_hot | extracted core |
-| LNA noise figure into the mixer load | at most 6 dB | 4.33 dB | ss_hot | extracted core |
-| Supply power, high-gain mode | at most 4.9 mW | 3.48 mW | tt | extracted core |
-| I/Q gain imbalance, 40 mismatch samples | within 0.6 dB | 0.158 dB | tt, sample 38 | model from the extracted core |
+| S11 over 2.400 to 2.4835 GHz, three modes | at most -9 dB | -17.47 dB | ss_hot | extracted core |
+| LNA noise figure into the mixer load | at most 6 dB | 4.34 dB | ss_hot | extracted core |
+| Supply power, high-gain mode | at most 4.9 mW | 3.40 mW | tt | extracted core |
+| I/Q gain imbalance, 40 mismatch samples | within 0.6 dB | 0.151 dB | tt, sample 13 | model from the extracted core |
 | Phase by which Q leads I | 85 to 95 deg | 89.70 deg | ff_cold | extracted core |
-| Gain 1 us after enable less its enabled value | within 1 dB | -0.008 dB | tt | extracted core |
+| Gain 1 us after enable less its enabled value | within 1 dB | -0.048 dB | tt | extracted core |
 | Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | extracted core |
 | Model gain less the transistors' | within 1 dB | 0.49 dB | ff_cold | model and extracted core |
-| Low-gain IIP3 (stretch) | at least -26 dBm | -6.8 dBm | ff_cold | model |
+| Low-gain IIP3 (stretch) | at least -26 dBm | -6.6 dBm | ff_cold | model |
 | Front-end DSB noise figure at 1 MHz IF (stretch) | at most 10 dB | 6.5 dB, an estimate from .noise | ss_hot | model |
 | LNA port resistance, 0.1 to 20 GHz (project row) | at least 0 ohm | 0.63 ohm | ff_cold | extracted core |
-| Mixer tail Vds less Vdsat (project row) | at least 50 mV | 78.9 mV | ss_cold | extracted core |
-| Mixer stack Vds less Vdsat (project row) | at least 50 mV | 136.0 mV | ss_cold | extracted core |
-| Gain 0.5 us after each mode change less its settled value (project row) | within 1 dB | 0.031 dB | ff_cold | extracted core |
-| Fall of vrfb after each mode change (project row) | at most 100 mV | 2.6 mV | ff_cold | extracted core |
-| IF pole (project row) | at least 60 MHz | 88.3 MHz | ff_cold | model |
-| High-pass corner with the kit's coefficient of R_hp (project row) | at most 25 kHz | 19.9 kHz | ss_hot | model |
-| High-gain less mid-gain conversion gain (project row) | 5 to 10 dB | 6.64 to 7.07 dB | ss_hot, ss_cold | extracted core |
-| High-gain less mid-gain gain, port to rf (project row) | 4 to 11 dB | 6.72 to 7.23 dB | ss_hot, ff_cold | extracted core |
+| Mixer tail Vds less Vdsat (project row) | at least 50 mV | 79.9 mV | ss_cold | extracted core |
+| Mixer stack Vds less Vdsat (project row) | at least 50 mV | 135.0 mV | ss_cold | extracted core |
+| Gain 0.5 us after each mode change less its settled value (project row) | within 1 dB | 0.028 dB | ff_cold | extracted core |
+| Fall of vrfb after each mode change (project row) | at most 100 mV | 3.7 mV | ff_cold | extracted core |
+| IF pole (project row) | at least 60 MHz | 88.4 MHz | ff_cold | model (passband bench) |
+| High-pass corner with the kit's coefficient of R_hp (project row) | at most 25 kHz | 19.9 kHz | ss_hot | model (passband bench) |
+| High-gain less mid-gain conversion gain (project row) | 5 to 10 dB | 6.63 to 7.07 dB | ss_hot, ss_cold | extracted core |
+| High-gain less mid-gain gain, port to rf (project row) | 4 to 11 dB | 6.71 to 7.23 dB | ss_hot, ff_cold | extracted core |
 | Mid-gain compression, -30 against -50 dBm (project row) | within 1 dB | -0.63 dB | ss_cold | extracted core |
-| High-gain less low-gain gain, port to rf (project row) | at least 12 dB | 17.85 dB | ss_hot | extracted core |
-| Largest IF pin error 2.0 us after enable (project row) | at most 5 mV | 2.03 mV | ss_hot | extracted core |
-| Supply current with enable low (project row) | at most 0.5 uA | 0.053 uA | ss_hot | extracted core |
-| Supply power over the settle window (project row) | at most 4.9 mW | 3.98 mW | tt | extracted core |
+| High-gain less low-gain gain, port to rf (project row) | at least 12 dB | 17.84 dB | ss_hot | extracted core |
+| Largest IF pin error 2.0 us after enable (project row) | at most 5 mV | 2.31 mV | ss_hot | extracted core |
+| Largest IF pin error 2.0 us after enable, 20 mismatch samples (project row) | at most 5 mV | 1.87 mV | tt, sample 7 | extracted core |
+| Supply current with enable low (project row) | at most 0.5 uA | 0.055 uA | ss_hot | extracted core |
+| Supply power over the settle window (project row) | at most 4.9 mW | 3.91 mW | tt | extracted core |
+| Low power: conversion gain, high gain (project row) | at least 13 dB | 15.68 dB | ff_cold | extracted core |
+| Low power: high less low gain, port to rf (project row) | at least 12 dB | 17.79 dB | ss_hot | extracted core |
+| Low power: low-gain compression, -34 against -50 dBm (project row) | within 1 dB | 0.016 dB | ff_cold | extracted core |
+| Low power: S11, three modes (project row) | at most -9 dB | -14.87 dB | ss_hot | extracted core |
+| Low power: LNA noise figure (project row) | at most 6 dB | 5.33 dB | ss_hot | extracted core |
+| Low power: mixer tail Vds less Vdsat (project row) | at least 50 mV | 134.1 mV | ss_cold | extracted core |
+| Low power: mixer stack Vds less Vdsat (project row) | at least 50 mV | 177.7 mV | ss_cold | extracted core |
+| Low power: largest IF pin error 2.0 us after enable (project row) | at most 5 mV | 1.32 mV | ss_cold | extracted core |
+| Low power: supply power, high gain, RF and LO held (project row) | at most 2.0 mW | 1.85 mW | tt | extracted core |
 
-On commit fe0a87b, a clean clone with an empty HOME ran `.ci/run` green in
-15 min 5 s of wall time and 48.2 CPU minutes on 8 cores, with SIGNOFF PASS
-on kanrix and core and every figure above as printed there.
+CI_TIME_SENTENCE
 
 Every row is met. signoff/pending, which `make test` prints, lists the parts
-of the second release that are not built yet: the layouts and LEFs of the
-LNA, the bias and the high-pass, the core's LEF, and the three faults that
-move into both views once those blocks are drawn. `signoff run
-signoff/core.toml` also passes DRC (the kit's KLayout deck and Magic's full
-rules) and LVS of the core. The datasheet (Kanrix 2.4 GHz direct-conversion
-front end, sections 4 to 6 and 10) gives the figures at each corner, on the
-schematic and with the core extracted, and the model beside the
+that are not built yet: the layouts and LEFs of the LNA, the bias and the
+high-pass, the core's LEF, the four faults that move into both views once
+those blocks are drawn, and the model of the mid-gain and low-power modes.
+`signoff run signoff/core.toml` also passes DRC (the kit's KLayout deck and
+Magic's full rules) and LVS of the core. The datasheet (Kanrix 2.4 GHz
+direct-conversion front end, sections 4 to 7 and 11) gives the figures at
+each corner, on the schematic and with the core extracted, the six
+operating points of the two power modes, and the model beside the
 transistors.
 
 ## Tools
@@ -146,8 +154,10 @@ curves in the three gain modes), `make unswitched` and `make sweep_removed`
 to 60 MHz IF), `make model_check` (the model against the last two and the sweep),
 `make iq_check` (the I/Q model's mismatch spread against transient runs of
 the whole front end), `make steps` (each transient bench at tt at its own
-step and at 10 ps), `make wake_plot` (the IF pins after enable with and
-without the settle window, doc/wake.png) and `make plots`, which draws the
+step and at 10 ps), `make low_power` (gain and compression of the six
+operating points of the two power modes), `make wake_plot` (the IF pins
+after enable with and without the settle window, doc/wake.png) and `make
+plots`, which draws the
 datasheet plots
 doc/compression.png, doc/if_response.png, doc/s11.png and
 doc/core_layout.png from those runs, a match run and the drawn core. The
@@ -160,8 +170,8 @@ plots are generated files.
 | circuits/ | one block a file, and the top level kanrix.spice |
 | benches/ | ngspice decks, their shared stimulus, and the configurations run outside CI |
 | layout/ | core.py (the drawn core), mixer.py (the mixer cell), kit.py (layers, cuts and the kit's device cells) |
-| model/ | frontend.py (the front-end model), frontend_bench.py and decks.py (the model command bench and its block runs), iq.py (the I/Q part of the model) and iq_bench.py (the iq_model command bench) |
+| model/ | frontend.py (the front-end model), frontend_bench.py, decks.py and blocks.py (the model command bench, its block runs and their readers), passband_bench.py (the passband command bench), iq.py (the I/Q part of the model) and iq_bench.py (the iq_model command bench) |
 | scripts/ | fit.py (IF fits), gmid.py (gm/ID tables), iq_check.py, model_check.py, plots.py |
-| signoff/ | kanrix.limits.toml and core.limits.toml (copies of the locked limits), kanrix.toml, core.toml, pending |
+| signoff/ | kanrix.limits.toml, core.limits.toml, lna.limits.toml, bias.limits.toml and highpass.limits.toml (copies of the locked limits), kanrix.toml, core.toml, pending |
 | tests/ | tests of the measurements, the model and bench wiring, cases/, faults/ |
 | doc/ | datasheet, design review table, design notes, crossing runs, plots |
