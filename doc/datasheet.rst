@@ -295,8 +295,11 @@ at ss_cold.
 5.3 Compression curves
 ----------------------
 
-The curves below come from ``make sweep`` with the core extracted, and the
-plot is drawn by ``make plots`` (scripts/plots.py), which also draws the
+The curves below come from ``make sweep`` with the core extracted, on the
+second release's netlists (vrfb replica at 100 uA, no low-power legs), and
+were not run again for the third release, whose full-power gains at -60 dBm
+lie within 0.2 dB of those netlists' (sections 4.1 and 7.2). The plot is
+drawn by ``make plots`` (scripts/plots.py), which also draws the
 S11 plot of section 5.1, the IF response of section 11.4 and the layout of
 section 13. The sweep runs one 250 ns transient for each RF power in each
 of the three gain modes at each sign-off corner. The dotted curve is the

@@ -185,6 +185,21 @@ crossings could take away, so attempt 2 was kept. vrfb is now 0.92 V
 (ff_cold) to 1.08 V (ss_hot), and the RF pairs keep at least 127 mV over
 their saturation voltage.
 
+3.7 Split references and the kit's width term
+---------------------------------------------
+
+The low-power mode splits the LNA reference (one 15.5/1 um pfet) into two
+equal legs and feeds the mixers' new tail reference vbn_mix from two legs of
+half the loop mirror (20/1 um). Drawn at exactly half width (7.75 and
+10 um), the legs carried more per um than the single devices, because the
+kit's pfet threshold holds a term in 1/W. With low_power low, an operating
+point at tt gave 1.076 mA in the LNA against 1.041 mA, and 0.690 mA in the
+mixers against 0.672 mA. A sweep of the two widths at tt put the legs at
+7.46 and 9.72 um, which hold both currents within 0.1% at tt. The term
+scales with each corner's threshold shift, so at the other corners the LNA
+current lies 1.4% below (ss_hot) to 1.5% above (ff_cold) that of the
+single device, and the tails within 1.2%.
+
 4 Whole front end
 =================
 
@@ -478,6 +493,19 @@ Seed    Pin error (mV)   Offset (mV)  Seed    Pin error (mV)   Offset (mV)
 
 The worst pin error is 1.87 mV (seed 7) and the worst differential offset
 0.22 mV (seed 15). The 20 samples took 72 CPU seconds.
+
+4.13 Saves dropped at each reset
+-------------------------------
+
+A transient bench that runs several cases sets its saves once and then
+changes a parameter with alterparam and reset. ngspice drops the save list
+at each reset, so every run after the first kept every node of the
+extracted core. Each such bench now sets its saves again after each reset.
+At tt, run six at a time, the conversion bench took 92 CPU seconds with
+four transients and the compression bench 96 with six, against 103 to 116
+and 110 to 112 seconds for the same runs before (run two at a time). The
+figures were unchanged. The wake_mc bench read v(vdd), which it had not
+saved, and gave no figure until v(vdd) joined its saves.
 
 5 Layout
 ========
