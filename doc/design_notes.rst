@@ -501,10 +501,11 @@ A transient bench that runs several cases sets its saves once and then
 changes a parameter with alterparam and reset. ngspice drops the save list
 at each reset, so every run after the first kept every node of the
 extracted core. Each such bench now sets its saves again after each reset.
-At tt, run six at a time, the conversion bench took 92 CPU seconds with
-four transients and the compression bench 96 with six, against 103 to 116
-and 110 to 112 seconds for the same runs before (run two at a time). The
-figures were unchanged. The wake_mc bench read v(vdd), which it had not
+At tt the compression bench took 96 CPU seconds with the saves set again
+(run six at a time) and 105 without them (run alone), with every printed
+figure the same to the last digit. The conversion bench took 92 CPU
+seconds with the saves set again, against 103 to 116 before (run two at a
+time). The wake_mc bench read v(vdd), which it had not
 saved, and gave no figure until v(vdd) joined its saves.
 
 5 Layout
