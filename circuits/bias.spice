@@ -245,9 +245,10 @@ xmnwin2   window     expired    vss        vss  sky130_fd_pr__nfet_01v8    w=2  
 xmpwinb   window_b   window     vdd        vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
 xmnwinb   window_b   window     vss        vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
 
-* The source turns off about 20 ns after the settle switches, and slowly, so
-* that the switches open against a held vcm and the source's own channel
-* charge leaves through its resistors.
+* The source's gate crosses half the supply 5 to 13 ns after the settle
+* switches' (ff_cold to ss_hot) and falls slowly, so that the switches open
+* against a held vcm and the source's own channel charge leaves through its
+* resistors.
 xmpsrcd   source_off window     vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.42  l=2     nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xmnsrcd   source_off window     vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xmpsrc    source_on  source_off vdd        vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58

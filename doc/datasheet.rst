@@ -363,8 +363,8 @@ R_hp joins its pin to vcm_fast, which a low-resistance copy of the divider
 drives (two 1.2 kohm res_high_po legs with 207 um lvt switches, 0.73 mA at
 tt). A dummy of two thirds of the switch on each pin, driven by the
 complement of the window, takes back most of the switch's charge. The
-source turns off about 20 ns after the switches, so that they open against
-a held vcm_fast.
+source's gate crosses half the supply 5.5 to 12.9 ns after the switches'
+and falls slowly, so that they open against a held vcm_fast.
 
 The window is timed by a current of a res_high_po leg of the bias, (vdd -
 Vsg)/R, into one 27 um MIM unit, and closes when the ramp crosses an
