@@ -1000,7 +1000,9 @@ both in the first release. With the mid-gain curves added, ``make sweep``
 (26 transients of 250 ns at each of the four corners, extracted core) took
 67.2 CPU minutes and 17 minutes of wall time, ``make if_response`` 7.5 CPU
 minutes and ``make sweep_removed`` 8.1, all on the machine of the tables
-above and beside other runs.
+above and beside other runs. In the third release ``make low_power`` (eight
+250 ns transients at each of the four corners) took 12.9 CPU minutes and
+6.5 minutes of wall time beside other runs.
 
 14.2 Planted faults
 -------------------

@@ -108,7 +108,10 @@ block runs use the same netlists. A row with a window gives its range.
 | Low power: largest IF pin error 2.0 us after enable (project row) | at most 5 mV | 1.32 mV | ss_cold | extracted core |
 | Low power: supply power, high gain, RF and LO held (project row) | at most 2.0 mW | 1.85 mW | tt | extracted core |
 
-CI_TIME_SENTENCE
+On commit 3362c42, a clean clone with an empty HOME ran `.ci/run` green in
+11 min 18 s of wall time and 49.1 CPU minutes on 8 cores, with SIGNOFF PASS
+on kanrix (35 of 35 rows, 6 of 6 faults) and core, and every figure above
+as printed there. The later commits change comments and documents alone.
 
 Every row is met. signoff/pending, which `make test` prints, lists the parts
 that are not built yet: the layouts and LEFs of the LNA, the bias and the
