@@ -194,13 +194,13 @@ test that covers it.
        0.3 us draws about 1.3 mA, which takes the front end over 4.9 mW
        during the window.
      - high
-     - The window source is a copy of the vcm divider at 1/247 of its
+     - The window source is a copy of the vcm divider at 1/232 of its
        resistance on its own net vcm_fast (610 ohm, 0.73 mA at tt), with
        207 um lvt leg switches so that both legs drop the same.
      - wake_settle and wake_power rows, and the wake bench's
        source_offset_mv and step_*_mv at each corner in the datasheet,
        section 6.3. Resistor mismatch between the source and the divider
-       was not simulated.
+       is simulated by the wake_settle_mc row (finding 23).
    * - 18
      - The start-up bench reads the start-up device through a device
        probe, which the extraction of a drawn bias renumbers, so the
@@ -252,7 +252,12 @@ test that covers it.
        after the window, or halving either replica in low power, lowers
        vrfb by about 0.15 V and takes the mixer tails out of saturation.
      - high
-     - REPLICA_FIX
+     - The vrfb replica runs at 25 uA with its pfet, slice and tail
+       resistors scaled so that vrfb keeps its level, and a 75 uA boost
+       unit at the same current density is joined to vrfb by a
+       transmission gate (nfet and lvt pfet) only while the settle window
+       is open, then turned off by its gate. Both replicas keep their
+       current in low power.
      - tail_headroom and lp_tail_headroom at every corner, wake_settle
        and lp_wake_settle with the boost unit, and the wake bench's
        printed vrfb before the close less its enabled level in both power
@@ -263,7 +268,11 @@ test that covers it.
        which 91% is still on the pins 2.0 us after enable, so 20 samples
        all within 5 mV happen about one time in six.
      - high
-     - DIVIDER_FIX
+     - Each vcm divider leg is three parallel chains of three 0.35 x
+       300 um units (945 um2) and each window-source leg two chains of two
+       5.73 x 20 um units (458 um2), at the same resistances. The sigma of
+       the level difference is 1.28 mV with the review's 3.47%/sqrt(W*L)
+       and 0.83 mV with the kit's own 2.06%/sqrt(W*L).
      - the wake_settle_mc row at tt over 20 seeded mismatch samples, which
        also prints the worst differential IF offset, and the dividers'
        sizes and sigma in the datasheet, section 6.2
