@@ -22,12 +22,14 @@ build/gmid/.done: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py sweep
 	touch $@
 
-# The core's GDS is drawn from the layout script, with the kit's device cells
-# that Magic's generators write under build/devices.
-layout: build/gds/core.gds
+# Each drawn block's GDS and LEF come from its layout script, with the kit's
+# device cells that Magic's generators write under build/devices.
+BLOCKS := $(basename $(notdir $(filter-out layout/kit.py layout/mixer.py,$(wildcard layout/*.py))))
 
-build/gds/core.gds: $(wildcard layout/*.py)
-	$(PYTHON) layout/core.py build/gds/core.gds
+layout: $(BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py layout/mixer.py
+	$(PYTHON) layout/$*.py build/gds/$*.gds
 
 # -----------------------------------------------------------------------------
 # Every bench at the typical corner

@@ -616,18 +616,21 @@ def draw_core(library, folder):
     for name, (layer, box) in ports.items():
         metal(cell, layer, box)
         kit.label(cell, name, layer, *centre(box))
+    ports = kit.to_origin(cell, ports)
 
     kit.add_tree(library, cell)
-    return cell
+    return cell, ports
 
 
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
     folder = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(output))), "devices")
     library = gdstk.Library()
-    draw_core(library, folder)
+    cell, ports = draw_core(library, folder)
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     library.write_gds(output)
+    lef = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(output))), "lef", "core.lef")
+    kit.write_lef(lef, cell, ports)
 
 
 if __name__ == "__main__":

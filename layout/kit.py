@@ -168,3 +168,78 @@ def via_stack(cell, bottom, top, x0, y0, x1, y1):
         rect(cell, METALS[index], x0, y0, x1, y1)
     for index in range(first, last):
         cut_array(cell, METALS[index], METALS[index + 1], x0, y0, x1, y1)
+
+
+# =============================================================================
+# LEF abstract
+# =============================================================================
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+SUPPLY_USE = {"vdd": "POWER", "vss": "GROUND"}
+
+
+def to_origin(cell, pins):
+    """Move a drawn cell so that its lower-left corner sits at the origin.
+
+    pins maps a port name to (layer, box) and is moved with it. The LEF
+    abstract and signoff's lef check both take the layout's origin as the
+    block's corner.
+    """
+    (left, bottom), _ = cell.bounding_box()
+    dx, dy = 0.0 - left, 0.0 - bottom
+    for polygon in cell.polygons:
+        polygon.translate(dx, dy)
+    for reference in cell.references:
+        reference.origin = (reference.origin[0] + dx, reference.origin[1] + dy)
+    for text in cell.labels:
+        text.origin = (text.origin[0] + dx, text.origin[1] + dy)
+    return {name: (layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+            for name, (layer, (x0, y0, x1, y1)) in pins.items()}
+
+
+def write_lef(path, cell, pins):
+    """Write a block's LEF: its size, each pin on its own metal, OBS over the rest.
+
+    pins maps a port name to (layer, box) or a list of them. The cell's
+    lower-left corner must be at the origin (to_origin).
+    """
+    (left, bottom), (right, top) = cell.bounding_box()
+    if abs(left) > 1e-6 or abs(bottom) > 1e-6:
+        raise ValueError(f"{cell.name}: lower-left corner at ({left}, {bottom}), not the origin")
+
+    def rect(box):
+        return "RECT " + " ".join(f"{value:.3f}" for value in box) + " ;"
+
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {cell.name}",
+             "  CLASS BLOCK ;",
+             f"  FOREIGN {cell.name} 0 0 ;",
+             "  ORIGIN 0 0 ;",
+             f"  SIZE {right - left:.3f} BY {top - bottom:.3f} ;",
+             "  SYMMETRY X Y ;"]
+    for name, shapes in pins.items():
+        if isinstance(shapes[0], str):
+            shapes = [shapes]
+        lines += [f"  PIN {name}",
+                  "    DIRECTION INOUT ;",
+                  f"    USE {SUPPLY_USE.get(name, 'SIGNAL')} ;",
+                  "    PORT"]
+        for layer, box in shapes:
+            lines += [f"      LAYER {LEF_LAYERS[layer]} ;", f"        {rect(box)}"]
+        lines += ["    END", f"  END {name}"]
+
+    # one obstruction a routing layer, over the extent of its shapes
+    flat = cell.copy(cell.name + "_flat").flatten()
+    lines.append("  OBS")
+    for layer in METALS:
+        number, datatype = LAYERS[layer]
+        boxes = [polygon.bounding_box() for polygon in flat.polygons
+                 if (polygon.layer, polygon.datatype) == (number, datatype)]
+        if boxes:
+            extent = (min(box[0][0] for box in boxes), min(box[0][1] for box in boxes),
+                      max(box[1][0] for box in boxes), max(box[1][1] for box in boxes))
+            lines += [f"    LAYER {LEF_LAYERS[layer]} ;", f"      {rect(extent)}"]
+    lines += ["  END", f"END {cell.name}", "", "END LIBRARY", ""]
+
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
