@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion compression match noise stability startup enable headroom mode wake iq_model model passband wake_mc
 
-.PHONY: all build gmid layout typical steps crossings unswitched sweep sweep_removed if_response low_power model_check plots wake_plot test pytest signoff pending iq_check clean
+.PHONY: all build gmid layout layout_plots typical steps crossings unswitched sweep sweep_removed if_response low_power model_check plots wake_plot test pytest signoff pending iq_check clean
 
 all: build
 
@@ -165,13 +165,16 @@ model_check: build
 	$(PYTHON) scripts/model_check.py build/signoff/kanrix.sim.model/spec/model build/sweep build/if_response build/model
 
 # -----------------------------------------------------------------------------
-# Datasheet plots, from the sweeps, the model, one match run and the drawn core
+# Datasheet plots, from the sweeps, the model, one match run and the drawn blocks
 # -----------------------------------------------------------------------------
 # The model's curves come from the target model_check.
-plots: layout
+plots: layout_plots
 	$(SIGNOFF) sim signoff/kanrix.toml match --corner tt
 	$(PYTHON) scripts/plots.py build/sweep build/if_response build/model \
-		build/signoff/kanrix.sim.match/spec/match/tt build/gds/core.gds doc
+		build/signoff/kanrix.sim.match/spec/match/tt doc
+
+layout_plots: layout
+	$(PYTHON) scripts/plots.py layout $(BLOCKS:%=build/gds/%.gds) doc
 
 # -----------------------------------------------------------------------------
 # IF pins after enable, with and without the settle window

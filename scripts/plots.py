@@ -2,18 +2,20 @@
 # =============================================================================
 # plots.py           datasheet curves from recorded runs
 # =============================================================================
-"""Draw the datasheet curves and the core layout.
+"""Draw the datasheet curves and the drawn blocks.
 
-    python3 scripts/plots.py SWEEP_DIR IF_DIR MODEL_DIR MATCH_DIR CORE_GDS OUT_DIR
+    python3 scripts/plots.py SWEEP_DIR IF_DIR MODEL_DIR MATCH_DIR OUT_DIR
+    python3 scripts/plots.py layout BLOCK_GDS [BLOCK_GDS ...] OUT_DIR
     python3 scripts/plots.py wake WINDOW_PINS HELD_PINS OUT_PNG
 
 SWEEP_DIR holds CORNER.csv from 'make sweep' and removed_tt.csv from 'make
 sweep_removed', IF_DIR tt.csv from 'make if_response', MODEL_DIR
 tt/compression.csv and tt/if_response.csv from 'make model_check', MATCH_DIR
-the s11_hg.txt, s11_mg.txt and s11_lg.txt of one match run, CORE_GDS the drawn core.
-Every input is read before any picture is drawn. The PNG files are generated
-and are committed in OUT_DIR. The wake form takes the wake_pins.txt of a wake
-run at tt and of one with the settle window held closed.
+the s11_hg.txt, s11_mg.txt and s11_lg.txt of one match run. Every input is
+read before any picture is drawn. The layout form draws BLOCK_layout.png from
+each BLOCK.gds, whose top cell must be BLOCK. The PNG files are generated and
+are committed in OUT_DIR. The wake form takes the wake_pins.txt of a wake run
+at tt and of one with the settle window held closed.
 """
 
 import csv
@@ -165,13 +167,20 @@ LAYOUT_LAYERS = (
 MIM = (89, 44)
 
 
-def layout(library, gds_path, out_dir):
-    tops = [cell for cell in library.top_level() if cell.name == "core"]
+def top_cell(gds_path):
+    """The top cell named as the GDS file, which must be the block's."""
+    name = os.path.splitext(os.path.basename(gds_path))[0]
+    library = gdstk.read_gds(source(os.path.dirname(gds_path) or ".", os.path.basename(gds_path)))
+    tops = [cell for cell in library.top_level() if cell.name == name]
     if len(tops) != 1:
-        sys.exit(f"plots: {gds_path} has no top cell core")
-    core = tops[0]
+        sys.exit(f"plots: {gds_path} has no top cell {name}")
+    return tops[0]
+
+
+def layout(core, out_dir):
     (x0, y0), (x1, y1) = core.bounding_box()
-    figure, axes = plt.subplots(figsize=(7.0, 7.0 * (y1 - y0) / (x1 - x0) + 0.6), dpi=100)
+    width = 7.0 if x1 - x0 >= y1 - y0 else max(3.0, 7.0 * (x1 - x0) / (y1 - y0))
+    figure, axes = plt.subplots(figsize=(width, width * (y1 - y0) / (x1 - x0) + 0.6), dpi=100)
     for name, layer, datatype, colour in LAYOUT_LAYERS:
         polygons = core.get_polygons(layer=layer, datatype=datatype)
         for polygon in polygons:
@@ -186,9 +195,12 @@ def layout(library, gds_path, out_dir):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.legend(fontsize=6, ncol=8, loc="upper center", bbox_to_anchor=(0.5, -0.18), frameon=False)
+    axes.set_title(f"{core.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um", fontsize=8)
+    axes.legend(fontsize=6, ncol=4 if width < 5 else 8, loc="upper center", bbox_to_anchor=(0.5, -0.18),
+                frameon=False)
     figure.tight_layout()
-    figure.savefig(os.path.join(out_dir, "core_layout.png"))
+    figure.savefig(os.path.join(out_dir, f"{core.name}_layout.png"))
+    plt.close(figure)
 
 
 WAKE_COLUMNS = 16
@@ -227,10 +239,16 @@ def wake(window_path, held_path, out_path):
 def main(argv):
     if len(argv) == 5 and argv[1] == "wake":
         return wake(*argv[2:])
-    if len(argv) != 7:
+    if len(argv) >= 4 and argv[1] == "layout":
+        cells = [top_cell(path) for path in argv[2:-1]]
+        os.makedirs(argv[-1], exist_ok=True)
+        for cell in cells:
+            layout(cell, argv[-1])
+        return 0
+    if len(argv) != 6:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    sweep_dir, if_dir, model_dir, match_dir, gds_path, out_dir = argv[1:]
+    sweep_dir, if_dir, model_dir, match_dir, out_dir = argv[1:]
 
     # inputs
     sweeps = {corner: sweep_table(sweep_dir, f"{corner}.csv") for corner in CORNERS}
@@ -239,14 +257,12 @@ def main(argv):
     transistors_if = table(if_dir, "tt.csv", IF_COLUMNS)
     model_if = table(os.path.join(model_dir, "tt"), "if_response.csv", IF_COLUMNS)
     s11 = {mode: np.loadtxt(source(match_dir, f"s11_{mode}.txt")) for mode in SWEEP_MODES}
-    library = gdstk.read_gds(source(os.path.dirname(gds_path) or ".", os.path.basename(gds_path)))
 
     # pictures
     os.makedirs(out_dir, exist_ok=True)
     compression(sweeps, removed, model_compression, out_dir)
     if_response(transistors_if, model_if, out_dir)
     match(s11, out_dir)
-    layout(library, gds_path, out_dir)
     return 0
 
 
