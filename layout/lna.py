@@ -33,7 +33,8 @@ M1_FINGERS, M2_FINGERS = 58, 34
 CONTACT = 0.19               # gate licon to diffusion
 ROW_STEP = 0.34              # second licon row of a gate bar
 GAP = 0.27                   # diffusion to diffusion
-STRAP = 2.0                  # gate strap depth beyond the diffusion
+ROWS = 2                     # gate licon rows at each end of M1
+STRAP = 1.0                  # gate strap depth beyond the diffusion, met1
 VIA = 0.15
 VIA_PITCH = 0.32
 RISER = 0.26
@@ -44,7 +45,8 @@ UPPER = (1.95, 3.45)
 # Floorplan, um
 # -----------------------------------------------------------------------------
 RAIL = 0.8                   # vss rails, met1
-ROW_Y = 3.0                  # bottom of the diffusion
+RAIL_GAP = 1.2               # gate strap to the vss rails
+ROW_Y = RAIL + RAIL_GAP + STRAP
 ISLAND_X = 1.2               # Mb and its dummy
 LINK = (-0.2, 0.6)           # gate link, met3, from the first strip of M1
 PORT = 1.0                   # depth of each port box into the block
@@ -153,7 +155,7 @@ def draw_lna(library, folder):
     lengths = [M1_LENGTH] * M1_FINGERS + [M2_LENGTH] * M2_FINGERS
     strips, fingers, right = diffusion(cell, right + GAP, ROW_Y, lengths)
     m1, m2 = fingers[:M1_FINGERS], fingers[M1_FINGERS:]
-    bar_depth = CONTACT + ROW_STEP + LICON + PAD_OVER
+    bar_depth = CONTACT + (ROWS - 1) * ROW_STEP + LICON + PAD_OVER
     finger_poly(cell, m1, lengths[:M1_FINGERS], ROW_Y, bar_depth, bar_depth)
     finger_poly(cell, m2, lengths[M1_FINGERS:], ROW_Y, ENDCAP, CONTACT + LICON + PAD_OVER)
     first = strips[0]
@@ -163,12 +165,13 @@ def draw_lna(library, folder):
     m1_x0, m1_x1 = m1[0] - M1_LENGTH / 2, m1[-1] + M1_LENGTH / 2
     bars = {}
     for side, edge in ((-1, ROW_Y), (1, top)):
-        gate_bar(cell, m1_x0, m1_x1, edge, side, rows=2)
+        gate_bar(cell, m1_x0, m1_x1, edge, side, rows=ROWS)
         y0, y1 = sorted((edge + side * (CONTACT - PAD_OVER), edge + side * STRAP))
         strap = (first + LINK[0], y0, m1_x1, y1)
         metal(cell, "met1", strap)
-        metal(cell, "met2", strap)
-        kit.cut_array(cell, "met1", "met2", strap[0], strap[1], strap[2], strap[3])
+        landing = (strap[0], strap[1], first + LINK[1], strap[3])
+        metal(cell, "met2", landing)
+        kit.cut_array(cell, "met1", "met2", *landing)
         bars[side] = strap
 
     # M2's gate bar on top, to vdd
@@ -176,7 +179,7 @@ def draw_lna(library, folder):
     vdd_bar = gate_bar(cell, m2_x0, m2_x1, top, 1, rows=1)
 
     # one npc over every gate licon above the row, one below
-    licon_far = CONTACT + ROW_STEP + LICON + NPC_OVER
+    licon_far = CONTACT + (ROWS - 1) * ROW_STEP + LICON + NPC_OVER
     box(cell, "npc", m1_x0 + PAD_OVER - NPC_OVER, top + CONTACT - NPC_OVER,
         m2_x1 - PAD_OVER + NPC_OVER, top + licon_far)
     box(cell, "npc", m1_x0 + PAD_OVER - NPC_OVER, ROW_Y - licon_far,
@@ -216,7 +219,7 @@ def draw_lna(library, folder):
     # -------------------------------------------------------------------------
     rail_right = end + 0.6
     bottom_rail = (0.0, 0.0, rail_right, RAIL)
-    top_rail_y = bars[1][3] + 0.2
+    top_rail_y = bars[1][3] + RAIL_GAP
     top_rail = (0.0, top_rail_y, rail_right, top_rail_y + RAIL)
     for rail in (bottom_rail, top_rail):
         tap_strip(cell, rail[0] + 0.3, rail[2] - 0.3, (rail[1] + rail[3]) / 2, well=False)
@@ -244,13 +247,13 @@ def draw_lna(library, folder):
     # -------------------------------------------------------------------------
     # Gate link and route to the left edge
     # -------------------------------------------------------------------------
-    link = (first + LINK[0], bars[-1][1], first + LINK[1], bars[1][3])
+    strap = bars[1]
+    gate_route = (0.0, strap[1], first + LINK[1], strap[1] + 1.5)
+    link = (first + LINK[0], bars[-1][1], first + LINK[1], gate_route[3])
     metal(cell, "met3", link)
     for side in (-1, 1):
         strap = bars[side]
         kit.cut_array(cell, "met2", "met3", link[0], strap[1], link[2], strap[3])
-    strap = bars[1]
-    gate_route = (0.0, strap[1] + 0.2, link[2], strap[3])
     metal(cell, "met4", gate_route)
     kit.cut_array(cell, "met3", "met4", link[0], gate_route[1], link[2], gate_route[3])
 
