@@ -38,8 +38,8 @@ STRAP = 1.0                  # gate strap depth beyond the diffusion, met1
 VIA = 0.15
 VIA_PITCH = 0.32
 RISER = 0.26
-LOWER = (0.15, 1.65)         # met2 bus heights inside the row
-UPPER = (1.95, 3.45)
+LOWER = (0.15, 1.35)         # met2 bus heights inside the row
+UPPER = (2.25, 3.45)
 
 # -----------------------------------------------------------------------------
 # Floorplan, um
@@ -56,8 +56,13 @@ PORT = 1.0                   # depth of each port box into the block
 # Row pieces
 # =============================================================================
 
-def diffusion(cell, x, y, lengths):
-    """One diffusion with its fingers along x; returns strip and finger centres."""
+def diffusion(cell, x, y, lengths, spans=None):
+    """One diffusion with its fingers along x; returns strip and finger centres.
+
+    spans gives each strip as (riser bottom, riser top, contact top), heights
+    in the row, or None for a strip contacted and strapped over its whole
+    height.
+    """
     strips, fingers = [x + STRIP / 2], []
     for length in lengths:
         fingers.append(strips[-1] + STRIP / 2 + length / 2)
@@ -65,11 +70,12 @@ def diffusion(cell, x, y, lengths):
     right = strips[-1] + STRIP / 2
 
     box(cell, "diff", x, y, right, y + WIDTH)
-    for strip in strips:
-        box(cell, "li", strip - LICON / 2, y + 0.08, strip + LICON / 2, y + WIDTH - 0.08)
-        box(cell, "met1", strip - RISER / 2, y + 0.10, strip + RISER / 2, y + WIDTH - 0.10)
-        for name in ("licon", "mcon"):
-            cut_row(cell, name, y + 0.16, y + WIDTH - 0.16, strip, vertical=True)
+    for strip, span in zip(strips, spans or [None] * len(strips)):
+        low, high, reach = span or (0.10, WIDTH - 0.10, WIDTH)
+        box(cell, "li", strip - LICON / 2, y + 0.08, strip + LICON / 2, y + reach - 0.08)
+        box(cell, "met1", strip - RISER / 2, y + low, strip + RISER / 2, y + high)
+        cut_row(cell, "licon", y + 0.16, y + reach - 0.16, strip, vertical=True)
+        cut_row(cell, "mcon", y + low + 0.06, y + high - 0.06, strip, vertical=True)
     return strips, fingers, right
 
 
@@ -152,8 +158,19 @@ def draw_lna(library, folder):
     # Even strips of M1 are the cascode node and odd strips the source; even
     # strips of M2 (counted from the shared one) are the cascode node and odd
     # strips lna_out.
+    # M2's source and drain strips carry met1 only over their own bus, and its
+    # drains are contacted only there, so that the two never face each other.
+    # The 25 fF between them as first drawn gave the LNA output a negative
+    # real part near 10 GHz. The uncontacted half of each drain adds a few
+    # ohms in series with the tank, which does not matter there.
     lengths = [M1_LENGTH] * M1_FINGERS + [M2_LENGTH] * M2_FINGERS
-    strips, fingers, right = diffusion(cell, right + GAP, ROW_Y, lengths)
+    spans = [None] * M1_FINGERS
+    for offset in range(M2_FINGERS + 1):
+        if offset % 2 == 0:
+            spans.append((UPPER[0] - 0.1, WIDTH - 0.10, WIDTH))
+        else:
+            spans.append((0.10, LOWER[1] + 0.1, LOWER[1] + 0.2))
+    strips, fingers, right = diffusion(cell, right + GAP, ROW_Y, lengths, spans)
     m1, m2 = fingers[:M1_FINGERS], fingers[M1_FINGERS:]
     bar_depth = CONTACT + (ROWS - 1) * ROW_STEP + LICON + PAD_OVER
     finger_poly(cell, m1, lengths[:M1_FINGERS], ROW_Y, bar_depth, bar_depth)
@@ -217,7 +234,7 @@ def draw_lna(library, folder):
     # -------------------------------------------------------------------------
     # Rails and substrate taps
     # -------------------------------------------------------------------------
-    rail_right = end + 0.6
+    rail_right = end + 2.4
     bottom_rail = (0.0, 0.0, rail_right, RAIL)
     top_rail_y = bars[1][3] + RAIL_GAP
     top_rail = (0.0, top_rail_y, rail_right, top_rail_y + RAIL)
@@ -261,12 +278,10 @@ def draw_lna(library, folder):
     # lna_out and vdd to the right edge
     # -------------------------------------------------------------------------
     output_x0 = shared + 0.3
-    output = (output_x0, lower[0], strips[-2] + 0.2, lower[1])
-    metal(cell, "met3", output)
-    kit.cut_array(cell, "met2", "met3", *output)
-    kit.cut_array(cell, "met3", "met4", *output)
-    output_route = (output_x0, lower[0], rail_right, lower[1])
-    metal(cell, "met4", output_route)
+    stack_x0 = end + 0.6
+    output_route = (stack_x0, lower[0], stack_x0 + 1.5, lower[1])
+    metal(cell, "met2", (output_bus[0], lower[0], output_route[2], lower[1]))
+    kit.via_stack(cell, "met2", "met4", *output_route)
 
     vdd_strap = (vdd_bar[0], vdd_bar[1], rail_right, top + 0.9)
     metal(cell, "met1", vdd_strap)
