@@ -597,3 +597,77 @@ corner) to R_hp.
 A .noise run over a single frequency leaves no spectrum plot to read, so
 every noise run of the model takes two points 0.1% apart and reads the
 first.
+
+7 Drawn LNA
+===========
+
+The notes below come from DRC, LVS and extraction runs of the drawn LNA
+(layout/lna.py) and from ``signoff sim`` runs of signoff/kanrix.toml with the
+LNA and the core extracted.
+
+7.1 Res_high_po at 1 um
+-----------------------
+
+Magic's generators draw res_high_po only at the kit widths (0.35, 0.69,
+1.41, 2.85 and 5.73 um), and asking for the plain device stops the script
+with "No import routine". Rg is drawn 0.69 um wide and 20.375 um long, which
+in the schematic's model gives 9.895 kohm at tt, as w = 1, l = 30 does, with
+half the body area on lna_in (one operating point under signoff's start-up
+file). The extracted device takes the kit's own card for the 0.69 um width,
+which gives 10.41 kohm at the same size, 5% more. Rg carries no DC current
+and its noise reaches the gate only through C_in and the source, so the
+difference is left.
+
+7.2 Implant gaps between the row's diffusions
+---------------------------------------------
+
+Mb, the dummies, and M1 with M2 lie on separate diffusions 0.27 um apart,
+and an n+ implant drawn around each one left gaps of 0.02 um, under the
+0.38 um spacing of the KLayout deck. One implant now covers the whole row.
+Rg's p+ implant also stood 0.37 um from the upper substrate tap and was
+moved up by 0.1 um.
+
+7.3 Gate wiring capacitance
+---------------------------
+
+The first cut strapped both gate bars of M1 with met1 and met2 2 um deep,
+0.2 um from the vss tap rails. Extraction gave 66 fF of wiring on the gate
+(34 fF to vss, 18 fF to the source and 14 fF to the cascode node) against
+the 16 fF of the schematic's estimate, and the noise figure at tt rose from
+3.75 dB (schematic) to 4.05 dB, with S11 from -20.1 to -15.3 dB. Leaving
+out every extracted capacitor of the block gave 3.56 dB, so the wiring, not
+the devices, cost the difference. The straps are now met1 alone, 0.89 um
+deep and 1.2 um clear of the rails, which brings the gate wiring to 47 fF
+and the noise figure at tt to 3.92 dB (S11 -18.4 dB). The met2 strap would
+halve the strap resistance (0.9 to 0.46 ohm), worth about 0.02 dB, but its
+capacitance cost 0.06 dB in the extracted run.
+
+7.4 Negative output resistance from M2's strips
+-----------------------------------------------
+
+With the row drawn strip by strip, each source strip of M2 (the cascode
+node) faced a drain strip (lna_out) at 0.48 um pitch along its whole height,
+in li and met1. Extraction put 24.9 fF between the two nets, which bridges
+M2, and the stability bench gave the LNA output a real part of -15.0 ohm
+near 10 GHz at tt (lna_stability, at least 0 ohm). Removing that one
+capacitor from the extracted netlist gave +10.7 ohm, so the attempts below
+each cut it further, at tt.
+
+======= ============================================== ========= ===========
+Attempt Change                                         Cascode   Least real
+                                                       to        part of the
+                                                       lna_out   output
+======= ============================================== ========= ===========
+0       first cut                                      24.9 fF   -15.0 ohm
+1       met1 of each M2 strip only over its own bus    12.2 fF   -2.5 ohm
+2       lna_out carried out on met2, lifted past the   11.4 fF   -1.4 ohm
+        row's end instead of met3 and met4 over M2
+3       met2 buses 0.9 um apart instead of 0.3 um      10.1 fF   +0.3 ohm
+4       M2's drains contacted only under their own bus 5.8 fF    +5.6 ohm
+======= ============================================== ========= ===========
+
+Attempt 4 was kept. The uncontacted upper half of each drain strip adds a
+few ohms in series with the tank, which extraction of capacitance alone does
+not show and which does not matter at a 1.3 kohm node. The output's least
+real part is now 3.7 to 6.9 ohm over the four corners, and the row is set
+by the input, as in the schematic.

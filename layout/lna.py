@@ -10,7 +10,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-from core import Placed, centre, draw_mim, draw_resistor, metal  # noqa: E402
+from core import centre, draw_mim, draw_resistor, metal  # noqa: E402
 from mixer import ENDCAP, IMPLANT, LICON, NPC_OVER, PAD_OVER, PAD_WIDTH, STRIP, box, cut, cut_row, tap_strip  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -158,6 +158,7 @@ def draw_lna(library, folder):
     # Even strips of M1 are the cascode node and odd strips the source; even
     # strips of M2 (counted from the shared one) are the cascode node and odd
     # strips lna_out.
+    #
     # M2's source and drain strips carry met1 only over their own bus, and its
     # drains are contacted only there, so that the two never face each other.
     # The 25 fF between them as first drawn gave the LNA output a negative
@@ -176,7 +177,6 @@ def draw_lna(library, folder):
     finger_poly(cell, m1, lengths[:M1_FINGERS], ROW_Y, bar_depth, bar_depth)
     finger_poly(cell, m2, lengths[M1_FINGERS:], ROW_Y, ENDCAP, CONTACT + LICON + PAD_OVER)
     first = strips[0]
-    shared = strips[M1_FINGERS]
 
     # M1's gate is contacted at both ends of every finger by two licon rows
     m1_x0, m1_x1 = m1[0] - M1_LENGTH / 2, m1[-1] + M1_LENGTH / 2
@@ -277,7 +277,6 @@ def draw_lna(library, folder):
     # -------------------------------------------------------------------------
     # lna_out and vdd to the right edge
     # -------------------------------------------------------------------------
-    output_x0 = shared + 0.3
     stack_x0 = end + 0.6
     output_route = (stack_x0, lower[0], stack_x0 + 1.5, lower[1])
     metal(cell, "met2", (output_bus[0], lower[0], output_route[2], lower[1]))
@@ -303,8 +302,7 @@ def draw_lna(library, folder):
     pad_left = resistor["left"]
     iref = (iref_x - 0.16, upper[0], iref_x + 0.16, pad_left[3])
     metal(cell, "met2", iref)
-    landing = (pad_left[0], pad_left[1], pad_left[2], pad_left[3])
-    kit.cut_array(cell, "met1", "met2", *landing)
+    kit.cut_array(cell, "met1", "met2", *pad_left)
     iref_port = (0.0, pad_left[1], pad_left[2], pad_left[3])
     metal(cell, "met2", iref_port)
 
@@ -319,7 +317,7 @@ def draw_lna(library, folder):
     lna_in_bar = (0.0, lna_in_y, 0.0, lna_in_y + 1.0)
 
     array_device = devices["lna_cin"].references[0].cell
-    (array_left, array_bottom), (array_right, array_top) = array_device.bounding_box()
+    (array_left, array_bottom), (_, array_top) = array_device.bounding_box()
     array_x = -array_left + 0.9
     array_y = lna_in_bar[3] + 0.5 - array_bottom
     array = draw_mim(cell, devices["lna_cin"], array_x, array_y)
