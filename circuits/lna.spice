@@ -34,8 +34,8 @@ XM2     lna_out  vdd      cascode  vss      sky130_fd_pr__nfet_01v8
 * -----------------------------------------------------------------------------
 * Gate bias
 * -----------------------------------------------------------------------------
-* Mb is one finger of M1. In the kit model the wide multi-finger device
-* carries about 10% more than 58 single fingers, so 58 fingers give 1.3 mA.
+* Mb is one finger of M1, drawn beside it on the same orientation, so M1
+* carries 58 times iref_lna (57.8 times at tt, schematic and extracted alike).
 XMb     iref_lna iref_lna vss      vss      sky130_fd_pr__nfet_01v8
 +       w=3.6    l=0.35   nf=1
 +       ad=1.19  as=1.19  pd=7.86   ps=7.86
