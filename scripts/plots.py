@@ -196,9 +196,10 @@ def layout(core, out_dir):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(f"{core.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um", fontsize=8)
-    axes.legend(fontsize=6, ncol=4 if width < 5 else 8, loc="upper center", bbox_to_anchor=(0.5, -0.18),
-                frameon=False)
-    figure.tight_layout()
+    handles, labels = axes.get_legend_handles_labels()
+    columns = 4 if width < 5 else 8
+    figure.legend(handles, labels, fontsize=6, ncol=columns, loc="lower center", frameon=False)
+    figure.tight_layout(rect=(0, 0.25 * (len(labels) + columns - 1) // columns / figure.get_figheight(), 1, 1))
     figure.savefig(os.path.join(out_dir, f"{core.name}_layout.png"))
     plt.close(figure)
 
