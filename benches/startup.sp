@@ -32,6 +32,17 @@ rloqn   loqnraw  lo_qn    50
 ikick   0        vbn      pulse(0 0 2u 1n 1n 1u 40u)
 
 * -----------------------------------------------------------------------------
+* Start-up branch
+* -----------------------------------------------------------------------------
+* A kit device the size of xmstart, outside the IP, has its gate and drain
+* driven to the bias nodes kick and pgate, and vstart reads its current. It
+* stands in for xmstart, whose probe the extracted bias renumbers.
+estart_g  start_g   0  xbias.kick   0  1
+estart_d  start_d   0  xbias.pgate  0  1
+vstart    start_d   start_dd  0
+xmshadow  start_dd  start_g  0  0  sky130_fd_pr__nfet_01v8  w=1  l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* -----------------------------------------------------------------------------
 * Runs and figure
 * -----------------------------------------------------------------------------
 * Gear integration, because trapezoidal steps ring on i(viref) while vrfb charges.
@@ -39,7 +50,7 @@ ikick   0        vbn      pulse(0 0 2u 1n 1n 1u 40u)
 
 .control
 set num_threads=1
-save i(viref) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+save i(viref) i(vstart)
 
 * Readings are taken on a 10 ns grid: index 700 is 7 us, 5 us after enable.
 * Each starts from a failing value, so a probe that cannot be read gives no figure.
@@ -52,7 +63,7 @@ let natural_end   = 0
 let natural_start = 1e3
 let natural_iref  = i(viref)[700]*1e6
 let natural_end   = i(viref)[1000]*1e6
-let natural_start = @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id][1000]*1e6
+let natural_start = i(vstart)[1000]*1e6
 set natural_iref  = "$&natural_iref"
 set natural_end   = "$&natural_end"
 set natural_start = "$&natural_start"
@@ -66,7 +77,7 @@ let iend   = 0
 let istart = 1e3
 let iref   = i(viref)[700]*1e6
 let iend   = i(viref)[1000]*1e6
-let istart = @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id][1000]*1e6
+let istart = i(vstart)[1000]*1e6
 
 let natural_iref  = $natural_iref
 let natural_end   = $natural_end

@@ -30,14 +30,17 @@ xmplpoff  pgate_sw   full_power vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.4
 * Beta multiplier
 * -----------------------------------------------------------------------------
 * gm/ID 10, 1.24 uA/um. |VGS| reaches 1.30 V at ss_cold and leaves 0.25 V on xmnwide.
-xmpmirror vbn        pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=20    l=1     nf=1  ad=5.8     as=5.8     pd=40.58  ps=40.58
-xmpdiode  pgate      pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=20    l=1     nf=1  ad=5.8     as=5.8     pd=40.58  ps=40.58
+* Four 5 um fingers each, the finger of every pfet on pgate, so that the
+* mirrors follow their widths. The layout interleaves them with xmplo.
+xmpmirror vbn        pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=20    l=1     nf=4  ad=2.9     as=4.35    pd=21.16  ps=31.74
+xmpdiode  pgate      pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=20    l=1     nf=4  ad=2.9     as=4.35    pd=21.16  ps=31.74
 * vbn reference, gm/ID 11.6, 6.2 uA/um
 xmnref    vbn        vbn        vss        vss  sky130_fd_pr__nfet_01v8    w=4     l=0.5   nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
 * K = 4 as four fingers of the reference, gm/ID 18
 xmnwide   pgate      vbn        loopsource vss  sky130_fd_pr__nfet_01v8    w=16    l=0.5   nf=4  ad=2.32    as=3.48    pd=17.16  ps=25.74
-* 3.3 kohm sets 25 uA at tt
-xrdegen   loopsource vss        vss             sky130_fd_pr__res_high_po  w=1     l=8.9
+* 3.3 kohm sets 25 uA at tt. 1.41 um is the kit generator's width nearest 1 um,
+* and 13 um keeps the loop current at tt within 0.2% of a 1 x 8.9 um unit.
+xrdegen   loopsource vss        vss             sky130_fd_pr__res_high_po  w=1.41  l=13
 
 * -----------------------------------------------------------------------------
 * Start-up
@@ -57,21 +60,22 @@ xmkickoff kick       disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.4
 * -----------------------------------------------------------------------------
 * 18 uA at tt, 12.6 uA (ff_cold) to 26.7 uA (ss_hot). The mirror is 0.78 of the
 * loop rather than 0.8, so the constant-gm spread stays within 40% of 20 uA.
-* Two equal legs, the second off in low power. 7.46 um and not half of the
-* single 15.5 um device, because the kit's threshold rises as a pfet narrows,
-* and this holds the LNA current at tt within 0.1% of the single device.
-xmpiref   iref_lna   pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=7.46  l=1     nf=1  ad=2.1634  as=2.1634  pd=15.5   ps=15.5
-xmpirefsw iref_lna   pgate_sw   vdd        vdd  sky130_fd_pr__pfet_01v8    w=7.46  l=1     nf=1  ad=2.1634  as=2.1634  pd=15.5   ps=15.5
+* Two equal legs, the second off in low power, each two fingers interleaved
+* with the other leg's. The kit's threshold moves with the finger width, so
+* 3.76 um fingers are set from the operating point, and hold the LNA current
+* at tt within 0.1% of its design value.
+xmpiref   iref_lna   pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=7.52  l=1     nf=2  ad=1.0904  as=2.1808  pd=8.1    ps=16.2
+xmpirefsw iref_lna   pgate_sw   vdd        vdd  sky130_fd_pr__pfet_01v8    w=7.52  l=1     nf=2  ad=1.0904  as=2.1808  pd=8.1    ps=16.2
 
 * -----------------------------------------------------------------------------
 * Mixer tail reference
 * -----------------------------------------------------------------------------
 * A copy of the loop's vbn diode on its own net, so that the tails (16x)
 * halve in low power while the loop stays at 25 uA. Two legs of about half
-* the loop mirror, the second off in low power. 9.72 um holds the tail
-* current at tt within 0.1% of the tails on vbn, as above.
-xmpmix    vbn_mix    pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=9.72  l=1     nf=1  ad=2.8188  as=2.8188  pd=20.02  ps=20.02
-xmpmixsw  vbn_mix    pgate_sw   vdd        vdd  sky130_fd_pr__pfet_01v8    w=9.72  l=1     nf=1  ad=2.8188  as=2.8188  pd=20.02  ps=20.02
+* the loop mirror, the second off in low power. Two 5 um fingers each, the
+* loop mirror's finger, so the two legs carry the loop current exactly.
+xmpmix    vbn_mix    pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=10    l=1     nf=2  ad=1.45    as=2.9     pd=10.58  ps=21.16
+xmpmixsw  vbn_mix    pgate_sw   vdd        vdd  sky130_fd_pr__pfet_01v8    w=10    l=1     nf=2  ad=1.45    as=2.9     pd=10.58  ps=21.16
 xmnmix    vbn_mix    vbn_mix    vss        vss  sky130_fd_pr__nfet_01v8    w=4     l=0.5   nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
 
 * -----------------------------------------------------------------------------
@@ -88,8 +92,10 @@ xmpvbp    vbp        vbp        vdd        vdd  sky130_fd_pr__pfet_01v8    w=5  
 * -----------------------------------------------------------------------------
 * 25 uA, the loop's current. vrfb is the slice's Vgs plus the current through
 * the tail resistors, so every unit keeps 1.25 uA/um in the pfet, 4.2 uA/um in
-* the slice and 12.5 uA a tail resistor, and vrfb keeps its level.
-xmprfb    vrfb       pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=20    l=1     nf=2  ad=2.9     as=4.35    pd=21.58  ps=32.37
+* the slice and 12.5 uA a tail resistor, and vrfb keeps its level. 20.6 um in
+* four fingers makes up for the replica's lower Vds than the diode's, and
+* holds vrfb at tt within 1 mV of a single 20 um device on a 20 um diode.
+xmprfb    vrfb       pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=20.6  l=1     nf=4  ad=2.987   as=4.4805  pd=21.76  ps=32.64
 * RF-pair slice, gm/ID 17, 4.2 uA/um
 xmnrfb    vrfb       vrfb       tail       vss  sky130_fd_pr__nfet_01v8    w=6     l=0.15  nf=2  ad=0.87    as=1.74    pd=7.16   ps=14.32
 * 2 x 21 kohm stand in for the tail slice. A saturated slice fed from a mirror has
@@ -103,7 +109,7 @@ xrtail2   tail       vss        vss             sky130_fd_pr__res_high_po  w=0.3
 * A second unit of 75 uA at the same density, joined to vrfb only while the
 * window is open, slews the decoupling and the gain switch's MIMs at enable.
 * At its own level it carries only the mismatch current through the join.
-xmpboost  vrfb_boost boost_gate vdd        vdd  sky130_fd_pr__pfet_01v8    w=60    l=1     nf=6  ad=8.7     as=10.15   pd=64.74  ps=75.53
+xmpboost  vrfb_boost boost_gate vdd        vdd  sky130_fd_pr__pfet_01v8    w=61.8  l=1     nf=12 ad=8.961   as=10.4545 pd=65.28  ps=76.16
 xmnboost  vrfb_boost vrfb_boost boost_tail vss  sky130_fd_pr__nfet_01v8    w=18    l=0.15  nf=6  ad=2.61    as=3.48    pd=21.48  ps=28.64
 xrboost1  boost_tail vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
 xrboost2  boost_tail vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=20
@@ -128,8 +134,8 @@ xmpbstoff boost_gate source_on  vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.4
 * -----------------------------------------------------------------------------
 * vlo replica
 * -----------------------------------------------------------------------------
-* 50 uA, one whole quad device at balance
-xmplo     vlo        pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=40    l=1     nf=4  ad=5.8     as=7.25    pd=43.16  ps=53.95
+* 50 uA, one whole quad device at balance, in the loop diode's 5 um fingers
+xmplo     vlo        pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=40    l=1     nf=8  ad=5.8     as=7.25    pd=42.32  ps=52.9
 * switch replica, gm/ID 16, 6.2 uA/um
 xmnlo     vlo        vlo        rfdrain    vss  sky130_fd_pr__nfet_01v8    w=8     l=0.15  nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16
 * 4 x 36 kohm put the RF-pair drain near 0.45 V (tt)
@@ -159,28 +165,48 @@ xmoffiref iref_lna   disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.4
 * unit over 945 um2. With the window source's 2 x 2 legs this puts the sigma
 * of the two levels' difference at 1.28 mV (1.8 V, body mismatch 3.47%/sqrt(WL)
 * with the kit's head term), and at 0.83 mV with the kit's own 2.06%/sqrt(WL).
+* Each unit is two 150 um bars joined at one end, so that the legs interleave
+* in one row of bars. The second head adds under 1% to a unit's sigma.
 * top leg
-xrcmt1a   vdd        cmt1a      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmt1b   cmt1a      cmt1b      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmt1c   cmt1b      cm_top     vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmt2a   vdd        cmt2a      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmt2b   cmt2a      cmt2b      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmt2c   cmt2b      cm_top     vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmt3a   vdd        cmt3a      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmt3b   cmt3a      cmt3b      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmt3c   cmt3b      cm_top     vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmt1a1 vdd        cmt1a_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt1a2 cmt1a_turn cmt1a      vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt1b1 cmt1a      cmt1b_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt1b2 cmt1b_turn cmt1b      vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt1c1 cmt1b      cmt1c_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt1c2 cmt1c_turn cm_top     vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt2a1 vdd        cmt2a_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt2a2 cmt2a_turn cmt2a      vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt2b1 cmt2a      cmt2b_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt2b2 cmt2b_turn cmt2b      vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt2c1 cmt2b      cmt2c_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt2c2 cmt2c_turn cm_top     vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt3a1 vdd        cmt3a_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt3a2 cmt3a_turn cmt3a      vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt3b1 cmt3a      cmt3b_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt3b2 cmt3b_turn cmt3b      vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt3c1 cmt3b      cmt3c_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmt3c2 cmt3c_turn cm_top     vss             sky130_fd_pr__res_high_po  w=0.35  l=150
 xmcmtop   cm_top     enable_int vcm        vcm  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
 xmcmbot   vcm        enable_int cm_bot  cm_bot  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58
 * bottom leg
-xrcmb1a   cm_bot     cmb1a      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmb1b   cmb1a      cmb1b      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmb1c   cmb1b      vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmb2a   cm_bot     cmb2a      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmb2b   cmb2a      cmb2b      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmb2c   cmb2b      vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmb3a   cm_bot     cmb3a      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmb3b   cmb3a      cmb3b      vss             sky130_fd_pr__res_high_po  w=0.35  l=300
-xrcmb3c   cmb3b      vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=300
+xrcmb1a1 cm_bot     cmb1a_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb1a2 cmb1a_turn cmb1a      vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb1b1 cmb1a      cmb1b_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb1b2 cmb1b_turn cmb1b      vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb1c1 cmb1b      cmb1c_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb1c2 cmb1c_turn vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb2a1 cm_bot     cmb2a_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb2a2 cmb2a_turn cmb2a      vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb2b1 cmb2a      cmb2b_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb2b2 cmb2b_turn cmb2b      vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb2c1 cmb2b      cmb2c_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb2c2 cmb2c_turn vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb3a1 cm_bot     cmb3a_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb3a2 cmb3a_turn cmb3a      vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb3b1 cmb3a      cmb3b_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb3b2 cmb3b_turn cmb3b      vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb3c1 cmb3b      cmb3c_turn vss             sky130_fd_pr__res_high_po  w=0.35  l=150
+xrcmb3c2 cmb3c_turn vss        vss             sky130_fd_pr__res_high_po  w=0.35  l=150
 * 0.8 pF, 1.3 MHz with the 150 kohm source
 xccm      vcm        vss                        sky130_fd_pr__cap_mim_m3_1 w=20    l=20
 
@@ -221,9 +247,10 @@ xmkeepfb  vss        vss        vcm_fast vcm_fast sky130_fd_pr__pfet_01v8  w=0.4
 * an nfet threshold, so the window scales with R*C and shrinks at high supply.
 * This tracks the settling of vrfb through the core's bleed, which is R*C too,
 * where a loop-derived current spread the window by 1.8 times over the corners.
-* 5 uA at tt, off at power-down
+* 5 uA at tt, off at power-down. 220 um of resistor as two 110 um bars.
 xmptref   tref       tref       vdd        vdd  sky130_fd_pr__pfet_01v8    w=5     l=1     nf=1  ad=1.45    as=1.45    pd=10.58  ps=10.58
-xrtref    tref       tref_low   vss             sky130_fd_pr__res_high_po  w=0.35  l=220
+xrtref1   tref       tref_turn  vss             sky130_fd_pr__res_high_po  w=0.35  l=110
+xrtref2   tref_turn  tref_low   vss             sky130_fd_pr__res_high_po  w=0.35  l=110
 xmntref   tref_low   enable_int vss        vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
 * 1/5 of the reference into one 27 um MIM unit
 xmptimer  ramp       tref       vdd        vdd  sky130_fd_pr__pfet_01v8    w=1.5   l=1     nf=1  ad=0.435   as=0.435   pd=3.58   ps=3.58
@@ -253,64 +280,5 @@ xmpsrcd   source_off window     vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.4
 xmnsrcd   source_off window     vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xmpsrc    source_on  source_off vdd        vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
 xmnsrc    source_on  source_off vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.5   nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-* 0.1 fF per um of route plus 5 fF a via stack
-Cw_enable     enable     vss  11f
-Cw_disable    disable    vss  39f
-Cw_enable_int enable_int vss  17f
-Cw_pgate      pgate      vss  26f
-Cw_vbn        vbn        vss  20f
-Cw_vbn_mix    vbn_mix    vss  14f
-Cw_pgate_sw   pgate_sw   vss  12f
-Cw_full_power full_power vss  9f
-Cw_low_int    low_int    vss  9f
-Cw_low_power  low_power  vss  11f
-Cw_loopsource loopsource vss  11f
-Cw_kick       kick       vss  11f
-Cw_iref_lna   iref_lna   vss  12f
-Cw_vbp        vbp        vss  12f
-Cw_vrfb       vrfb       vss  12f
-Cw_tail       tail       vss  11f
-Cw_vrfb_boost vrfb_boost vss  14f
-Cw_boost_tail boost_tail vss  11f
-Cw_boost_gate boost_gate vss  9f
-Cw_vlo        vlo        vss  12f
-Cw_rfdrain    rfdrain    vss  11f
-Cw_vcm        vcm        vss  13f
-Cw_cm_top     cm_top     vss  11f
-Cw_cm_bot     cm_bot     vss  11f
-Cw_vcm_fast   vcm_fast   vss  13f
-Cw_src_top    src_top    vss  14f
-Cw_src_bot    src_bot    vss  14f
-* jumpers between resistor units
-Cw_cmt1a      cmt1a      vss  2f
-Cw_cmt1b      cmt1b      vss  2f
-Cw_cmt2a      cmt2a      vss  2f
-Cw_cmt2b      cmt2b      vss  2f
-Cw_cmt3a      cmt3a      vss  2f
-Cw_cmt3b      cmt3b      vss  2f
-Cw_cmb1a      cmb1a      vss  2f
-Cw_cmb1b      cmb1b      vss  2f
-Cw_cmb2a      cmb2a      vss  2f
-Cw_cmb2b      cmb2b      vss  2f
-Cw_cmb3a      cmb3a      vss  2f
-Cw_cmb3b      cmb3b      vss  2f
-Cw_srct1      srct1      vss  2f
-Cw_srct2      srct2      vss  2f
-Cw_srcb1      srcb1      vss  2f
-Cw_srcb2      srcb2      vss  2f
-Cw_tref       tref       vss  8f
-Cw_tref_low   tref_low   vss  7f
-Cw_ramp       ramp       vss  11f
-Cw_ramp_b     ramp_b     vss  7f
-Cw_expired    expired    vss  9f
-Cw_winpull    winpull    vss  6f
-Cw_window     window     vss  18f
-Cw_window_b   window_b   vss  12f
-Cw_source_off source_off vss  7f
-Cw_source_on  source_on  vss  14f
 
 .ends bias

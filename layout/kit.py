@@ -31,6 +31,8 @@ LAYERS = {
     "nsdm":   (93, 44),
     "psdm":   (94, 20),
     "capm":   (89, 44),
+    "dnwell": (64, 18),
+    "lvtn":   (125, 44),
 }
 
 # label purpose of each routing layer
