@@ -30,8 +30,7 @@ xmplpoff  pgate_sw   full_power vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.4
 * Beta multiplier
 * -----------------------------------------------------------------------------
 * gm/ID 10, 1.24 uA/um. |VGS| reaches 1.30 V at ss_cold and leaves 0.25 V on xmnwide.
-* Four 5 um fingers each, the finger of every pfet on pgate, so that the
-* mirrors follow their widths. The layout interleaves them with xmplo.
+* Four 5 um fingers each, common-centroid with dummies
 xmpmirror vbn        pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=20    l=1     nf=4  ad=2.9     as=4.35    pd=21.16  ps=31.74
 xmpdiode  pgate      pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=20    l=1     nf=4  ad=2.9     as=4.35    pd=21.16  ps=31.74
 * vbn reference, gm/ID 11.6, 6.2 uA/um
@@ -39,8 +38,8 @@ xmnref    vbn        vbn        vss        vss  sky130_fd_pr__nfet_01v8    w=4  
 * K = 4 as four fingers of the reference, gm/ID 18
 xmnwide   pgate      vbn        loopsource vss  sky130_fd_pr__nfet_01v8    w=16    l=0.5   nf=4  ad=2.32    as=3.48    pd=17.16  ps=25.74
 * 3.3 kohm sets 25 uA at tt. 1.41 um is the kit generator's width nearest 1 um,
-* and 13 um keeps the loop current at tt within 0.2% of a 1 x 8.9 um unit.
-xrdegen   loopsource vss        vss             sky130_fd_pr__res_high_po  w=1.41  l=13
+* and 13.03 um keeps the loop current at tt within 0.2% of a 1 x 8.9 um unit.
+xrdegen   loopsource vss        vss             sky130_fd_pr__res_high_po  w=1.41  l=13.03
 
 * -----------------------------------------------------------------------------
 * Start-up
@@ -62,10 +61,10 @@ xmkickoff kick       disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.4
 * loop rather than 0.8, so the constant-gm spread stays within 40% of 20 uA.
 * Two equal legs, the second off in low power, each two fingers interleaved
 * with the other leg's. The kit's threshold moves with the finger width, so
-* 3.76 um fingers are set from the operating point, and hold the LNA current
-* at tt within 0.1% of its design value.
-xmpiref   iref_lna   pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=7.52  l=1     nf=2  ad=1.0904  as=2.1808  pd=8.1    ps=16.2
-xmpirefsw iref_lna   pgate_sw   vdd        vdd  sky130_fd_pr__pfet_01v8    w=7.52  l=1     nf=2  ad=1.0904  as=2.1808  pd=8.1    ps=16.2
+* 3.67 um fingers are set from the operating point, and hold the LNA current
+* at tt within 0.2% of its design value.
+xmpiref   iref_lna   pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=7.34  l=1     nf=2  ad=1.064   as=2.129   pd=7.92   ps=15.84
+xmpirefsw iref_lna   pgate_sw   vdd        vdd  sky130_fd_pr__pfet_01v8    w=7.34  l=1     nf=2  ad=1.064   as=2.129   pd=7.92   ps=15.84
 
 * -----------------------------------------------------------------------------
 * Mixer tail reference
@@ -134,8 +133,9 @@ xmpbstoff boost_gate source_on  vdd        vdd  sky130_fd_pr__pfet_01v8    w=0.4
 * -----------------------------------------------------------------------------
 * vlo replica
 * -----------------------------------------------------------------------------
-* 50 uA, one whole quad device at balance, in the loop diode's 5 um fingers
-xmplo     vlo        pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=40    l=1     nf=8  ad=5.8     as=7.25    pd=42.32  ps=52.9
+* 50 uA, one whole quad device at balance. 41.2 um in the replica row's 5.15 um
+* fingers holds vlo at tt within 1 mV of a single 40 um device on a 20 um diode.
+xmplo     vlo        pgate      vdd        vdd  sky130_fd_pr__pfet_01v8    w=41.2  l=1     nf=8  ad=5.974   as=7.467   pd=43.52  ps=54.4
 * switch replica, gm/ID 16, 6.2 uA/um
 xmnlo     vlo        vlo        rfdrain    vss  sky130_fd_pr__nfet_01v8    w=8     l=0.15  nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16
 * 4 x 36 kohm put the RF-pair drain near 0.45 V (tt)

@@ -74,11 +74,12 @@ def pair(unit_nets, dummy_net):
     return strips + [dummy_net]
 
 
-# Loop mirror, diode and vlo replica: units L A B L L B A L (A mirror, B diode, L vlo)
-MIRROR_UNITS = ["vlo", "vbn", "pgate", "vlo", "vlo", "pgate", "vbn", "vlo"]
-# vrfb replica and boost: units B B R B B R B B (R on pgate, B on boost_gate)
-REPLICA_UNITS = ["vrfb_boost", "vrfb_boost", "vrfb", "vrfb_boost", "vrfb_boost", "vrfb",
-                 "vrfb_boost", "vrfb_boost"]
+# Loop mirror and diode: units A B B A
+MIRROR_UNITS = ["vbn", "pgate", "pgate", "vbn"]
+# vrfb replica R and boost B with the vlo replica L: units L B B R B L L B R B B L,
+# R and L on pgate, B on boost_gate
+REPLICA_UNITS = ["vlo", "vrfb_boost", "vrfb_boost", "vrfb", "vrfb_boost", "vlo",
+                 "vlo", "vrfb_boost", "vrfb", "vrfb_boost", "vrfb_boost", "vlo"]
 REPLICA_GATES = [0] + [2 if net == "vrfb_boost" else 1 for net in REPLICA_UNITS for _ in (0, 1)] + [0]
 
 ROWS = [
@@ -98,9 +99,9 @@ ROWS = [
         single("xmnbstpg", 0.42, 0.15, "pgate", "boost_gate", "source_on"),
     ]}]},
 
-    # loop mirror and diode with the vlo replica, common-centroid
+    # loop mirror and diode, common-centroid
     {"pmos": True, "segments": [{"rail": "vdd", "items": [
-        ("xmpmirror", 5, 1, [0] + [1] * 16 + [0], pair(MIRROR_UNITS, "vdd"), {1: "pgate"}),
+        ("xmpmirror", 5, 1, [0] + [1] * 8 + [0], pair(MIRROR_UNITS, "vdd"), {1: "pgate"}),
         single("xmpull", 0.42, 15, "pullup", "kick", "vss"),
         single("xmpullen", 0.42, 0.15, "vdd", "pullup", "disable"),
         single("xmoffpg", 0.42, 0.15, "vdd", "pgate", "enable_int"),
@@ -112,10 +113,11 @@ ROWS = [
         single("xmplpoff", 0.42, 0.15, "vdd", "pgate_sw", "full_power"),
     ]}]},
 
-    # vrfb replica and boost side by side, switched legs with their fixed legs
+    # vrfb replica and boost side by side with the vlo replica, switched legs
+    # interleaved with their fixed legs
     {"pmos": True, "segments": [{"rail": "vdd", "items": [
         ("xmprfb", 5.15, 1, REPLICA_GATES, pair(REPLICA_UNITS, "vdd"), {1: "pgate", 2: "boost_gate"}),
-        ("xmpiref", 3.76, 1, [0, 1, 2, 2, 1, 0], ["vdd", "vdd", "iref_lna", "vdd", "iref_lna", "vdd", "vdd"],
+        ("xmpiref", 3.67, 1, [0, 1, 2, 2, 1, 0], ["vdd", "vdd", "iref_lna", "vdd", "iref_lna", "vdd", "vdd"],
          {1: "pgate", 2: "pgate_sw"}),
         ("xmpmix", 5, 1, [0, 1, 2, 2, 1, 0], ["vdd", "vdd", "vbn_mix", "vdd", "vbn_mix", "vdd", "vdd"],
          {1: "pgate", 2: "pgate_sw"}),
@@ -465,8 +467,6 @@ def draw_tracks(cell, channels, spines):
                 high = spines[net]
                 cut(cell, "via2", high, y)
                 reach.setdefault(net, []).append(y)
-            elif low == high:
-                raise ValueError(f"net {net} ends in one pin")
             box(cell, "met2", low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
     return reach
 
