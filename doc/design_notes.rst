@@ -597,3 +597,55 @@ corner) to R_hp.
 A .noise run over a single frequency leaves no spectrum plot to read, so
 every noise run of the model takes two points 0.1% apart and reads the
 first.
+
+7 Bias layout
+=============
+
+7.1 Finger width of the mirrors
+-------------------------------
+
+The matched pfets of the bias are drawn as rows of equal fingers, so the
+loop mirror and diode became four 5 um fingers each instead of one 20 um
+finger, and the legs and replicas followed with their ratios unchanged. The
+kit's threshold moves with the finger width, and an operating point of the
+schematic at tt under signoff's start-up file then gave 2.4% more LNA
+reference current and a vlo 11 mV low. The vlo replica moved into the
+replica row (41.2 um in 5.15 um fingers), and the LNA legs became two
+3.67 um fingers (7.34 um) each. These hold the LNA reference within 0.2%,
+and vrfb and vlo within 1 mV, of the single-finger sizes at tt. A first
+sizing from operating points run outside signoff's start-up file (section
+6.2) gave 7.52 um for the legs and was discarded.
+
+7.2 Narrow strips
+-----------------
+
+mixer.py's row draws each strip's li and metal 1 inside the diffusion. On
+the 0.42 um devices of the bias that left the licon and mcon short of their
+enclosure at the diffusion's edges (li.5 and met1.5, 240 and 140 errors in
+Magic's rules). A strip of a diffusion narrower than 0.8 um now carries li
+and metal 1 past both edges, and the gate pads of such a device stand off
+as far as a pfet's, so that the li below the strip keeps its spacing to
+the gate bar.
+
+7.3 Implant spacing to the resistor banks
+-----------------------------------------
+
+A resistor bank standing 0.6 um above its row's tap strip left the tap's
+psdm 0.27 um from the implant of the bank's guard ring, against 0.38 um
+(psdm.1). The banks stand 0.8 um above the tap.
+
+7.4 Cut spacing at an odd finger width
+--------------------------------------
+
+Fingers of 3.665 um put each strip's column of mcons half a grid step off
+the grid, and the cuts snapped apart to 0.185 um against 0.19 um (ct.2,
+7 errors). The LNA legs take 3.67 um fingers, which centre the column on
+the grid.
+
+7.5 Width of the degeneration resistor
+--------------------------------------
+
+Magic's generator draws res_high_po only at its five fixed widths, so the
+1 x 8.9 um degeneration resistor had no kit cell. It is a 1.41 x 13.03 um
+unit, whose loop current at tt lies within 0.1% of the 1 um unit's at the
+schematic's operating point.

@@ -59,3 +59,14 @@ def test_headroom_shadows_match_the_mixer_devices():
         given = dict(word.split("=") for word in nets if "=" in word)
         assert {key: float(given[key]) for key in ("w", "l", "nf")} == \
             {key: float(expected[key]) for key in ("w", "l", "nf")}, name
+
+
+def test_startup_shadow_matches_the_start_up_device():
+    bias = elements(read("circuits", "bias.spice"))
+    bench = elements(read("benches", "startup.sp"))
+    device = dict(word.split("=") for word in bias["xmstart"] if "=" in word)
+    shadow = dict(word.split("=") for word in bench["xmshadow"] if "=" in word)
+    assert bias["xmstart"][:2] == ["pgate", "kick"]
+    assert bench["estart_g"][2] == "xbias.kick" and bench["estart_d"][2] == "xbias.pgate"
+    for key in ("w", "l", "nf", "ad", "as", "pd", "ps"):
+        assert float(shadow[key]) == float(device[key]), key
