@@ -608,8 +608,8 @@ The matched pfets of the bias are drawn as rows of equal fingers, so the
 loop mirror and diode became four 5 um fingers each instead of one 20 um
 finger, and the legs and replicas followed with their ratios unchanged. The
 kit's threshold moves with the finger width, and an operating point of the
-schematic at tt under signoff's start-up file then gave 2.4% more LNA
-reference current and a vlo 11 mV low. The vlo replica moved into the
+bias schematic at tt (signoff's tt header, ngbehavior=hsa as signoff starts
+ngspice) then gave 2.4% more LNA reference current and a vlo 11 mV low. The vlo replica moved into the
 replica row (41.2 um in 5.15 um fingers), and the LNA legs became two
 3.67 um fingers (7.34 um) each. These hold the LNA reference within 0.2%,
 and vrfb and vlo within 1 mV, of the single-finger sizes at tt. A first
