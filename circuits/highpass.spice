@@ -5,14 +5,42 @@
 .subckt highpass inp inn outp outn vcm vcm_fast window window_b vss
 
 * coupling capacitors
-* 100 x 100 um MIM, 20 pF, corner 13 kHz with R_hp at typical
-XChp_p  inp   outp  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XChp_n  inn   outn  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 20.0 pF each, corner 13 kHz with R_hp at typical. Twelve 28.7 um MIM units,
+* because the kit's generator stops at 30 um a side. Top plate on the output,
+* so the bottom plate's capacitance to the substrate loads the mixer.
+XChp_p1  outp  inp   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_p2  outp  inp   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_p3  outp  inp   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_p4  outp  inp   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_p5  outp  inp   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_p6  outp  inp   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_p7  outp  inp   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_p8  outp  inp   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_p9  outp  inp   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_p10 outp  inp   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_p11 outp  inp   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_p12 outp  inp   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_n1  outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_n2  outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_n3  outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_n4  outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_n5  outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_n6  outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_n7  outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_n8  outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_n9  outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_n10 outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_n11 outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XChp_n12 outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 
 * bias resistors
-* 0.69 um res_xhigh_po, 190 um long, about 600 kohm at typical
-XRhp_p  outp  vcm   vss  sky130_fd_pr__res_xhigh_po w=0.69 l=190
-XRhp_n  outn  vcm   vss  sky130_fd_pr__res_xhigh_po w=0.69 l=190
+* 0.69 um res_xhigh_po, 190 um long in three segments, about 600 kohm at typical
+XRhp_p1  outp  rp_1  vss  sky130_fd_pr__res_xhigh_po w=0.69 l=63.33
+XRhp_p2  rp_1  rp_2  vss  sky130_fd_pr__res_xhigh_po w=0.69 l=63.33
+XRhp_p3  rp_2  vcm   vss  sky130_fd_pr__res_xhigh_po w=0.69 l=63.33
+XRhp_n1  outn  rn_1  vss  sky130_fd_pr__res_xhigh_po w=0.69 l=63.33
+XRhp_n2  rn_1  rn_2  vss  sky130_fd_pr__res_xhigh_po w=0.69 l=63.33
+XRhp_n3  rn_2  vcm   vss  sky130_fd_pr__res_xhigh_po w=0.69 l=63.33
 
 * fast-settle switches
 * Each shorts its pin to vcm_fast during the window. lvt in an isolated p-well
@@ -29,14 +57,4 @@ XMset_n  outn  window    vcm_fast vcm_fast  sky130_fd_pr__nfet_01v8_lvt w=30 l=0
 XMdum_p  outp  window_b  outp  vcm_fast sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
 XMdum_n  outn  window_b  outn  vcm_fast sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
 
-* wire loads
-* 60 um from the mixer and one via stack, 120 um to the pin and one via stack
-Cw_inp     inp      vss  11f
-Cw_inn     inn      vss  11f
-Cw_outp    outp     vss  17f
-Cw_outn    outn     vss  17f
-* 80 um of window routes along the switches and one via stack
-Cw_vcm_fast vcm_fast vss  13f
-Cw_window  window   vss  13f
-Cw_window_b window_b vss  13f
 .ends highpass

@@ -15,6 +15,7 @@ MAGICRC = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magic
 # -----------------------------------------------------------------------------
 LAYERS = {
     "nwell":  (64, 20),
+    "dnwell": (64, 18),
     "diff":   (65, 20),
     "tap":    (65, 44),
     "poly":   (66, 20),
