@@ -22,7 +22,8 @@ CAP_SIDE = 28.7
 SEGMENT = 63.33
 DEVICES = {
     "highpass_cap":    ("sky130_fd_pr__cap_mim_m3_1",      {"w": CAP_SIDE, "l": CAP_SIDE, "nx": 3, "ny": 4}),
-    "highpass_res":    ("sky130_fd_pr__res_xhigh_po_0p69", {"l": SEGMENT, "nx": 3}),
+    "highpass_res_p":  ("sky130_fd_pr__res_xhigh_po_0p69", {"l": SEGMENT, "nx": 3}),
+    "highpass_res_n":  ("sky130_fd_pr__res_xhigh_po_0p69", {"l": SEGMENT, "nx": 3}),
     "highpass_switch": ("sky130_fd_pr__nfet_01v8_lvt",     {"w": 5, "l": 0.15, "nf": 6}),
     "highpass_dummy":  ("sky130_fd_pr__nfet_01v8_lvt",     {"w": 5, "l": 0.15, "nf": 4}),
 }
@@ -39,7 +40,7 @@ WELL_Y = 52.0               # switch row
 SWITCH_X = 2.97             # XMset_p and XMset_n
 DUMMY_X = 8.43              # XMdum_p and XMdum_n
 RESISTOR_X = 4.0
-RESISTOR_Y = 8.4
+RESISTOR_BOTTOM = -26.1     # lower edge of both R_hp
 OUTPUT_X = (14.5, 15.5)     # met2 and met4 column from the switches to the output bar
 DEEP_WELL = (12.67, 6.0)    # half width and half height of the deep n-well
 RING_IN, RING_OUT = 1.5, 0.5
@@ -136,7 +137,8 @@ def draw_resistor(cell, device, sign):
     Segment 0 lies furthest from the centre line and takes the output at its
     top, and segment 2 takes vcm at its bottom."""
     x = sign * RESISTOR_X
-    resistor = Placed(cell, device, x, RESISTOR_Y)
+    (_, low), (_, high) = device.references[0].cell.bounding_box()
+    resistor = Placed(cell, device, x, RESISTOR_BOTTOM - low)
     pads = resistor.shapes("met1")
     order = sorted({round(box[0], 3) for box in pads}, key=lambda left: sign * left, reverse=True)
     segments = [sorted((box for box in pads if round(box[0], 3) == left), key=lambda box: box[1])
@@ -299,7 +301,7 @@ def draw_highpass(library, folder):
     # -------------------------------------------------------------------------
     ends = {}
     for sign, name in ((-1, "p"), (1, "n")):
-        ends[name] = draw_resistor(cell, devices["highpass_res"], sign)
+        ends[name] = draw_resistor(cell, devices[f"highpass_res_{name}"], sign)
         column = well["outputs"][name]
         output = ends[name]["output"]
         metal(cell, "met2", (min(output[0], column[0]), output[1], max(output[2], column[2]), output[3]))
