@@ -34,20 +34,19 @@ XChp_n11 outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XChp_n12 outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 
 * bias resistors
-* 0.69 um res_xhigh_po, 190 um long in three segments, about 600 kohm at typical
-XRhp_p1  outp  rp_1  vss  sky130_fd_pr__res_xhigh_po w=0.69 l=63.33
-XRhp_p2  rp_1  rp_2  vss  sky130_fd_pr__res_xhigh_po w=0.69 l=63.33
-XRhp_p3  rp_2  vcm   vss  sky130_fd_pr__res_xhigh_po w=0.69 l=63.33
-XRhp_n1  outn  rn_1  vss  sky130_fd_pr__res_xhigh_po w=0.69 l=63.33
-XRhp_n2  rn_1  rn_2  vss  sky130_fd_pr__res_xhigh_po w=0.69 l=63.33
-XRhp_n3  rn_2  vcm   vss  sky130_fd_pr__res_xhigh_po w=0.69 l=63.33
+* 0.69 um res_xhigh_po, 190 um long, about 600 kohm at typical. One straight
+* resistor each, because the node between two or three series segments made
+* ngspice's operating point overflow in most mismatch samples.
+XRhp_p   outp  vcm   vss  sky130_fd_pr__res_xhigh_po w=0.69 l=190
+XRhp_n   outn  vcm   vss  sky130_fd_pr__res_xhigh_po w=0.69 l=190
 
 * fast-settle switches
 * Each shorts its pin to vcm_fast during the window. lvt in an isolated p-well
 * with the body on vcm_fast, so that it still conducts at ss_cold, where both
 * ends sit at vcm and a body on vss leaves no overdrive. vcm_fast falls by up
 * to 0.4 V when its source opens, which leaves these junctions reversed.
-* 75 ohm at tt, 170 ohm at ss_hot.
+* 75 ohm at tt, 170 ohm at ss_hot. The deep n-well and its ring are tied to
+* vcm_fast as well, so no well junction of the block can be forward-biased.
 XMset_p  outp  window    vcm_fast vcm_fast  sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8  pd=31.74 ps=42.32
 XMset_n  outn  window    vcm_fast vcm_fast  sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8  pd=31.74 ps=42.32
 * Dummies on the pins take back the channel charge that each switch leaves on

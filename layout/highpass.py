@@ -16,14 +16,14 @@ from mixer import tap_strip  # noqa: E402
 # -----------------------------------------------------------------------------
 # Kit devices of the high-pass
 # -----------------------------------------------------------------------------
-# Each C_hp is twelve 28.7 um units, each R_hp three 63.33 um segments, as in
-# the schematic.
+# Each C_hp is twelve 28.7 um units and each R_hp one straight 190 um
+# resistor, as in the schematic.
 CAP_SIDE = 28.7
-SEGMENT = 63.33
+RESISTOR = 190.0
 DEVICES = {
     "highpass_cap":    ("sky130_fd_pr__cap_mim_m3_1",      {"w": CAP_SIDE, "l": CAP_SIDE, "nx": 3, "ny": 4}),
-    "highpass_res_p":  ("sky130_fd_pr__res_xhigh_po_0p69", {"l": SEGMENT, "nx": 3}),
-    "highpass_res_n":  ("sky130_fd_pr__res_xhigh_po_0p69", {"l": SEGMENT, "nx": 3}),
+    "highpass_res_p":  ("sky130_fd_pr__res_xhigh_po_0p69", {"l": RESISTOR}),
+    "highpass_res_n":  ("sky130_fd_pr__res_xhigh_po_0p69", {"l": RESISTOR}),
     "highpass_switch": ("sky130_fd_pr__nfet_01v8_lvt",     {"w": 5, "l": 0.15, "nf": 6}),
     "highpass_dummy":  ("sky130_fd_pr__nfet_01v8_lvt",     {"w": 5, "l": 0.15, "nf": 4}),
 }
@@ -32,15 +32,18 @@ DEVICES = {
 # Floorplan, um from the block centre
 # -----------------------------------------------------------------------------
 # The p half lies left of the centre line and the n half is its mirror image.
-# The centre column holds both R_hp and, above them, the four switches in one
-# isolated p-well.
+# The centre column holds the four switches in one isolated p-well. Both R_hp
+# lie along x over the top of the arrays, R_p under R_n, each with its output
+# end on its own side.
 COLUMN = 17.0               # half width of the centre column
 BAR = (61.8, 63.8)          # outp, outn (top) and inp, inn (bottom) bars on met4
 WELL_Y = 52.0               # switch row
 SWITCH_X = 2.97             # XMset_p and XMset_n
 DUMMY_X = 8.43              # XMdum_p and XMdum_n
-RESISTOR_X = 4.0
-RESISTOR_BOTTOM = -26.1     # lower edge of both R_hp
+RESISTOR_END = 97.9         # outer ring edge of each R_hp
+RESISTOR_Y = (61.9, 64.64)  # R_p, R_n
+VCM_REACH = 2.0             # R_p's vcm end runs on past both rings
+TOP = 67.2
 OUTPUT_X = (14.5, 15.5)     # met2 and met4 column from the switches to the output bar
 DEEP_WELL = (12.67, 6.0)    # half width and half height of the deep n-well
 RING_IN, RING_OUT = 1.5, 0.5
@@ -56,11 +59,13 @@ PORT_X = {"window_b": -1.9, "vcm_fast": 0.0, "window": 1.9}
 class Placed:
     """A kit device cell placed in the block, with its shapes in block coordinates."""
 
-    def __init__(self, cell, device, x, y, mirror=False):
+    def __init__(self, cell, device, x, y, mirror=False, turned=False):
         # Magic wraps each device in a cell of its own, so the inner cell is placed.
+        # mirror reflects about the y axis, turned rotates by 90 degrees.
         self.device = device.references[0].cell
-        self.x, self.y, self.mirror = x, y, mirror
-        cell.add(gdstk.Reference(self.device, (x, y), rotation=math.pi if mirror else 0, x_reflection=mirror))
+        self.x, self.y, self.mirror, self.turned = x, y, mirror, turned
+        rotation = math.pi if mirror else math.pi / 2 if turned else 0
+        cell.add(gdstk.Reference(self.device, (x, y), rotation=rotation, x_reflection=mirror))
 
     def shapes(self, layer):
         """Bounding boxes of one layer's shapes, sorted by x then y."""
@@ -72,6 +77,8 @@ class Placed:
             (x0, y0), (x1, y1) = polygon.bounding_box()
             if self.mirror:
                 x0, x1 = -x1, -x0
+            if self.turned:
+                x0, y0, x1, y1 = -y1, x0, -y0, x1
             boxes.append((self.x + x0, self.y + y0, self.x + x1, self.y + y1))
         return sorted(boxes)
 
@@ -131,33 +138,17 @@ def draw_capacitor(cell, device, sign):
 # Bias resistors
 # =============================================================================
 
-def draw_resistor(cell, device, sign):
-    """One R_hp of three segments in series; returns its output, vcm and vss ends.
+def draw_resistor(cell, device, sign, y):
+    """One R_hp lying along x at height y; returns its output and vcm pads and ring.
 
-    Segment 0 lies furthest from the centre line and takes the output at its
-    top, and segment 2 takes vcm at its bottom."""
-    x = sign * RESISTOR_X
+    The output end sits at the outer ring edge on the resistor's own side, so
+    a shorter resistor keeps its output under the output bar."""
     (_, low), (_, high) = device.references[0].cell.bounding_box()
-    resistor = Placed(cell, device, x, RESISTOR_BOTTOM - low)
-    pads = resistor.shapes("met1")
-    order = sorted({round(box[0], 3) for box in pads}, key=lambda left: sign * left, reverse=True)
-    segments = [sorted((box for box in pads if round(box[0], 3) == left), key=lambda box: box[1])
-                for left in order]
-
-    # serpentine, bottom link first
-    for (first, second), end in ((segments[0:2], 0), (segments[1:3], 1)):
-        a, b = first[end], second[end]
-        metal(cell, "met1", (min(a[0], b[0]), a[1], max(a[2], b[2]), a[3]))
-
-    output = segments[0][1]
-    common = segments[2][0]
-    for pad in (output, common):
-        contact(cell, "met1", "met2", pad)
-
-    ring = resistor.extent("li")
-    tie = (x - 1.0, ring[1] - 0.35, x + 1.0, ring[1] + 0.17)
-    contact(cell, "li", "met1", tie)
-    return {"output": output, "vcm": common, "vss": tie}
+    x = sign * (RESISTOR_END - (high - low) / 2)
+    resistor = Placed(cell, device, x, y, turned=True)
+    left, right = resistor.shapes("met1")
+    output, common = (left, right) if sign < 0 else (right, left)
+    return {"output": output, "vcm": common, "ring": resistor.extent("li")}
 
 
 # =============================================================================
@@ -271,7 +262,6 @@ def draw_highpass(library, folder):
         top, bottom = draw_capacitor(cell, devices["highpass_cap"], sign)
         bars[name] = (top, bottom)
         middle = (top[0] + top[2]) / 2
-        ports[f"out{name}"] = ("met4", (middle - 1.0, top[3] - 1.0, middle + 1.0, top[3]))
         ports[f"in{name}"] = ("met4", (middle - 1.0, bottom[1], middle + 1.0, bottom[1] + 1.0))
 
     # -------------------------------------------------------------------------
@@ -289,38 +279,51 @@ def draw_highpass(library, folder):
     for net, line in well["lines"].items():
         x = PORT_X[net]
         kit.via_stack(cell, "met2", "met3", x - 0.3, line[1], x + 0.3, line[3])
-        metal(cell, "met3", (x - 0.3, line[1], x + 0.3, BAR[1]))
-        ports[net] = ("met3", (x - 0.3, BAR[1] - 1.0, x + 0.3, BAR[1]))
+        metal(cell, "met3", (x - 0.3, line[1], x + 0.3, TOP))
+        ports[net] = ("met3", (x - 0.3, TOP - 1.0, x + 0.3, TOP))
     fast = well["fast"]
     kit.via_stack(cell, "met2", "met3", *fast)
-    metal(cell, "met3", (fast[0], fast[1], fast[2], BAR[1]))
-    ports["vcm_fast"] = ("met3", (fast[0], BAR[1] - 1.0, fast[2], BAR[1]))
+    metal(cell, "met3", (fast[0], fast[1], fast[2], TOP))
+    ports["vcm_fast"] = ("met3", (fast[0], TOP - 1.0, fast[2], TOP))
 
     # -------------------------------------------------------------------------
     # R_hp
     # -------------------------------------------------------------------------
     ends = {}
-    for sign, name in ((-1, "p"), (1, "n")):
-        ends[name] = draw_resistor(cell, devices[f"highpass_res_{name}"], sign)
-        column = well["outputs"][name]
+    for sign, name, y in ((-1, "p", RESISTOR_Y[0]), (1, "n", RESISTOR_Y[1])):
+        ends[name] = draw_resistor(cell, devices[f"highpass_res_{name}"], sign, y)
         output = ends[name]["output"]
-        metal(cell, "met2", (min(output[0], column[0]), output[1], max(output[2], column[2]), output[3]))
-        metal(cell, "met2", (column[0], output[1], column[2], column[3]))
+        kit.via_stack(cell, "met1", "met4", *output)
+        metal(cell, "met4", (output[0], min(output[1], BAR[0]), output[2], max(output[3], BAR[1])))
 
-    # vcm between the inner segments and down to the bottom edge
-    left, right = ends["p"]["vcm"], ends["n"]["vcm"]
-    metal(cell, "met2", (left[0], left[1], right[2], left[3]))
-    vcm = (-0.5, -BAR[1], 0.5, left[3])
-    metal(cell, "met2", vcm)
-    ports["vcm"] = ("met2", (vcm[0], -BAR[1], vcm[2], -BAR[1] + 1.0))
+    # vcm: R_n's end straight up, R_p's end out past both rings first, because
+    # R_n's output stack sits above it
+    line = (-RESISTOR_END, TOP - 1.0, RESISTOR_END + VCM_REACH + 0.6, TOP)
+    metal(cell, "met2", line)
+    pad = ends["n"]["vcm"]
+    contact(cell, "met1", "met2", pad)
+    metal(cell, "met2", (pad[0], pad[1], pad[2], line[3]))
+    pad = ends["p"]["vcm"]
+    reach = pad[2] + VCM_REACH
+    metal(cell, "met1", (pad[0], pad[1], reach, pad[3]))
+    contact(cell, "met1", "met2", (reach - 0.6, pad[1], reach, pad[3]))
+    metal(cell, "met2", (reach - 0.6, pad[1], reach, line[3]))
+    metal(cell, "met2", (min(line[0], reach - 0.6), line[1], max(line[2], reach), line[3]))
+    ports["vcm"] = ("met2", (4.5, line[1], 5.5, line[3]))
 
-    # guard rings down to the vss bar
-    rail = (-RESISTOR_X - 1.0, -BAR[1], RESISTOR_X + 1.0, -BAR[1] + 1.0)
-    metal(cell, "met1", rail)
+    # both guard rings to vss through one tie between them
+    lower, upper = ends["p"]["ring"], ends["n"]["ring"]
+    tie = (-1.0, lower[3] - 0.17, 1.0, upper[1] + 0.17)
+    contact(cell, "li", "met1", tie)
+    metal(cell, "met1", (-0.5, tie[1], 0.5, TOP))
+    ports["vss"] = ("met1", (-0.5, TOP - 1.0, 0.5, TOP))
+
+    # outputs up to the top edge
     for name in ("p", "n"):
-        tie = ends[name]["vss"]
-        metal(cell, "met1", (tie[0], rail[1], tie[2], tie[3]))
-    ports["vss"] = ("met1", (rail[0], rail[1], rail[0] + 1.0, rail[3]))
+        top = bars[name][0]
+        middle = (top[0] + top[2]) / 2
+        ports[f"out{name}"] = ("met4", (middle - 1.0, TOP - 1.0, middle + 1.0, TOP))
+        metal(cell, "met4", (middle - 1.0, top[1], middle + 1.0, TOP))
 
     # -------------------------------------------------------------------------
     # Ports
