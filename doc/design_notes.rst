@@ -597,3 +597,39 @@ corner) to R_hp.
 A .noise run over a single frequency leaves no spectrum plot to read, so
 every noise run of the model takes two points 0.1% apart and reads the
 first.
+
+7 High-pass
+===========
+
+7.1 Series segments of R_hp voided the mismatch runs
+----------------------------------------------------
+
+The first drawn high-pass split each R_hp into three 63.33 um segments in
+series, so that both fitted the centre column under the switches. With the
+block extracted, every nominal run at tt was sound, but the fixed-seed
+mismatch runs stopped on an ngspice error ("out of range for ^") in the
+body expression of a res_xhigh_po segment during the operating point. The
+kit's body resistance falls with the voltage across it and passes through
+zero at some hundreds of volts, which is also the source of the false
+operating points known for this device. A node between two segments has
+no other DC path, and in some samples the Newton iterations threw it far
+enough out for the expression to overflow. ngspice then reached the
+operating point by gmin stepping, but signoff voids a run with an error.
+Each R_hp is now one straight 190 um resistor lying along the top of the
+arrays, with no inner node, as in the schematic before the layout.
+
+The table below gives the voided samples of each attempt, from signoff sim
+at tt with the high-pass extracted.
+
+=========  ========================  ================  =================
+Attempt    R_hp                      wake_mc voided    iq_model voided
+=========  ========================  ================  =================
+1          three 63.33 um segments   10 of 20          21 of 40
+2          two 95 um segments        15 of 20          22 of 40
+3          one 190 um resistor       0 of 20           0 of 40
+=========  ========================  ================  =================
+
+The operating point of the wake_mc deck, run alone under signoff's
+start-up file, gave the same 15 of 20 for attempt 2 and none in 60 seeds
+once the two segments of each side in the extracted netlist were replaced
+by one resistor.

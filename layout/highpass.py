@@ -43,10 +43,10 @@ DUMMY_X = 8.43              # XMdum_p and XMdum_n
 RESISTOR_END = 97.9         # outer ring edge of each R_hp
 RESISTOR_Y = (61.9, 64.64)  # R_p, R_n
 VCM_REACH = 2.0             # R_p's vcm end runs on past both rings
-TOP = 67.2
+TOP = 67.2                  # upper edge of the block
 OUTPUT_X = (14.5, 15.5)     # met2 and met4 column from the switches to the output bar
 DEEP_WELL = (12.67, 6.0)    # half width and half height of the deep n-well
-RING_IN, RING_OUT = 1.5, 0.5
+RING_IN, RING_OUT = 1.5, 0.5  # n-well ring inside and outside the deep n-well edge
 WINDOW_Y = (4.0, 4.4)       # met2 lines above the switch row
 WINDOW_B_Y = (4.9, 5.3)
 PORT_X = {"window_b": -1.9, "vcm_fast": 0.0, "window": 1.9}
@@ -103,10 +103,6 @@ def centre(box):
     return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
 
-def mirrored(box):
-    return -box[2], box[1], -box[0], box[3]
-
-
 # =============================================================================
 # Coupling capacitors
 # =============================================================================
@@ -116,7 +112,8 @@ def draw_capacitor(cell, device, sign):
 
     The top plates (outputs) leave by the straps at the top of each column, the
     bottom plates (mixer side) by the strips at the bottom."""
-    x = sign * (COLUMN + 47.04)
+    (left, _), (right, _) = device.references[0].cell.bounding_box()
+    x = sign * (COLUMN + (right - left) / 2)
     array = Placed(cell, device, x, 0.0, mirror=sign > 0)
     plates = array.extent("met3")
     top = (plates[0], BAR[0], plates[2], BAR[1])
