@@ -34,9 +34,11 @@ XChp_n11 outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XChp_n12 outn  inn   sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 
 * bias resistors
-* 0.69 um res_xhigh_po, 190 um long, about 600 kohm at typical. One straight
-* resistor each, because the node between two or three series segments made
-* ngspice's operating point overflow in half or more of the mismatch samples.
+* 0.69 um res_xhigh_po, 190 um long, about 600 kohm at typical for the 13 kHz
+* corner with C_hp. Drawn as one device folded into four segments, because
+* separate series devices left an inner node that made ngspice's operating
+* point overflow in half or more of the mismatch samples. Magic extracts the
+* folded body as 190.01 um.
 XRhp_p   outp  vcm   vss  sky130_fd_pr__res_xhigh_po w=0.69 l=190
 XRhp_n   outn  vcm   vss  sky130_fd_pr__res_xhigh_po w=0.69 l=190
 

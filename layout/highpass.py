@@ -16,34 +16,49 @@ from mixer import tap_strip  # noqa: E402
 # -----------------------------------------------------------------------------
 # Kit devices of the high-pass
 # -----------------------------------------------------------------------------
-# Each C_hp is twelve 28.7 um units and each R_hp one straight 190 um
-# resistor, as in the schematic.
+# Each C_hp is twelve 28.7 um units and each R_hp one 190 um resistor folded
+# into four segments, as in the schematic.
 CAP_SIDE = 28.7
 RESISTOR = 190.0
+FOLDS = 4
+# The generator's l is the length of one segment, and Magic's extraction adds
+# 0.19 um for each bend, so the segments are shortened by that much to keep
+# the extracted length equal to the schematic's.
+BEND = 0.19
+
+
+def segment(length):
+    return kit.snap((length - (FOLDS - 1) * BEND) / FOLDS)
+
+
 DEVICES = {
     "highpass_cap":    ("sky130_fd_pr__cap_mim_m3_1",      {"w": CAP_SIDE, "l": CAP_SIDE, "nx": 3, "ny": 4}),
-    "highpass_res_p":  ("sky130_fd_pr__res_xhigh_po_0p69", {"l": RESISTOR}),
-    "highpass_res_n":  ("sky130_fd_pr__res_xhigh_po_0p69", {"l": RESISTOR}),
+    "highpass_res":    ("sky130_fd_pr__res_xhigh_po_0p69", {"snake": 1, "nx": FOLDS, "l": segment(RESISTOR)}),
     "highpass_switch": ("sky130_fd_pr__nfet_01v8_lvt",     {"w": 5, "l": 0.15, "nf": 6}),
     "highpass_dummy":  ("sky130_fd_pr__nfet_01v8_lvt",     {"w": 5, "l": 0.15, "nf": 4}),
 }
+
+# Both R_hp place the one generated cell. Magic writes a snake's URPM layer
+# (79/20) only the first time a session writes that cell, and the copy
+# without it extracts as res_generic_po.
+RESISTORS = {"p": "highpass_res", "n": "highpass_res"}
 
 # -----------------------------------------------------------------------------
 # Floorplan, um from the block centre
 # -----------------------------------------------------------------------------
 # The p half lies left of the centre line and the n half is its mirror image.
-# The centre column holds the four switches in one isolated p-well. Both R_hp
-# lie along x over the top of the arrays, R_p under R_n, each with its output
-# end on its own side.
+# The centre column holds the four switches in one isolated p-well and, under
+# them, both R_hp side by side in the same orientation with their ends up.
 COLUMN = 17.0               # half width of the centre column
 BAR = (61.8, 63.8)          # outp, outn (top) and inp, inn (bottom) bars on met4
 WELL_Y = 52.0               # switch row
 SWITCH_X = 2.97             # XMset_p and XMset_n
 DUMMY_X = 8.43              # XMdum_p and XMdum_n
-RESISTOR_END = 97.9         # outer ring edge of each R_hp
-RESISTOR_Y = (61.9, 64.64)  # R_p, R_n
-VCM_REACH = 2.0             # R_p's vcm end runs on past both rings
-TOP = 67.2                  # upper edge of the block
+RESISTOR_X = 13.245         # puts each output end under its output column
+RESISTOR_TOP = 43.0         # upper ring edge of both R_hp
+VCM_X = 5.0                 # vcm riser on met3
+VSS_X = -5.0                # vss riser on met3
+TOP = BAR[1]                # upper edge of the block
 OUTPUT_X = (14.5, 15.5)     # met2 and met4 column from the switches to the output bar
 DEEP_WELL = (12.67, 6.0)    # half width and half height of the deep n-well
 RING_IN, RING_OUT = 1.5, 0.5  # n-well ring inside and outside the deep n-well edge
@@ -59,12 +74,12 @@ PORT_X = {"window_b": -1.9, "vcm_fast": 0.0, "window": 1.9}
 class Placed:
     """A kit device cell placed in the block, with its shapes in block coordinates."""
 
-    def __init__(self, cell, device, x, y, mirror=False, turned=False):
+    def __init__(self, cell, device, x, y, mirror=False, rotated=False):
         # Magic wraps each device in a cell of its own, so the inner cell is placed.
-        # mirror reflects about the y axis, turned rotates by 90 degrees.
+        # mirror reflects about the y axis, rotated turns by 180 degrees.
         self.device = device.references[0].cell
-        self.x, self.y, self.mirror, self.turned = x, y, mirror, turned
-        rotation = math.pi if mirror else math.pi / 2 if turned else 0
+        self.x, self.y, self.mirror, self.rotated = x, y, mirror, rotated
+        rotation = math.pi if mirror or rotated else 0
         cell.add(gdstk.Reference(self.device, (x, y), rotation=rotation, x_reflection=mirror))
 
     def shapes(self, layer):
@@ -77,8 +92,8 @@ class Placed:
             (x0, y0), (x1, y1) = polygon.bounding_box()
             if self.mirror:
                 x0, x1 = -x1, -x0
-            if self.turned:
-                x0, y0, x1, y1 = -y1, x0, -y0, x1
+            if self.rotated:
+                x0, y0, x1, y1 = -x1, -y1, -x0, -y0
             boxes.append((self.x + x0, self.y + y0, self.x + x1, self.y + y1))
         return sorted(boxes)
 
@@ -135,15 +150,18 @@ def draw_capacitor(cell, device, sign):
 # Bias resistors
 # =============================================================================
 
-def draw_resistor(cell, device, sign, y):
-    """One R_hp lying along x at height y; returns its output and vcm pads and ring.
+def draw_resistor(cell, device, sign):
+    """One R_hp hanging from RESISTOR_TOP; returns its output and vcm pads and ring.
 
-    The output end sits at the outer ring edge on the resistor's own side, so
-    a shorter resistor keeps its output under the output bar."""
-    (_, low), (_, high) = device.references[0].cell.bounding_box()
-    x = sign * (RESISTOR_END - (high - low) / 2)
-    resistor = Placed(cell, device, x, y, turned=True)
-    left, right = resistor.shapes("met1")
+    The snake's two ends are on one side, turned up here, so a shorter
+    resistor keeps its ends and routes where they are. The outer end is the
+    output on either side."""
+    (_, low), _ = device.references[0].cell.bounding_box()
+    resistor = Placed(cell, device, sign * RESISTOR_X, RESISTOR_TOP + low, rotated=True)
+    pads = [box for box in resistor.shapes("li") if min(box[2] - box[0], box[3] - box[1]) > 0.5]
+    left, right = pads
+    for pad in pads:
+        contact(cell, "li", "met1", pad)
     output, common = (left, right) if sign < 0 else (right, left)
     return {"output": output, "vcm": common, "ring": resistor.extent("li")}
 
@@ -269,7 +287,6 @@ def draw_highpass(library, folder):
         column = well["outputs"][name]
         stack = (column[0], column[3] - 1.0, column[2], column[3])
         kit.via_stack(cell, "met2", "met4", *stack)
-        metal(cell, "met4", (column[0], stack[1], column[2], BAR[1]))
         top = bars[name][0]
         metal(cell, "met4", (min(top[0], column[0]), BAR[0], max(top[2], column[2]), BAR[1]))
 
@@ -287,32 +304,35 @@ def draw_highpass(library, folder):
     # R_hp
     # -------------------------------------------------------------------------
     ends = {}
-    for sign, name, y in ((-1, "p", RESISTOR_Y[0]), (1, "n", RESISTOR_Y[1])):
-        ends[name] = draw_resistor(cell, devices[f"highpass_res_{name}"], sign, y)
+    for sign, name in ((-1, "p"), (1, "n")):
+        ends[name] = draw_resistor(cell, devices[RESISTORS[name]], sign)
         output = ends[name]["output"]
+        column = well["outputs"][name]
         kit.via_stack(cell, "met1", "met4", *output)
-        metal(cell, "met4", (output[0], min(output[1], BAR[0]), output[2], max(output[3], BAR[1])))
+        metal(cell, "met4", (column[0], output[1], column[2], BAR[1]))
 
-    # vcm: R_n's end straight up, R_p's end out past both rings first, because
-    # R_n's output stack sits above it
-    line = (-RESISTOR_END, TOP - 1.0, RESISTOR_END + VCM_REACH + 0.6, TOP)
+    # vcm: inner ends joined on met2, up to the top edge on met3
+    left, right = ends["p"]["vcm"], ends["n"]["vcm"]
+    for pad in (left, right):
+        contact(cell, "met1", "met2", pad)
+    line = (left[0], left[3] - 0.5, right[2], left[3])
     metal(cell, "met2", line)
-    pad = ends["n"]["vcm"]
-    contact(cell, "met1", "met2", pad)
-    metal(cell, "met2", (pad[0], pad[1], pad[2], line[3]))
-    pad = ends["p"]["vcm"]
-    reach = pad[2] + VCM_REACH
-    metal(cell, "met1", (pad[0], pad[1], reach, pad[3]))
-    contact(cell, "met1", "met2", (reach - 0.6, pad[1], reach, pad[3]))
-    metal(cell, "met2", (reach - 0.6, pad[1], reach, line[3]))
-    metal(cell, "met2", (min(line[0], reach - 0.6), line[1], max(line[2], reach), line[3]))
-    ports["vcm"] = ("met2", (4.5, line[1], 5.5, line[3]))
+    riser = (VCM_X - 0.5, line[1], VCM_X + 0.5, TOP)
+    kit.via_stack(cell, "met2", "met3", riser[0], line[1], riser[2], line[3])
+    metal(cell, "met3", riser)
+    port = (riser[0], TOP - 1.0, riser[2], TOP)
+    kit.via_stack(cell, "met2", "met3", *port)
+    ports["vcm"] = ("met2", port)
 
-    # both guard rings to vss through one tie between them
-    lower, upper = ends["p"]["ring"], ends["n"]["ring"]
-    tie = (-1.0, lower[3] - 0.17, 1.0, upper[1] + 0.17)
+    # both guard rings to vss through one tie between them, below the vcm line
+    inner = (ends["p"]["ring"][2] - 0.17, ends["n"]["ring"][0] + 0.17)
+    tie = (inner[0], left[1] - 0.6, inner[1], left[1])
     contact(cell, "li", "met1", tie)
-    metal(cell, "met1", (-0.5, tie[1], 0.5, TOP))
+    riser = (VSS_X - 0.5, tie[1], VSS_X + 0.5, TOP)
+    kit.via_stack(cell, "met1", "met3", riser[0], tie[1], riser[2], tie[3])
+    metal(cell, "met3", riser)
+    kit.via_stack(cell, "met1", "met3", riser[0], TOP - 1.0, riser[2], TOP)
+    metal(cell, "met1", (riser[0], TOP - 1.0, 0.5, TOP))
     ports["vss"] = ("met1", (-0.5, TOP - 1.0, 0.5, TOP))
 
     # outputs up to the top edge
