@@ -741,8 +741,11 @@ operating points known for this device. A node between two segments has
 no other DC path, and in some samples the Newton iterations threw it far
 enough out for the expression to overflow. ngspice then reached the
 operating point by gmin stepping, but signoff voids a run with an error.
-Each R_hp is now one straight 190 um resistor lying along the top of the
-arrays, with no inner node, as in the schematic before the layout.
+The third attempt drew each R_hp as one straight 190 um resistor lying
+along the top of the arrays, with no inner node. Each R_hp is now one
+folded device from the kit's generator (snake 1, nx 4), whose body runs in
+four segments with no node between them, and both stand side by side under
+the switches in the centre column.
 
 The table below gives the voided samples of each attempt, from signoff sim
 at tt with the high-pass extracted.
@@ -753,9 +756,60 @@ Attempt    R_hp                      wake_mc voided    iq_model voided
 1          three 63.33 um segments   10 of 20          21 of 40
 2          two 95 um segments        15 of 20          22 of 40
 3          one 190 um resistor       0 of 20           0 of 40
+4          one folded 190 um device  0 of 20           0 of 40
 =========  ========================  ================  =================
 
 The operating point of the wake_mc deck, run alone under signoff's
 start-up file, gave the same 15 of 20 for attempt 2 and none in 60 seeds
 once the two segments of each side in the extracted netlist were replaced
 by one resistor.
+
+The row of attempt 4 comes from signoff sim signoff/kanrix.toml wake_mc
+--corner tt and iq_model --corner tt, in which the worst wake_settle_mc of
+the 20 samples was 3.64 mV.
+
+The generator's l is the length of one segment, and Magic's extraction
+counts the folded body as the four segments plus 0.19 um for each bend.
+Segments of 47.36 um therefore extract as one res_xhigh_po_0p69 of
+190.01 um, which matches the schematic's 0.69 x 190 um. The generator's
+own value adds one square for each bend and comes to 0.8% more than that
+of the straight resistor. The strip above the arrays is no longer needed,
+so the block is 222.16 x 127.6 um instead of 222.16 x 131.0 um.
+
+The table below compares the straight and folded drawings, from signoff
+sim signoff/kanrix.toml passband at each corner with the high-pass
+extracted.
+
+==========================  ======  ======  =======  =======
+Figure                      tt      ss_hot  ss_cold  ff_cold
+==========================  ======  ======  =======  =======
+Corner, straight (kHz)      12.147  19.149  13.674   8.007
+Corner, folded (kHz)        12.147  19.148  13.673   8.006
+IF pole, straight (MHz)     83.90   94.18   101.10   75.58
+IF pole, folded (MHz)       83.95   94.23   101.19   75.65
+==========================  ======  ======  =======  =======
+
+The wake-up and gain figures below come from signoff sim
+signoff/kanrix.toml wake at tt and ss_hot and conversion at tt, with the
+high-pass extracted.
+
+============================  ========  ======
+Figure                        Straight  Folded
+============================  ========  ======
+wake_settle, tt (mV)          1.41      1.41
+lp_wake_settle, tt (mV)       0.77      0.78
+wake_settle, ss_hot (mV)      2.56      2.56
+lp_wake_settle, ss_hot (mV)   1.65      1.66
+Conversion gain, tt (dB)      25.26     25.26
+============================  ========  ======
+
+9.2 A second copy of the folded resistor lost its implant
+----------------------------------------------------------
+
+The first folded layout generated R_p and R_n as two kit cells with the
+same parameters, which Magic writes under one cell name. The second GDS
+that Magic wrote in the session had no URPM layer (79/20) in the folded
+body, and that copy was the one placed, so both R_hp extracted as
+res_generic_po and LVS failed. Two straight resistors written the same way
+both kept the layer. Both sides now place the one cell that Magic writes
+first.
