@@ -5,6 +5,7 @@
 """Least-squares tone fits for the Kanrix transient benches.
 
     python3 scripts/fit.py conversion DIR
+    python3 scripts/fit.py step DIR
     python3 scripts/fit.py compression DIR
     python3 scripts/fit.py enable DIR
     python3 scripts/fit.py mode DIR
@@ -179,16 +180,12 @@ def window(wave):
     return start, start + WINDOW_S
 
 
-def conversion(folder):
+def step(folder):
+    """High- and low-gain runs alone: gains, step, quadrature and power."""
     high = read_wave(os.path.join(folder, "conversion_hg.txt"))
     low = read_wave(os.path.join(folder, "conversion_lg.txt"))
-    mid = read_wave(os.path.join(folder, "conversion_mg.txt"))
-    low_power_run = read_wave(os.path.join(folder, "conversion_lp.txt"))
-    start, stop = window(high)
-    gains_high, lead, rf_amplitude = channel_gains(high, start, stop)
+    gains_high, lead, rf_amplitude = channel_gains(high, *window(high))
     gains_low, _, _ = channel_gains(low, *window(low))
-    gains_mid, _, _ = channel_gains(mid, *window(mid))
-    gains_low_power, _, _ = channel_gains(low_power_run, *window(low_power_run))
     vdd = supply_voltage()
 
     figures = {}
@@ -196,19 +193,31 @@ def conversion(folder):
         figures[f"gain_hg_{name}_db"] = db(gains_high[name])
         figures[f"gain_lg_{name}_db"] = db(gains_low[name])
         figures[f"step_{name}_db"] = figures[f"gain_hg_{name}_db"] - figures[f"gain_lg_{name}_db"]
-        figures[f"gain_mg_{name}_db"] = db(gains_mid[name])
-        figures[f"mg_step_{name}_db"] = figures[f"gain_hg_{name}_db"] - figures[f"gain_mg_{name}_db"]
-        figures[f"lp_gain_{name}_db"] = db(gains_low_power[name])
     figures["gain_hg_db"] = min(figures["gain_hg_i_db"], figures["gain_hg_q_db"])
     figures["gain_lg_db"] = min(figures["gain_lg_i_db"], figures["gain_lg_q_db"])
     figures["step_db"] = min(figures["step_i_db"], figures["step_q_db"])
-    figures["gain_mg_db"] = min(figures["gain_mg_i_db"], figures["gain_mg_q_db"])
-    figures["mg_step_db"] = worst_in_window([figures["mg_step_i_db"], figures["mg_step_q_db"]], *MID_STEP_DB)
     figures["iq_phase_deg"] = lead
     figures["iq_gain_error_db"] = figures["gain_hg_q_db"] - figures["gain_hg_i_db"]
     figures["rf_port_mv"] = 1e3 * rf_amplitude
     figures["power_mw"] = supply_power(high, vdd)
     figures["power_lg_mw"] = supply_power(low, vdd)
+    return figures
+
+
+def conversion(folder):
+    figures = step(folder)
+    mid = read_wave(os.path.join(folder, "conversion_mg.txt"))
+    low_power_run = read_wave(os.path.join(folder, "conversion_lp.txt"))
+    gains_mid, _, _ = channel_gains(mid, *window(mid))
+    gains_low_power, _, _ = channel_gains(low_power_run, *window(low_power_run))
+    vdd = supply_voltage()
+
+    for name in ("i", "q"):
+        figures[f"gain_mg_{name}_db"] = db(gains_mid[name])
+        figures[f"mg_step_{name}_db"] = figures[f"gain_hg_{name}_db"] - figures[f"gain_mg_{name}_db"]
+        figures[f"lp_gain_{name}_db"] = db(gains_low_power[name])
+    figures["gain_mg_db"] = min(figures["gain_mg_i_db"], figures["gain_mg_q_db"])
+    figures["mg_step_db"] = worst_in_window([figures["mg_step_i_db"], figures["mg_step_q_db"]], *MID_STEP_DB)
     figures["power_mg_mw"] = supply_power(mid, vdd)
     figures["lp_gain_db"] = min(figures["lp_gain_i_db"], figures["lp_gain_q_db"])
     figures["lp_power_lo_mw"] = supply_power(low_power_run, vdd)
@@ -371,7 +380,7 @@ def if_response(folder):
     return figures
 
 
-BENCHES = {"conversion": conversion, "compression": compression, "enable": enable, "mode": mode,
+BENCHES = {"conversion": conversion, "step": step, "compression": compression, "enable": enable, "mode": mode,
            "sweep": sweep, "if_response": if_response, "low_power": low_power}
 
 

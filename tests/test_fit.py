@@ -171,6 +171,43 @@ def test_window_pick_needs_a_window():
         fit.worst_in_window([6.0, 7.0], 10.0, 5.0)
 
 
+@pytest.mark.parametrize("gains", [(10.0, 5.0, 1.0, 2.0), (5.0, 10.0, 2.0, 1.0)])
+def test_step_matches_conversion(tmp_path, gains):
+    conversion_case(tmp_path, *gains)
+    step = figures(run("step", tmp_path).stdout)
+    full = figures(run("conversion", tmp_path).stdout)
+    assert step["gain_hg_db"] == pytest.approx(20 * math.log10(5.0), abs=0.02)
+    assert step["step_db"] == pytest.approx(20 * math.log10(2.5), abs=0.03)
+    assert "mg_step_db" not in step and "lp_gain_db" not in step
+    for name, value in step.items():
+        assert full[name] == value
+
+
+def test_step_needs_no_mid_gain_run(tmp_path):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
+    (tmp_path / "conversion_mg.txt").unlink()
+    (tmp_path / "conversion_lp.txt").unlink()
+    values = figures(run("step", tmp_path).stdout)
+    assert values["step_db"] == pytest.approx(20.0, abs=0.03)
+
+
+@pytest.mark.parametrize("name", ["conversion_hg.txt", "conversion_lg.txt"])
+def test_step_without_a_run_fails(tmp_path, name):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
+    (tmp_path / name).unlink()
+    result = run("step", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_step_garbled_low_gain_fails(tmp_path):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
+    shutil.copy(os.path.join(CASES, "garbled_wave.txt"), tmp_path / "conversion_lg.txt")
+    result = run("step", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 def test_conversion_without_mid_gain_fails(tmp_path):
     conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
     (tmp_path / "conversion_mg.txt").unlink()
