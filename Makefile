@@ -202,11 +202,23 @@ test: build pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The whole front end takes most of the time, so it runs beside the drawn
+# blocks' own configurations, and its report is printed when it ends.
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p $(SIGNOFF_LOGS)
+	@( $(SIGNOFF) run signoff/kanrix.toml > $(SIGNOFF_LOGS)/kanrix.log 2>&1; \
+		echo $$? > $(SIGNOFF_LOGS)/kanrix.status ) & \
+	status=0; \
+	for config in $(filter-out signoff/kanrix.toml,$(CONFIGS)); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	wait; \
+	echo "== signoff run signoff/kanrix.toml"; \
+	cat $(SIGNOFF_LOGS)/kanrix.log; \
+	test "$$(cat $(SIGNOFF_LOGS)/kanrix.status)" = 0 && test $$status = 0
 
 pending:
 	@echo "== signoff/pending"

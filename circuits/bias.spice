@@ -252,9 +252,11 @@ xmptref   tref       tref       vdd        vdd  sky130_fd_pr__pfet_01v8    w=5  
 xrtref1   tref       tref_turn  vss             sky130_fd_pr__res_high_po  w=0.35  l=110
 xrtref2   tref_turn  tref_low   vss             sky130_fd_pr__res_high_po  w=0.35  l=110
 xmntref   tref_low   enable_int vss        vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58
-* 1/5 of the reference into one 27 um MIM unit
+* 1/5 of the reference into one 26 um MIM unit. With the bias extracted,
+* 27 um closed the window at 1.04 us (ss_cold), past the enable bench's fit
+* window, and 25 um cost the pins 0.5 mV at 2 us.
 xmptimer  ramp       tref       vdd        vdd  sky130_fd_pr__pfet_01v8    w=1.5   l=1     nf=1  ad=0.435   as=0.435   pd=3.58   ps=3.58
-xctimer   ramp       vss                        sky130_fd_pr__cap_mim_m3_1 w=27    l=27
+xctimer   ramp       vss                        sky130_fd_pr__cap_mim_m3_1 w=26    l=26
 xmreset   ramp       disable    vss        vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * L = 0.5 limits the crossbar current while the ramp crosses

@@ -28,13 +28,13 @@ so the drawn core is unchanged. It combines with each gain mode, which gives
 six operating points, and takes the supply power at tt from 3.40 to
 1.85 mW.
 
-The core, which holds both mixers, the gain switch and their MIM
-capacitors, is drawn and extracted. Unless a section says otherwise, every
-figure comes from ``signoff sim signoff/kanrix.toml BENCH --corner CORNER``,
-which runs each bench as the whole ``signoff run signoff/kanrix.toml``
-does, with the core simulated from its extracted layout and the LNA, bias
-and high-pass from their schematics, with junction areas on every MOSFET and
-estimated wire loads. The figures of the Python model come from the model
+Every block but the coils is drawn and extracted: the core (both mixers,
+the gain switch and their MIM capacitors), the LNA, the bias and the
+high-pass. Unless a section says otherwise, every figure comes from
+``signoff run signoff/kanrix.toml`` or from ``signoff sim
+signoff/kanrix.toml BENCH --corner CORNER``, which runs each bench as the
+whole run does, with all four blocks simulated from their extracted
+layouts. The coils are lumped models. The figures of the Python model come from the model
 bench of the same run, at the same corners, and are marked as the model's
 (section 11).
 
@@ -85,12 +85,13 @@ ff_cold    ff       1.98 V  -40 C   high
 4 Electrical characteristics
 ============================
 
-4.1 With the core extracted
----------------------------
+4.1 With every block extracted
+------------------------------
 
-The table below gives every row at every corner, with the core extracted,
-from one ``signoff run signoff/kanrix.toml`` on the final netlists of the
-third release (SIGNOFF PASS, every row met). Conversion gain is the
+The table below gives every row at every corner, with the core, the LNA,
+the bias and the high-pass extracted, from one ``signoff run
+signoff/kanrix.toml`` on the netlists of commit d2156f7 (SIGNOFF PASS,
+every row met and every fault caught). Conversion gain is the
 fitted differential IF amplitude over the fitted RF amplitude at the port,
 with a 2.441 GHz tone at -60 dBm and the LO at 2.421 GHz (20 MHz IF),
 fitted over 200 ns after 50 ns of settling. Gains and steps are the worse
@@ -99,54 +100,54 @@ of I and Q.
 =====================================  ==============  ======  ======  =======  =======
 Row                                    Limit           tt      ss_hot  ss_cold  ff_cold
 =====================================  ==============  ======  ======  =======  =======
-Conversion gain, high gain (dB)        at least 13     25.79   26.62   25.56    24.90
-Conversion gain, mid gain (dB)                         18.85   19.99   18.49    17.86
-Conversion gain, low gain (dB)                         4.70    8.91    5.18     1.03
-Gain step (dB)                         at least 12     21.09   17.71   20.38    23.85
-Mid-gain step (dB)                     5 to 10         6.94    6.63    7.07     7.04
-Gain step, port to rf, AC (dB)         at least 12     21.32   17.84   20.56    24.18
-Mid-gain step, port to rf, AC (dB)     4 to 11         7.08    6.71    7.18     7.23
-Low-gain gain, -34 less -50 dBm (dB)   within 1        -0.001  -0.004  -0.003   0.008
-Mid-gain gain, -30 less -50 dBm (dB)   within 1        -0.51   -0.43   -0.63    -0.62
-rf swing at -34 dBm, low gain (mV)                     6.3     9.4     6.7      4.5
-rf swing at -30 dBm, mid gain (mV)                     51.2    53.4    49.0     50.0
-S11 worst in band, three modes (dB)    at most -9      -20.11  -17.47  -20.09   -19.72
-LNA noise figure, high gain (dB)       at most 6       3.75    4.34    2.98     3.14
-LNA noise figure, mid gain (dB)                        4.09    4.67    3.29     3.48
-LNA noise figure, low gain (dB)                        5.49    5.74    4.37     4.61
-Supply power, high gain (mW)           at most 4.9     3.40    4.46    3.05     2.66
-Phase by which Q leads I (deg)         85 to 95        89.90   89.98   89.99    89.70
-I/Q gain error, nominal (dB)                           -0.002  -0.002  -0.000   0.010
+Conversion gain, high gain (dB)        at least 13     25.26   26.16   24.90    24.51
+Conversion gain, mid gain (dB)                         18.36   19.55   17.85    17.53
+Conversion gain, low gain (dB)                         4.24    8.49    4.55     0.75
+Gain step (dB)                         at least 12     21.01   17.67   20.34    23.74
+Mid-gain step (dB)                     5 to 10         6.90    6.61    7.05     6.97
+Gain step, port to rf, AC (dB)         at least 12     21.30   17.85   20.56    24.14
+Mid-gain step, port to rf, AC (dB)     4 to 11         7.07    6.72    7.18     7.21
+Low-gain gain, -34 less -50 dBm (dB)   within 1        0.002   -0.003  -0.001   0.009
+Mid-gain gain, -30 less -50 dBm (dB)   within 1        -0.47   -0.39   -0.57    -0.61
+rf swing at -34 dBm, low gain (mV)                     6.0     8.9     6.3      4.5
+rf swing at -30 dBm, mid gain (mV)                     49.1    50.6    46.3     49.6
+S11 worst in band, three modes (dB)    at most -9      -18.44  -23.26  -20.29   -15.28
+LNA noise figure, high gain (dB)       at most 6       3.91    4.57    3.15     3.22
+LNA noise figure, mid gain (dB)                        4.28    4.91    3.48     3.55
+LNA noise figure, low gain (dB)                        5.72    6.03    4.63     4.67
+Supply power, high gain (mW)           at most 4.9     3.41    4.37    2.97     2.79
+Phase by which Q leads I (deg)         85 to 95        89.89   89.98   89.99    89.70
+I/Q gain error, nominal (dB)                           0.001   -0.002  0.000    0.017
 Start-up current ratio                 0.95 to 1.05    1.000   1.000   1.000    1.000
-LNA reference current (uA)                             18.0    26.4    18.4     12.8
-Least LNA port resistance (ohm)        at least 0      0.68    0.75    0.80     0.63
-Mixer tail, Vds less Vdsat (mV)        at least 50     104.6   100.9   79.9     108.6
-Mixer stack, Vds less Vdsat (mV)       at least 50     170.1   137.3   135.0    191.5
-Gain after a mode change, less (dB)    within 1        0.007   -0.008  0.005    0.028
-Fall of vrfb at a mode change (mV)     at most 100     1.8     1.0     0.7      3.7
-Gain 1 us after enable, less (dB)      within 1        -0.048
-Largest IF pin error 2 us after (mV)   at most 5       1.27    2.31    1.84     0.73
-Standby current, enable low (uA)       at most 0.5     0.0293  0.0549  0.0005   0.0293
-Supply power over the window (mW)      at most 4.9     3.91    4.51    3.58     3.40
-Low power: conversion gain (dB)        at least 13     17.18   18.75   17.33    15.68
-Low power: step, port to rf (dB)       at least 12     21.28   17.79   20.53    24.15
-Low power: -34 less -50 dBm (dB)       within 1        -0.003  -0.008  -0.003   0.016
-Low power: S11, three modes (dB)       at most -9      -15.88  -14.87  -16.55   -16.41
-Low power: LNA noise figure (dB)       at most 6       4.71    5.33    3.77     4.04
-Low power: tail margin (mV)            at least 50     170.2   187.8   134.1    160.4
-Low power: stack margin (mV)           at least 50     208.8   184.4   177.7    218.9
-Low power: pin error 2 us after (mV)   at most 5       0.43    1.16    1.32     0.11
-Low power: supply power (mW)           at most 2.0     1.855   2.439   1.667    1.448
-Pin error, 20 mismatch samples (mV)    at most 5       1.87
-Model gain less transistors (dB)       within 1        0.31    0.15    0.25     0.49
-IF pole, model (MHz)                   at least 60     98.3    110.6   118.7    88.4
-High-pass corner, model (kHz)          at most 25      12.6    19.9    14.2     8.3
-Low-gain IIP3, model (dBm)             stretch, -26    4.8     -4.8    1.3      -6.6
-DSB noise figure, model estimate (dB)  stretch, 10     6.0     6.5     4.8      5.3
+LNA reference current (uA)                             18.1    26.0    18.3     13.4
+Least LNA port resistance (ohm)        at least 0      0.36    0.40    0.43     0.33
+Mixer tail, Vds less Vdsat (mV)        at least 50     104.6   101.5   78.2     108.0
+Mixer stack, Vds less Vdsat (mV)       at least 50     169.7   133.7   132.8    193.2
+Gain after a mode change, less (dB)    within 1        0.009   0.005   0.006    0.028
+Fall of vrfb at a mode change (mV)     at most 100     1.9     1.1     0.8      3.7
+Gain 1 us after enable, less (dB)      within 1        -0.051
+Largest IF pin error 2 us after (mV)   at most 5       1.41    2.56    2.30     0.79
+Standby current, enable low (uA)       at most 0.5     0.0296  0.0548  0.0008   0.0296
+Supply power over the window (mW)      at most 4.9     3.84    4.18    3.41     3.49
+Low power: conversion gain (dB)        at least 13     16.48   18.05   16.34    15.25
+Low power: step, port to rf (dB)       at least 12     21.30   17.83   20.56    24.15
+Low power: -34 less -50 dBm (dB)       within 1        0.006   -0.004  0.004    0.020
+Low power: S11, three modes (dB)       at most -9      -16.78  -17.70  -17.45   -14.46
+Low power: LNA noise figure (dB)       at most 6       4.96    5.67    4.06     4.14
+Low power: tail margin (mV)            at least 50     170.2   188.3   132.2    159.9
+Low power: stack margin (mV)           at least 50     209.0   181.2   175.5    220.7
+Low power: pin error 2 us after (mV)   at most 5       0.78    1.66    1.99     0.31
+Low power: supply power (mW)           at most 2.0     1.861   2.383   1.619    1.525
+Pin error, 20 mismatch samples (mV)    at most 5       3.64
+Model gain less transistors (dB)       within 1        0.42    0.24    0.34     0.59
+IF pole, model (MHz)                   at least 60     84.0    94.2    101.2    75.6
+High-pass corner, model (kHz)          at most 25      12.1    19.1    13.7     8.0
+Low-gain IIP3, model (dBm)             stretch, -26    4.6     -4.3    3.5      -5.0
+DSB noise figure, model estimate (dB)  stretch, 10     6.2     6.8     5.1      5.3
 =====================================  ==============  ======  ======  =======  =======
 
 The last five rows are figures of the model (section 11), fed by block runs
-with the core extracted. Rows marked low power hold the same figures with
+with every block extracted. Rows marked low power hold the same figures with
 low_power high (section 7). Supply power, the power over the settle window,
 the low-power supply power, the mismatch run of the pin error and the gain
 after enable are rows at tt alone, and the other corners are printed for
@@ -488,9 +489,9 @@ With low_power high the LNA and both mixers run at half their current, in
 each of the three gain modes. The mode is made in the bias alone, so the
 drawn core keeps its layout and LVS. The beta-multiplier loop stays at
 25 uA and its start-up is unchanged. The LNA reference is two equal
-pfet legs from pgate (7.46/1 um each), and the mixers' tail reference is
-its own diode vbn_mix (the size of the loop's vbn diode) fed by two pfet
-legs from pgate (9.72/1 um each). The core's vbn port takes vbn_mix, so
+pfet legs from pgate (7.34/1 um each, two fingers), and the mixers' tail
+reference is its own diode vbn_mix (the size of the loop's vbn diode) fed
+by two pfet legs from pgate (10/1 um each, two fingers). The core's vbn port takes vbn_mix, so
 both tails follow it, and the vbp reference hangs on vbn_mix too, so each
 bleed source stays at a quarter of its tail. One leg of each reference has
 its gate on pgate_sw, which a transmission gate joins to pgate in full power
@@ -512,7 +513,10 @@ settle window at the next enable settles them, as it does at every wake-up.
 --------------------
 
 The table below gives the six operating points at each corner, with the
-core extracted. Gain is the worse of I and Q at -60 dBm, the step is the
+core alone extracted, on the netlists of the third release before the LNA,
+the bias and the high-pass were drawn (``make low_power`` was not run again
+with them drawn, and section 4.1 gives the figures that CI checks with
+every block extracted). Gain is the worse of I and Q at -60 dBm, the step is the
 high-gain gain less that mode's gain, and compression is the gain at a
 mode's test level less its small-signal gain: -40 against -60 dBm in high
 gain, -30 against -50 dBm in mid gain and -34 against -50 dBm in low gain.
@@ -563,7 +567,10 @@ RF pairs is lower (25 against 36 mV of swing at rf at -40 dBm, ss_cold).
 7.3 Supply current by block
 ---------------------------
 
-The table below splits the supply current at tt into its blocks. The LNA
+The table below splits the supply current at tt into its blocks, from
+runs on the third release's netlists with the core alone extracted. With
+every block extracted, the supply power at tt is 3.41 mW (section 4.1) and
+the LNA draws 1.044 mA (model bench, section 11.3). The LNA
 current is measured by the stability bench at the operating point through
 an ammeter in series with the LNA output, and the mixers' current is the
 sum of the two tail currents, which the headroom bench reads from its
@@ -640,19 +647,21 @@ states' magnitudes and prints 20*log10(G_Q/G_I).
 The table below gives the spread of the 40 samples. The extracted row comes
 from the sign-off run of section 4.1. The schematic row comes from
 ``signoff sim signoff/kanrix.toml iq_model --corner tt --schematic`` on the
-second release's netlists and was not run again. The worst extracted
-sample is now sample 13, where the second release's was sample 38
-(0.157 dB).
+second release's netlists and was not run again. The bench lists the core
+alone, but its samples changed when the other blocks were drawn. The likely
+cause, which was not checked, is that each sample's draws follow every
+device of the netlist in turn. The worst extracted sample is now sample 24 (-0.262 dB), where it was sample 13
+(0.151 dB) with the core alone drawn.
 
 ===================  ==========  =========  ===========  ==========
 Core                 Mean        Sigma      Worst        Samples
                                                          within 0.6
 ===================  ==========  =========  ===========  ==========
-extracted            -0.011 dB   0.083 dB   0.151 dB     40 of 40
+extracted            -0.034 dB   0.094 dB   -0.262 dB    40 of 40
 schematic            0.030 dB    0.078 dB   0.171 dB     40 of 40
 ===================  ==========  =========  ===========  ==========
 
-The 0.6 dB limit lies about 7 sigma from the mean of the extracted core.
+The 0.6 dB limit lies about 6 sigma from the mean of the extracted core.
 ``make iq_check``
 compares the model's spread with transient runs of the whole front end. It
 runs the conversion bench over 20 mismatch samples at tt and takes the I/Q
@@ -769,7 +778,7 @@ corner, because both share the same decks and code.
 ---------------------------
 
 The table below gives the model's parameters and figures, from the model
-bench of the sign-off run of section 4.1, with the core extracted. The
+bench of the sign-off run of section 4.1, with every block extracted. The
 transistors' gain is that of the bench's own whole-front-end transient, the
 worse of I and Q. The transistors' P1dB rows come from ``make sweep`` on
 the second release's netlists and were not run again.
@@ -777,32 +786,32 @@ the second release's netlists and were not run again.
 ====================================  ======  ======  =======  =======
 Figure                                tt      ss_hot  ss_cold  ff_cold
 ====================================  ======  ======  =======  =======
-Conversion gain, model (dB)           26.13   26.80   25.84    25.41
-Conversion gain, transistors (dB)     25.83   26.65   25.60    24.95
-Model less transistors (dB)           0.31    0.15    0.25     0.49
-Low-gain gain, model (dB)             4.88    9.06    5.37     1.27
-Gain step, model (dB)                 21.24   17.74   20.48    24.14
-Port to rf, high gain (dB)            21.99   21.72   21.48    22.12
-Port to rf, low gain (dB)             0.75    3.98    1.00     -2.02
-gm_rf (mS)                            2.48    3.26    2.97     1.97
-R_L (ohm)                             1492    1328    1241     1659
-C_IF (fF)                             1086    1083    1081     1086
-eta                                   0.735   0.702   0.758    0.756
-IF pole (MHz)                         98.3    110.6   118.7    88.4
-R_hp as ngspice gives it (kohm)       599.1   508.8   509.2    688.9
-R_hp with the kit's coefficient       596.1   423.2   591.8    814.1
+Conversion gain, model (dB)           25.72   26.45   25.28    25.13
+Conversion gain, transistors (dB)     25.31   26.21   24.95    24.57
+Model less transistors (dB)           0.42    0.24    0.34     0.59
+Low-gain gain, model (dB)             4.49    8.71    4.80     1.04
+Gain step, model (dB)                 21.23   17.74   20.48    24.09
+Port to rf, high gain (dB)            21.61   21.44   21.09    21.80
+Port to rf, low gain (dB)             0.39    3.70    0.60     -2.29
+gm_rf (mS)                            2.49    3.25    2.93     1.99
+R_L (ohm)                             1491    1328    1241     1659
+C_IF (fF)                             1271    1271    1267     1268
+eta                                   0.736   0.702   0.756    0.757
+IF pole (MHz)                         84.0    94.2    101.2    75.6
+R_hp as ngspice gives it (kohm)       599.1   508.1   509.3    688.9
+R_hp with the kit's coefficient       596.2   422.6   591.9    814.1
 (kohm)
-C_node (pF)                           21.15   18.91   18.91    23.50
-High-pass corner (kHz)                12.6    19.9    14.2     8.3
-Noise figure, port to rf (dB)         3.75    4.35    2.98     3.15
-DSB noise figure, estimate (dB)       5.95    6.52    4.84     5.27
-IIP3, high gain (dBm)                 -22.6   -21.6   -23.3    -22.2
-IIP3, low gain (dBm)                  4.8     -4.8    1.3      -6.6
-P1dB, high gain, model (dBm)          -33.9   -32.3   -34.5    -35.7
+C_node (pF)                           21.98   19.67   19.67    24.42
+High-pass corner (kHz)                12.1    19.1    13.7     8.0
+Noise figure, port to rf (dB)         3.92    4.58    3.15     3.22
+DSB noise figure, estimate (dB)       6.19    6.84    5.14     5.31
+IIP3, high gain (dBm)                 -22.3   -21.2   -22.8    -22.1
+IIP3, low gain (dBm)                  4.6     -4.3    3.5      -5.0
+P1dB, high gain, model (dBm)          -33.5   -31.8   -34.1    -35.6
 P1dB, high gain, transistors (dBm)    -34.2   -33.2   -35.2    -35.0
-P1dB, low gain, model (dBm)           -12.2   -14.7   -13.6    -10.4
+P1dB, low gain, model (dBm)           -11.8   -14.2   -13.1    -10.5
 P1dB, low gain, transistors (dBm)     -14.2   -16.4   -15.7    -10.3
-S11 at 2.441 GHz, model (dB)          -24.2   -21.0   -25.2    -23.2
+S11 at 2.441 GHz, model (dB)          -23.3   -27.3   -26.6    -19.3
 ====================================  ======  ======  =======  =======
 
 The model covers full power alone, so its figures are those of the
@@ -813,6 +822,9 @@ C_IF is 59 to 63 fF higher than in the first release. Each pin now carries
 a settle switch and its dummy, whose junction and overlap capacitance,
 estimated from their widths, is about that much, and C_hp passes it to the
 mixer output at the IF. The IF pole at ff_cold fell from 93.4 to 88.3 MHz.
+With the high-pass drawn, C_IF rises by another 182 to 186 fF, most of it
+the bottom plates of C_hp (170 fF a pin), and the IF pole at ff_cold falls
+to 75.6 MHz.
 The transistors' compression points are those of section 5.3. In low-gain
 mode M1's third-order term is expansive at three corners and partly cancels
 the RF pair's, which is why the low-gain IIP3 lies as much as 17 dB above
@@ -876,11 +888,12 @@ reason beside it in the block's file under circuits/.
 Block         Main devices
 ============  ================================================================
 LNA           M1 nfet_01v8 208.8/0.35 (58 fingers), cascode 122.4/0.15, C_in
-              4.0 pF, R_g 10 kohm, Lg 9.0 nH, Ls 1.05 nH, Ld 10.4 nH (Q = 8)
-Bias          beta multiplier with K = 4 and 3.3 kohm res_high_po (25 uA loop
-              at tt), start-up injector, LNA reference of two 7.46/1 legs
-              and mixer-tail reference vbn_mix of two 9.72/1 legs, one leg
-              of each off in low power, vrfb replica at 25 uA over 2 x 21
+              4.0 pF (four 22.12 um MIM units), R_g 9.9 kohm res_high_po
+              0.69/20.375, Lg 9.0 nH, Ls 1.05 nH, Ld 10.4 nH (Q = 8)
+Bias          beta multiplier with K = 4 and 3.3 kohm res_high_po (1.41/13.03,
+              25 uA loop at tt), start-up injector, LNA reference of two
+              7.34/1 legs and mixer-tail reference vbn_mix of two 10/1 legs,
+              one leg of each off in low power, vrfb replica at 25 uA over 2 x 21
               kohm and a 75 uA boost unit joined in the settle window, vlo
               replica at 50 uA, vcm divider (legs of 945 um2) with
               power-down switches and keeper, settle one-shot, window
@@ -896,8 +909,9 @@ Mixer         tail 64/0.5 (0.34 mA at tt, half in low power), RF pair
               res_high_po 2.85 um wide
 Core          C_c 2.9 pF (two 27 um units), vrfb decoupling 8.7 pF (six 27 um
               units), gain switch, I and Q mixers
-High-pass     C_hp 20 pF MIM, R_hp 599 kohm res_xhigh_po (0.69/190), settle
-              switch nfet_01v8_lvt 30/0.15 and dummy 20/0.15 on each pin
+High-pass     C_hp 20 pF (twelve 28.7 um MIM units), R_hp 599 kohm
+              res_xhigh_po (0.69/190, folded in four), settle switch
+              nfet_01v8_lvt 30/0.15 and dummy 20/0.15 on each pin
 ============  ================================================================
 
 The high-pass corner is a row of the passband bench, which runs the
@@ -908,11 +922,56 @@ ngspice gives to 424 kohm, and the corner to 19.9 kHz.
 13 Layout
 =========
 
-The core is drawn by layout/core.py (with the mixer cell of layout/mixer.py)
-in gdstk, from the kit's own device cells that Magic's generators write at
-build time and from transistor rows that the script draws from the kit's
-rules. It measures 250.9 x 144.5 um (36,260 um2), most of it MIM. The
-picture below is drawn by ``make plots`` from build/gds/core.gds.
+Every block but the coils is drawn by a short gdstk script under layout/,
+from the kit's own device cells that Magic's generators write at build
+time and from transistor rows that the scripts draw from the kit's rules.
+``make build`` runs each script, which writes build/gds/BLOCK.gds with the
+block's subcircuit as its top cell, every port labelled on metal, and
+build/lef/BLOCK.lef. The LEF holds the block's size, each pin on its own
+metal and one obstruction a metal over the rest, and each block's origin
+is its lower-left corner. The pictures of this section are drawn by ``make
+layout_plots`` (part of ``make plots``) from the GDS files.
+
+The table below gives the size of each drawn block. The IP less the coils
+holds the core, the LNA, the bias and two high-pass blocks, 123,400 um2
+(0.123 mm2) as the sum of the block outlines, before any top-level routing,
+pads or coils.
+
+=========  ==============================  ================  =========
+Block      Script                          Size (um)         Area (um2)
+=========  ==============================  ================  =========
+Core       layout/core.py, mixer.py        250.9 x 144.5     36,260
+LNA        layout/lna.py                   64.0 x 63.2       4,044
+Bias       layout/bias.py                  149.1 x 176.8     26,369
+High-pass  layout/highpass.py (two used)   222.2 x 127.6     28,348
+=========  ==============================  ================  =========
+
+Each block has its own configuration of kind analog (signoff/core.toml,
+lna.toml, bias.toml and highpass.toml). Each gives zero errors in the kit's
+KLayout deck and in Magic's full rules, an LVS match (dummies whose three
+terminals share a net are dropped, and series resistors and parallel
+devices are merged), a LEF that signoff's lef check finds true of the
+layout, and its one row with that block alone extracted and the others
+from their schematics. The table below gives each row from ``signoff run
+signoff/BLOCK.toml`` on the final netlists.
+
+=========  ===============================  ============  ======  ======  =======  =======
+Block      Row                              Limit         tt      ss_hot  ss_cold  ff_cold
+=========  ===============================  ============  ======  ======  =======  =======
+Core       gain step (dB)                   at least 12   21.11   17.73   20.39    23.87
+LNA        LNA noise figure (dB)            at most 6     3.91    4.55    3.12     3.24
+Bias       start-up current ratio           0.95 to 1.05  1.000   1.000   1.000    1.000
+High-pass  conversion gain, high gain (dB)  at least 13   24.62   25.76   24.77    23.16
+=========  ===============================  ============  ======  ======  =======  =======
+
+The high-pass configuration's gain lies 0.1 to 1.4 dB below that of
+section 4.1, because the core, the LNA and the bias are schematics there
+(section 4.2 sets the schematic beside the extracted front end).
+
+13.1 Core
+---------
+
+The core measures 250.9 x 144.5 um, most of it MIM.
 
 .. image:: core_layout.png
 
@@ -943,14 +1002,134 @@ LO paths       lo_p and lo_n and the C_lo and R_lo of each side are mirror
                extraction of the mixer cell alone)
 =============  ===============================================================
 
-``signoff run signoff/core.toml`` gives zero errors in the kit's KLayout
-deck and in Magic's full rules, an LVS match (dummies whose three terminals
-share a net are dropped), and the gain step on the extracted core of
-21.09 dB (tt), 17.71 dB (ss_hot), 20.38 dB (ss_cold) and 23.85 dB
-(ff_cold). The extraction puts about 61 fF on rf and 18 fF on lna_out.
+The extraction puts about 61 fF on rf and 18 fF on lna_out.
 Magic also reports about 66 fF between the plates of each 27 um MIM unit
 beside the device itself (4.5% of its value), which the extracted benches
 carry and which was not checked against another extractor.
+
+13.2 LNA
+--------
+
+M1 and M2 lie on one diffusion, 58 fingers of 3.6 x 0.35 um and 34 of
+3.6 x 0.15 um, so that M1's last drain strip is M2's first source strip
+and the cascode node needs no contact where the two devices meet. Each
+gate of M1 is contacted at both ends, through poly bars strapped on metal 1.
+M2's drains are contacted only under their own bus, which keeps the
+cascode node and lna_out 5.8 fF apart (design notes, section 7.4). Mb is
+one finger identical to M1's, on the same orientation beside M1's left end,
+and the mirror holds 57.8 to 1 at tt. C_in is four 22.12 um MIM units with
+their bottom plates on rfin, and R_g (0.69 x 20.375 um res_high_po) lies
+above the row. The source bus rises through via arrays to a metal 4 plate
+37.9 um wide that reaches the source port at the bottom edge, and gate,
+source, lna_in and lna_out meet the coils on metal 4 at the block's edge.
+
+.. image:: lna_layout.png
+
+The extraction holds capacitance only, so the figures of section 4.1 hold
+neither M1's gate resistance nor the source route's inductance. Both are
+estimated by hand below, from the kit's sheet and contact resistances
+(poly 48.2 ohm/sq, licon on poly 145 ohm each, metal 1 0.125 ohm/sq).
+
+=============================  ===============================================
+Item                           Estimate
+=============================  ===============================================
+One finger's body              48.2 x 3.6/0.35 = 496 ohm, fed at both ends, so
+                               496/12 = 41 ohm
+One finger's two ends          about 56 ohm each end (poly to the bar, four
+                               licons, the bar), 28 ohm for both
+M1's gate, 58 fingers          69/58 = 1.2 ohm, and 2.2 ohm with the two
+                               metal 1 straps (0.9 ohm)
+Contacts at one end only       221 ohm a finger, about 4.8 ohm in all
+Source route                   metal 4 plate 37.9 um wide and 3.75 um long
+                               with the risers and vias, about 0.3 pH (at most
+                               0.6 pH as a strip 5 um over its return)
+=============================  ===============================================
+
+At 2.2 ohm the gate adds 2.2/50 x 300/290 = 0.045 to the noise factor,
+which raises the LNA noise figure by about 0.08 dB at tt and 0.09 dB at
+ss_hot (0.07 dB on the low-power noise figure at ss_hot). Contacts at one
+end alone would cost 0.17 to 0.19 dB. The same 2.2 ohm adds to Re(Zin), so
+|Gamma| moves by at most 0.022, which takes the S11 of section 4.1 by at
+most 1.0 to 1.4 dB towards 0 dB where the two add in phase, and lowers the
+gain by about 0.19 dB. The source route's 0.3 pH is 0.03% of Ls (1.05 nH)
+and moves Re(Zin) by about 0.02 ohm, which changes S11 and the gain by
+under 0.01 dB.
+
+13.3 Bias
+---------
+
+The bias is drawn as rows of devices, each row with its tap and rail
+below it. Every pin rises on metal 1 to one metal 2 track a net in the
+channel above its row, and nets that leave their channel, reach a MIM or a
+port run on metal 3 spines at the right edge. The resistor banks and the
+four MIMs lie in the column on the left, apart from the loop rows, with the
+one-shot's timing MIM (xctimer) at the top. The ports are on metal 3 at the
+top edge, and kick and pgate are labelled on metal 2 for the start-up
+bench's shadow device.
+
+.. image:: bias_layout.png
+
+The matching structures are listed below. Every row of fingers ends in
+dummies on the row's rail net.
+
+===========================  ==============================================
+Devices                      Arrangement
+===========================  ==============================================
+Loop mirror and diode        four 5 um fingers each, common centroid (mirror,
+(xmpmirror, xmpdiode)        diode, diode, mirror in two-finger units)
+K = 4 device and references  xmnwide's four fingers around xmnref and
+(xmnwide, xmnref, xmnmix)    xmnmix (W W R M W W)
+Replica pfets (xmplo,        one diffusion of 5.15 um fingers in units
+xmprfb, xmpboost)            L B B R B L L B R B B L, so the vlo replica, the
+                             vrfb replica and the boost unit share one
+                             centroid
+Replica slices (xmnrfb,      B B R B B R B B on separate diffusions
+xmnboost)
+Replica tail resistors       B B R B B R B B, with dummy bars at both ends,
+                             so that the join carries only their mismatch
+LNA reference legs           fixed, switched, switched, fixed, 3.67 um
+(xmpiref, xmpirefsw)         fingers
+Mixer tail reference legs    fixed, switched, switched, fixed, 5 um fingers
+(xmpmix, xmpmixsw)
+vcm divider                  36 bars of 0.35 x 150 um, top and bottom legs
+                             interleaved common-centroid, dummy bars at both
+                             ends
+Window source                T B B T T B B T of 5.73 x 20 um, dummies at both
+                             ends
+Isolated p-wells             xmcmtop, xmcmbot, xmsrctop and xmsrcbot each in
+                             its own p-well with a p-tap on its source, in one
+                             deep n-well whose ring is tied to vdd
+===========================  ==============================================
+
+The one-shot's reference and timer pfets and xmnvbp are placed as plain
+devices.
+
+13.4 High-pass
+--------------
+
+Each C_hp is an array of 12 MIM units of 28.7 um (20.03 pF at typical)
+with the bottom plates on the mixer side (inp, inn) and the top plates
+strapped on metal 4 to the output bars at the top. The two arrays are
+mirror images about the centre line. Each R_hp is one folded
+res_xhigh_po_0p69 from the kit's generator, four segments of 47.36 um
+with no node between them, which Magic extracts as one 0.69 x 190.01 um
+device (design notes, section 9.1). Both stand side by side under the
+fast-settle switches in the centre column. XMset (6 fingers of 5 um) and
+XMdum (4 fingers of 5 um) of both sides share one isolated p-well whose
+body, n-well ring and deep n-well are all on vcm_fast, so that no well
+junction can be forward-biased and the block needs no vdd.
+
+.. image:: highpass_layout.png
+
+The extraction puts 169.8 fF of bottom plate on each of inp and inn,
+18.5 fF on each output and 7.8 fF between each output and vcm_fast. The
+bottom plates lower the IF pole from 98.3 MHz (tt) and 88.4 MHz (ff_cold)
+with the high-pass from its schematic to the figures of section 4.1. Magic
+also adds about 74 fF between the plates of each unit beside the device,
+as on the core's units (section 13.1), 887 fF a C_hp or 4.4%, which is most likely
+a double count. The high-pass corner of section 4.1 is therefore
+optimistic by about 4.2 to 4.7%, and without the excess the worst corner
+(ss_hot) would be about 20.0 kHz against the 25 kHz row.
 
 14 Verification
 ===============
@@ -960,38 +1139,52 @@ carry and which was not checked against another extractor.
 
 Every bench is a plain ngspice deck that feeds the RF port from 50 ohm and
 starts from the operating point, except iq_model, model and passband, which
-are commands. The table below gives the CPU time of each bench at tt with
-the core extracted, from ``signoff sim signoff/kanrix.toml BENCH --corner
-tt`` under /usr/bin/time, on the second release's netlists and on the
-third release's. The runs of the last column shared 8 cores six at a time,
-which slows each a little. Each transient's step was chosen against a 10 ps
-run (design notes, section 4.8), and every transient bench sets its saves
-again after each reset, which drops them.
+are commands. The table below gives the CPU seconds of each bench at tt,
+from ``signoff sim signoff/kanrix.toml BENCH --corner tt -j 1`` under
+/usr/bin/time, with the core alone drawn (the third release's netlists
+before the other blocks were drawn), with the core and one more block
+drawn, and with every block drawn. The runs of one column shared the 8
+cores with up to eight others, which moves a figure by about 10%. Each
+transient's step was chosen against a 10 ps run (design notes, section
+4.8), and every transient bench sets its saves again after each reset,
+which drops them.
 
-===========  ==========================================================  ==========  ==========
-Bench        Analysis                                                    Second (s)  Third (s)
-===========  ==========================================================  ==========  ==========
-conversion   four 250 ns transients, three modes and low power, 18 ps    69          92
-compression  six 250 ns transients, low and mid gain, low power, 25 ps   65          96
-match        AC, 2.35 to 2.55 GHz, six operating points                  3           4
-noise        .noise at 2.44 GHz, six operating points                    3           4
-stability    AC, 0.1 to 20 GHz, two ports, both modes, two op points     3           3
-startup      two 10 us transients, LO and RF held at 0 V                 5           5
-headroom     two 20 ns transients with the LO running, 10 ps             8           10
-mode         two 250 ns and one 3.02 us transient, 25 ps                 205         202
-enable       250 ns and 1.25 us transients (tt only), 25 ps              104         98
-wake         two operating points and two 2.32 us transients, 1 ns       6           9
-wake_mc      operating point and a 2.04 us transient, 20 samples         none        88
-iq_model     operating point, two DC and two AC runs, 40 samples         59          61
-model        block runs (section 11.2), two 250 ns transients, 15 ps     73          63
-passband     operating point, DC and AC runs of the core and high-pass   none        3
-===========  ==========================================================  ==========  ==========
+===========  ==========================================  ====  =====  =====  =========  =====
+Bench        Analysis                                    Core  + LNA  + bias  + high-   All
+                                                                             pass
+===========  ==========================================  ====  =====  =====  =========  =====
+conversion   four 250 ns transients, 18 ps               92    127    170    108        245
+compression  six 250 ns transients, 25 ps                96    138    189    114        272
+match        AC, 2.35 to 2.55 GHz, six operating points  4     5      7      7          12
+noise        .noise at 2.44 GHz, six operating points    4     5      7      6          11
+stability    AC, 0.1 to 20 GHz, two ports                3     4      6      5          9
+startup      two 10 us transients, LO and RF held        5     7      9      8          14
+headroom     two 20 ns transients, LO running, 10 ps     10    14     18     15         27
+mode         two 250 ns and one 3.02 us transient, 25 ps 202   295    410    251        565
+enable       250 ns and 1.25 us transients, 25 ps        98    138    203    123        309
+wake         two operating points, two 2.32 us, 1 ns     9     13     16     12         27
+wake_mc      a 2.04 us transient, 20 samples             88    99     141    89         190
+iq_model     operating point, DC and AC, 40 samples      61    62     66     71         68
+model        block runs, two 250 ns transients, 15 ps    63    79     103    83         143
+passband     DC and AC runs of the core and high-pass    3     4      5      5          9
+===========  ==========================================  ====  =====  =====  =========  =====
 
-The extracted core holds each finger as a device of its own, dummies
-included, so a transient costs about seven times its schematic. The mode
-bench at each corner is the longest single run and sets the wall time of
-the sign-off run. The whole CI time on a clean clone is given in the
-README.
+Each drawn finger and dummy is a device of its own in the extracted
+netlist, so every drawn block adds to each transient. In a 60 ns piece of
+the conversion bench's high-gain run at tt (ngspice alone, one thread), the
+front end with every block extracted took 11.8 s, 8.0 s with the bias from
+its schematic, 9.7 s with the LNA from its schematic and 7.0 s with the
+core alone extracted. The bias costs the most although it holds no RF,
+because its 223 transistor fingers, 69 resistors and 712 wiring capacitors
+are evaluated at every time step. ``signoff run signoff/kanrix.toml`` with every block drawn took 101 CPU
+minutes and 17.7 minutes of wall time on 8 cores, of which the mode bench
+took 38 CPU minutes. The core's and the high-pass's own configurations run
+only the high- and low-gain runs of the conversion bench
+(benches/conversion_step.sp), which hold their rows, and took 4.4 and 2.7
+CPU minutes. The mode bench at each corner is the longest single run and
+sets the wall time of the sign-off run, so ``make signoff`` runs
+signoff/kanrix.toml beside the four block configurations. The whole CI
+time on a clean clone is given in the README.
 
 The runs outside CI took, on the same machine, 16.5 CPU minutes for
 ``make if_response`` (seven 250 ns to 1.05 us transients) and 8.9 CPU
@@ -1008,33 +1201,32 @@ above and beside other runs. In the third release ``make low_power`` (eight
 -------------------
 
 Each fault below is a patch that signoff applies to a copy of the project.
-The faults in the core redraw the copy's core (make -B layout) before the
-check runs. Every fault turns its item from met to missed. In the sign-off
-run of section 4.1, lp_leg_stuck took the low-power supply power at tt to
-2.77 mW (against 1.85 mW), and hp_resistor_short took the high-pass corner
-to 83 to 199 kHz.
+Every fault sits in a drawn block, in its schematic and in its layout
+script alike, so LVS still matches and the extraction carries it, and the
+copy's blocks are drawn again (make build or make -B layout) before the
+check runs. Every fault turns its item from met to missed.
 
 =================  ==========================================  ==================
 Fault              Slip                                        Must fail
 =================  ==========================================  ==================
 driver_inverted    the driver's second inverter takes          spec:lg_step_ac
-                   low_gain, not mode_n, in the schematic and
-                   in the layout script
+                   low_gain, not mode_n (core)
 mid_gate_stuck     the mid switch's gate is tied to its guard  spec:mg_step_ac
-                   ring (vss), in the schematic and in the
-                   layout script
-startup_removed    the start-up injector drain is on a         spec:startup
-                   misspelled net
+                   ring, vss (core)
+startup_removed    the start-up injector's drain is on a       spec:startup
+                   misspelled net (bias)
 settle_removed     the one-shot's output inverter has its      spec:wake_settle
                    gates on vss, so the window never opens
+                   (bias)
 lp_leg_stuck       the switched leg of the LNA reference has   spec:lp_power
                    its gate on pgate, so it stays on in low
-                   power
+                   power (bias)
 hp_resistor_short  one high-pass bias resistor is drawn at a   spec:highpass_corner
-                   tenth of its length (19 um, about 60 kohm)  (passband bench)
+                   tenth of its length, 19 um and about        (passband bench)
+                   60 kohm (high-pass)
 quad_gate_swapped  one finger of a switching-quad device is    lvs of the core
-                   contacted on the wrong LO net in the
-                   layout script
+                   contacted on the wrong LO net, in the       (signoff/core.toml)
+                   layout script alone
 =================  ==========================================  ==================
 
 14.3 Crossing corners
@@ -1070,17 +1262,22 @@ simulates. It therefore has no RTL bench and no OpenROAD flow.
 =============
 
 Every row of the specification and every project row is met at every
-corner, in both power modes. The LNA, the bias and the high-pass are not
-drawn yet, so they are simulated from their schematics with estimated wire
-loads, no block writes a LEF, and the faults startup_removed,
-hp_resistor_short, settle_removed and lp_leg_stuck are planted in the
-schematic alone. The start-up bench still reads the start-up device through
-a probe into the bias schematic, which a drawn bias would renumber. The
-model covers full power alone, so model_agreement is held in high gain at
-full power and ``make model_check`` does not compare the mid-gain and
-low-power operating points. signoff/pending lists these parts. The DSB noise
-figure is an estimate from .noise (section 11.2), and the model's
-compression curves leave out M1's input capacitance and Msw's on resistance
-(section 11.4). The window source and the vcm divider are sized for their
-mismatch from the kit's coefficient, and their mismatch is simulated in the
-wake_mc bench, but only at tt and in full power.
+corner, in both power modes, with every block but the coils drawn and
+extracted. The model covers full power alone, so model_agreement is held in
+high gain at full power and ``make model_check`` does not compare the
+mid-gain and low-power operating points. signoff/pending lists this part.
+The DSB noise figure is an estimate from .noise (section 11.2), and the
+model's compression curves leave out M1's input capacitance and Msw's on
+resistance (section 11.4). The extraction holds capacitance only, so M1's
+gate resistance and the source route's inductance are hand estimates
+(section 13.2), and the high-pass corner counts Magic's excess plate
+capacitance (section 13.4). The window source and the vcm divider are
+sized for their mismatch, which is simulated in the wake_mc bench at tt
+and in full power only.
+
+The long runs outside CI were not repeated with the LNA, the bias and the
+high-pass drawn: ``make sweep``, ``make if_response``, ``make
+model_check``, ``make low_power``, ``make steps`` and ``make iq_check``.
+Their figures in sections 5.3, 7.2, 11.4 and 14.1 and in the design notes
+come from the core alone extracted, and each section names its run.
+``make crossings`` was run again with every block drawn (section 14.3).

@@ -724,6 +724,33 @@ Magic's generator draws res_high_po only at its five fixed widths, so the
 unit, whose loop current at tt lies within 0.1% of the 1 um unit's at the
 schematic's operating point.
 
+8.6 Settle window with the bias extracted
+-----------------------------------------
+
+With every block extracted, the settle window of the wake bench grew by 12
+to 22% over the schematic bias's (0.804 to 0.920 us at tt), and closed at
+1.042 us after enable at ss_cold and 1.003 us at ff_cold, past the 1.0 us
+by which it must close. The one-shot's timing MIM was resized from the
+wake bench at every corner (``signoff sim signoff/kanrix.toml wake``, every
+block extracted).
+
+======  ===========  =========  =========  =========  =========  ==========
+Timer   Figure       tt         ss_hot     ss_cold    ff_cold    wake_mc
+======  ===========  =========  =========  =========  =========  ==========
+27 um   close (us)   0.920      0.826      1.042      1.003
+27 um   pins (mV)    1.41       2.56       2.30       0.79       3.64
+25 um   close (us)   0.803      0.723      0.913      0.873
+25 um   pins (mV)    1.96       3.33       2.60       1.29       4.37
+26 um   close (us)   0.861      0.773      0.977      0.937
+26 um   pins (mV)    1.65       2.89       2.43       0.99       3.95
+======  ===========  =========  =========  =========  =========  ==========
+
+The pins' error at 2.0 us grows as the window shortens, and the 25 um
+timer took the worst mismatch sample (seed 8) to 4.37 mV against 5 mV, so
+the timer is 26 um. The cause of the longer window was not traced. Magic's
+excess plate capacitance of a 27 um unit (about 66 fF, 4.5%) accounts for
+part of it.
+
 9 High-pass layout
 ==================
 

@@ -207,10 +207,14 @@ test that covers it.
        startup row would fail at every corner and startup_removed could
        not be told from a working circuit.
      - high
-     - Not yet taken. The bias is not drawn, so the probe still reads its
-       schematic. The shadow device on kick and pgate comes with the bias
-       layout.
-     - not yet covered, listed in signoff/pending under bias
+     - The start-up bench reads the start-up branch through a shadow
+       nfet of the injector's size (1 x 0.5 um), whose gate and drain
+       follow kick and pgate through controlled sources. Both nets are
+       labelled on metal in the drawn bias, and no bench reads a device
+       probe inside a drawn block.
+     - the startup row in signoff/kanrix.toml and signoff/bias.toml with
+       the bias extracted at every corner, and startup_removed caught in
+       both views of the bias in the sign-off run
    * - 19
      - The added runs could take CI from 82 to 180 to 290 CPU minutes,
        past the cap.
@@ -287,6 +291,7 @@ test that covers it.
        and the high-pass alone (about 4 CPU seconds a corner), with the
        model's equations, and hp_resistor_short is aimed at it.
      - the passband bench's figures, equal to the model bench's at every
-       corner, the fault's rerun on it, the CPU seconds of each bench in
-       the datasheet, section 14.1, and the clean-clone CI time in the
-       README
+       corner, the fault's rerun on it, the CPU seconds of each bench with
+       the core alone and with each further block drawn in the datasheet,
+       section 14.1, and the clean-clone CI time with every block drawn in
+       the README

@@ -27,7 +27,7 @@ DEVICES = {
     "bias_source":   ("sky130_fd_pr__res_high_po_5p73", {"l": 20, "nx": 10}),
     "bias_ccm":      (MIM, {"w": 20, "l": 20}),
     "bias_cfast":    (MIM, {"w": 27, "l": 27}),
-    "bias_ctimer":   (MIM, {"w": 27, "l": 27}),
+    "bias_ctimer":   (MIM, {"w": 26, "l": 26}),
 }
 
 PORTS = ["enable", "low_power", "iref_lna", "vbn", "vbn_mix", "vbp", "vrfb", "vlo", "vcm",

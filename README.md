@@ -22,10 +22,13 @@ low, and a one-shot in the bias opens a settle window at enable, during which
 each IF pin is joined to a low-resistance copy of the common-mode divider, so
 the pins settle within 2 us instead of the high-pass time constant.
 
-The core (both mixers, the gain switch and their MIM capacitors) is drawn by
-a gdstk script from the kit's own device cells, with common-centroid
-switching quads and interdigitated RF pairs and loads, and every bench
-simulates its extracted layout.
+Every block but the coils is drawn by a short gdstk script from the kit's
+own device cells and rows drawn from its rules: the core (both mixers, the
+gain switch and their MIM capacitors, with common-centroid switching quads
+and interdigitated RF pairs and loads), the LNA, the bias and the
+high-pass. Each script also writes the block's LEF, and every bench
+simulates the extracted layouts of all four blocks. The coils stay lumped
+models outside the blocks.
 
 ```
  rfin --||--Lg--+ gate            lna_out           rf                      mix_i*       if_i*
@@ -132,10 +135,10 @@ The project needs these tools on PATH:
 |---|---|
 | signoff | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
-| Magic | the kit's device cells for the core layout, extraction and DRC (through signoff) |
-| Netgen, KLayout | LVS and DRC of the core (through signoff) |
+| Magic | the kit's device cells for the layouts, extraction and DRC (through signoff) |
+| Netgen, KLayout | LVS and DRC of the drawn blocks (through signoff) |
 | SKY130 PDK (sky130A) under $PDK_ROOT | device models and the Magic technology |
-| Python 3 with NumPy, pytest, gdstk and matplotlib | the gm/ID sweep, the IF fits, the model, the layout script, the plots and the tests |
+| Python 3 with NumPy, pytest, gdstk and matplotlib | the gm/ID sweep, the IF fits, the model, the layout scripts, the plots and the tests |
 
 .ci/run installs the Debian and Python packages and checks that ngspice,
 Magic, Netgen, KLayout and signoff are present.
@@ -149,8 +152,8 @@ make typical    # every bench at the typical corner, with each row's figure
 make test       # build, tests, signoff run on every configuration in signoff/, pending list
 ```
 
-`make build` sweeps the gm/ID tables and draws the core (build/gds/core.gds)
-with layout/core.py. Longer runs are make targets whose results are recorded
+`make build` sweeps the gm/ID tables and draws every block with its layout
+script (layout/BLOCK.py to build/gds/BLOCK.gds and build/lef/BLOCK.lef). Longer runs are make targets whose results are recorded
 in doc/: `make crossings` (the crossing corners), `make sweep` (compression
 curves in the three gain modes), `make unswitched` and `make sweep_removed`
 (the front end with Msw removed), `make if_response` (conversion gain from 1
@@ -160,11 +163,10 @@ the whole front end), `make steps` (each transient bench at tt at its own
 step and at 10 ps), `make low_power` (gain and compression of the six
 operating points of the two power modes), `make wake_plot` (the IF pins
 after enable with and without the settle window, doc/wake.png) and `make
-plots`, which draws the
-datasheet plots
-doc/compression.png, doc/if_response.png, doc/s11.png and
-doc/core_layout.png from those runs, a match run and the drawn core. The
-plots are generated files.
+plots`, which draws the datasheet plots doc/compression.png,
+doc/if_response.png and doc/s11.png from those runs and a match run, and
+with `make layout_plots` a picture of each drawn block
+(doc/BLOCK_layout.png). The plots are generated files.
 
 ## Folders
 
@@ -172,9 +174,9 @@ plots are generated files.
 |---|---|
 | circuits/ | one block a file, and the top level kanrix.spice |
 | benches/ | ngspice decks, their shared stimulus, and the configurations run outside CI |
-| layout/ | core.py (the drawn core), mixer.py (the mixer cell), kit.py (layers, cuts and the kit's device cells) |
+| layout/ | core.py (the drawn core), mixer.py (the mixer cell), lna.py, bias.py and highpass.py (the other drawn blocks), kit.py (layers, cuts, the kit's device cells and the LEF writer) |
 | model/ | frontend.py (the front-end model), frontend_bench.py, decks.py and blocks.py (the model command bench, its block runs and their readers), passband_bench.py (the passband command bench), iq.py (the I/Q part of the model) and iq_bench.py (the iq_model command bench) |
 | scripts/ | fit.py (IF fits), gmid.py (gm/ID tables), iq_check.py, model_check.py, plots.py |
-| signoff/ | kanrix.limits.toml, core.limits.toml, lna.limits.toml, bias.limits.toml and highpass.limits.toml (copies of the locked limits), kanrix.toml, core.toml, pending |
+| signoff/ | kanrix.limits.toml, core.limits.toml, lna.limits.toml, bias.limits.toml and highpass.limits.toml (copies of the locked limits), kanrix.toml, core.toml, lna.toml, bias.toml, highpass.toml, pending |
 | tests/ | tests of the measurements, the model and bench wiring, cases/, faults/ |
 | doc/ | datasheet, design review table, design notes, crossing runs, plots |
