@@ -91,7 +91,11 @@ ff_cold    ff       1.98 V  -40 C   high
 The table below gives every row at every corner, with the core, the LNA,
 the bias and the high-pass extracted, from one ``signoff run
 signoff/kanrix.toml`` on the netlists of commit d2156f7 (SIGNOFF PASS,
-every row met and every fault caught). Conversion gain is the
+every row met and every fault caught). The one-shot's timer was then
+shortened from 27 to 26 um (design notes, section 8.6), and the rows that
+it moves (the wake, wake_mc, enable and mode benches) are given from
+``signoff sim signoff/kanrix.toml BENCH`` at each corner on the final
+netlists. Conversion gain is the
 fitted differential IF amplitude over the fitted RF amplitude at the port,
 with a 2.441 GHz tone at -60 dBm and the LO at 2.421 GHz (20 MHz IF),
 fitted over 200 ns after 50 ns of settling. Gains and steps are the worse
@@ -124,11 +128,11 @@ Least LNA port resistance (ohm)        at least 0      0.36    0.40    0.43     
 Mixer tail, Vds less Vdsat (mV)        at least 50     104.6   101.5   78.2     108.0
 Mixer stack, Vds less Vdsat (mV)       at least 50     169.7   133.7   132.8    193.2
 Gain after a mode change, less (dB)    within 1        0.009   0.005   0.006    0.028
-Fall of vrfb at a mode change (mV)     at most 100     1.9     1.1     0.8      3.7
-Gain 1 us after enable, less (dB)      within 1        -0.051
-Largest IF pin error 2 us after (mV)   at most 5       1.41    2.56    2.30     0.79
+Fall of vrfb at a mode change (mV)     at most 100     1.9     1.1     0.8      3.8
+Gain 1 us after enable, less (dB)      within 1        -0.056
+Largest IF pin error 2 us after (mV)   at most 5       1.65    2.89    2.43     0.99
 Standby current, enable low (uA)       at most 0.5     0.0296  0.0548  0.0008   0.0296
-Supply power over the window (mW)      at most 4.9     3.84    4.18    3.41     3.49
+Supply power over the window (mW)      at most 4.9     3.77    4.08    3.35     3.43
 Low power: conversion gain (dB)        at least 13     16.48   18.05   16.34    15.25
 Low power: step, port to rf (dB)       at least 12     21.30   17.83   20.56    24.15
 Low power: -34 less -50 dBm (dB)       within 1        0.006   -0.004  0.004    0.020
@@ -136,9 +140,9 @@ Low power: S11, three modes (dB)       at most -9      -16.78  -17.70  -17.45   
 Low power: LNA noise figure (dB)       at most 6       4.96    5.67    4.06     4.14
 Low power: tail margin (mV)            at least 50     170.2   188.3   132.2    159.9
 Low power: stack margin (mV)           at least 50     209.0   181.2   175.5    220.7
-Low power: pin error 2 us after (mV)   at most 5       0.78    1.66    1.99     0.31
+Low power: pin error 2 us after (mV)   at most 5       0.80    1.70    2.01     0.31
 Low power: supply power (mW)           at most 2.0     1.861   2.383   1.619    1.525
-Pin error, 20 mismatch samples (mV)    at most 5       3.64
+Pin error, 20 mismatch samples (mV)    at most 5       3.95
 Model gain less transistors (dB)       within 1        0.42    0.24    0.34     0.59
 IF pole, model (MHz)                   at least 60     84.0    94.2    101.2    75.6
 High-pass corner, model (kHz)          at most 25      12.1    19.1    13.7     8.0
@@ -162,61 +166,66 @@ With mid_gain tied low, the pin changes no figure. Every bench at tt
 printed the same figures, to the last digit, before and after the pin was
 added (``make typical`` on both commits, before the mid branch was drawn).
 
-4.2 Schematic beside the extracted core
----------------------------------------
+4.2 Schematic beside the extracted blocks
+-----------------------------------------
 
-The table below gives the same rows from the schematic of the core, from
-``signoff sim signoff/kanrix.toml BENCH --schematic`` at every corner on the
-same netlists as section 4.1. The schematic of the core carries no wire
-loads, because they were removed for LVS. The headroom and mode benches
-read nets by the flat names of the extracted core (xmix_i_tail), so they do
-not run on the schematic, and their rows here are missing. The iq_model
-bench was not run on the schematic in this release.
+The table below gives the same rows from the schematics of every block,
+from ``signoff sim signoff/kanrix.toml BENCH --schematic`` at every corner
+on the same netlists as section 4.1 with the one-shot's 26 um timer. No
+block's schematic carries wire loads, because they were removed for LVS.
+The headroom and mode benches read nets by the flat names of the extracted
+core (xmix_i_tail), so they do not run on the schematic, and their rows
+here are missing. The iq_model bench was not run on the schematic in this
+release. The worst of the 20 mismatch samples of the wake_mc bench on the
+schematic is 3.29 mV (seed 12).
 
 ====================================  ======  ======  =======  =======
 Row (schematic)                       tt      ss_hot  ss_cold  ff_cold
 ====================================  ======  ======  =======  =======
-Conversion gain, high gain (dB)       24.77   25.94   24.89    23.26
-Conversion gain, mid gain (dB)        19.39   20.72   19.25    17.96
-Conversion gain, low gain (dB)        5.72    9.99    6.28     1.75
-Gain step (dB)                        19.05   15.94   18.61    21.50
-Mid-gain step (dB)                    5.38    5.22    5.63     5.30
-Gain step, port to rf, AC (dB)        18.97   15.86   18.51    21.47
-Mid-gain step, port to rf, AC (dB)    5.27    5.15    5.52     5.20
-Low-gain gain, -34 less -50 dBm (dB)  -0.001  -0.004  -0.004   0.006
-Mid-gain gain, -30 less -50 dBm (dB)  -0.48   -0.41   -0.60    -0.57
-S11 worst in band, three modes (dB)   -20.12  -17.48  -20.10   -18.88
-LNA noise figure, high gain (dB)      3.74    4.34    2.97     3.14
-LNA noise figure, mid gain (dB)       4.09    4.67    3.28     3.48
-Supply power, high gain (mW)          3.40    4.48    3.07     2.63
-Phase by which Q leads I (deg)        90.03   90.01   90.00    90.02
+Conversion gain, high gain (dB)       24.68   25.81   24.81    23.24
+Conversion gain, mid gain (dB)        19.41   20.69   19.28    18.05
+Conversion gain, low gain (dB)        5.76    10.00   6.33     1.88
+Gain step (dB)                        18.92   15.81   18.49    21.36
+Mid-gain step (dB)                    5.27    5.12    5.53     5.20
+Gain step, port to rf, AC (dB)        18.79   15.71   18.36    21.27
+Mid-gain step, port to rf, AC (dB)    5.15    5.04    5.40     5.06
+Low-gain gain, -34 less -50 dBm (dB)  -0.002  -0.004  -0.005   0.004
+Mid-gain gain, -30 less -50 dBm (dB)  -0.49   -0.41   -0.62    -0.60
+S11 worst in band, three modes (dB)   -18.24  -15.81  -18.00   -21.38
+LNA noise figure, high gain (dB)      3.67    4.27    2.90     3.04
+LNA noise figure, mid gain (dB)       4.01    4.60    3.20     3.37
+Supply power, high gain (mW)          3.40    4.48    3.09     2.66
+Phase by which Q leads I (deg)        90.04   90.01   90.00    90.04
 Start-up current ratio                1.000   1.000   1.000    1.000
-Gain 1 us after enable, less (dB)     -0.053
-Largest IF pin error 2 us after (mV)  1.23    2.21    1.77     0.72
-Standby current, enable low (uA)      0.0292  0.0546  0.0004   0.0292
-Supply power over the window (mW)     3.92    4.54    3.61     3.40
-Low power: conversion gain (dB)       16.46   18.30   17.00    14.34
-Low power: step, port to rf (dB)      18.74   15.68   18.33    21.18
-Low power: -34 less -50 dBm (dB)      -0.003  -0.006  -0.002   0.013
-Low power: S11, three modes (dB)      -15.88  -14.87  -16.56   -16.26
-Low power: LNA noise figure (dB)      4.71    5.33    3.77     4.05
-Low power: pin error 2 us after (mV)  0.46    1.16    1.30     0.14
-Low power: supply power (mW)          1.855   2.453   1.681    1.435
-Pin error, 20 mismatch samples (mV)   1.86
-Model gain less transistors (dB)      -0.04   -0.08   -0.08    0.03
-IF pole, model (MHz)                  101.1   114.0   122.2    90.7
-High-pass corner, model (kHz)         12.6    19.9    14.2     8.3
+Gain 1 us after enable, less (dB)     -0.051
+Largest IF pin error 2 us after (mV)  1.47    2.37    1.97     1.02
+Standby current, enable low (uA)      0.0292  0.0545  0.0004   0.0292
+Supply power over the window (mW)     3.95    4.71    3.68     3.38
+Low power: conversion gain (dB)       16.38   18.17   16.97    14.39
+Low power: step, port to rf (dB)      18.56   15.53   18.17    20.98
+Low power: -34 less -50 dBm (dB)      -0.006  -0.007  -0.006   0.007
+Low power: S11, three modes (dB)      -15.00  -13.78  -15.59   -16.16
+Low power: LNA noise figure (dB)      4.61    5.25    3.68     3.91
+Low power: pin error 2 us after (mV)  0.51    1.19    1.34     0.23
+Low power: supply power (mW)          1.854   2.452   1.689    1.449
+Model gain less transistors (dB)      -0.09   -0.12   -0.12    -0.05
+IF pole, model (MHz)                  103.7   117.0   125.4    93.0
+High-pass corner, model (kHz)         12.7    20.1    14.4     8.3
 ====================================  ======  ======  =======  =======
 
-The extracted core gains 0.7 to 1.6 dB in high-gain mode (0.3 to 1.3 dB in
-low power), 1.8 to 2.4 dB of step and 1.4 to 1.7 dB of mid-gain step over
-its schematic. The tank at
-lna_out and rf was tuned with the estimated wire loads (about 55 fF on rf
-and the shunt node), which the schematic has lost, while the extraction puts
-about 61 fF on rf and 18 fF on lna_out. On the first cut, the conversion
-bench at tt gave 0.5 dB more high-gain gain and 0.5 dB less low-gain gain
-with the core's wire loads than without them, which accounts for about half
-of the difference in step. The rest was not traced.
+The extracted front end gains 0.1 to 1.3 dB in high-gain mode over its
+schematic, 1.9 to 2.4 dB of step and 1.5 to 1.8 dB of mid-gain step. The
+tank at lna_out and rf was tuned with the estimated wire loads of the first
+cut (about 55 fF on rf and the shunt node), which the schematic has lost,
+while the extraction puts about 61 fF on rf and 18 fF on lna_out. On the
+first cut, the conversion bench at tt gave 0.5 dB more high-gain gain and
+0.5 dB less low-gain gain with the core's wire loads than without them,
+which accounts for about half of the difference in step. The rest was not
+traced. The extracted LNA's noise figure lies 0.18 to 0.30 dB above its
+schematic's, because of the 47 fF of wiring on M1's gate (design notes,
+section 7.3). The bottom plates of C_hp lower the IF pole by 17 to 24 MHz,
+and Magic's excess plate capacitance lowers the high-pass corner by 4 to 5%
+(section 13.4).
 
 5 Gain modes
 ============
@@ -298,11 +307,12 @@ at ss_cold.
 
 The curves below come from ``make sweep`` with the core extracted, on the
 second release's netlists (vrfb replica at 100 uA, no low-power legs), and
-were not run again for the third release, whose full-power gains at -60 dBm
-lie within 0.2 dB of those netlists' (sections 4.1 and 7.2). The plot is
-drawn by ``make plots`` (scripts/plots.py), which also draws the
-S11 plot of section 5.1, the IF response of section 11.4 and the layout of
-section 13. The sweep runs one 250 ns transient for each RF power in each
+were not run again for the third release or with every block drawn. With
+every block extracted the full-power gains at -60 dBm lie 0.4 to 0.7 dB
+below the core-only figures of section 7.2 (section 4.1). The plot is
+drawn by ``make plots`` (scripts/plots.py), which also draws the S11 plot
+of section 5.1, the IF response of section 11.4 and, through ``make
+layout_plots``, the layouts of section 13. The sweep runs one 250 ns transient for each RF power in each
 of the three gain modes at each sign-off corner. The dotted curve is the
 same sweep at tt with Msw, Csw and the bleed resistor removed (``make
 sweep_removed``, schematic, because the variant has no layout). It is drawn
@@ -403,9 +413,9 @@ with the single units of the second release.
 6.3 Figures
 -----------
 
-The table below gives the wake figures at each corner from the wake bench
-of the sign-off run of section 4.1 (extracted core, the bias and high-pass
-from their schematic, RF and LO held, enable rising through 1 kohm with a
+The table below gives the wake figures at each corner from ``signoff sim
+signoff/kanrix.toml wake`` on the final netlists (every block extracted,
+the one-shot's 26 um timer, RF and LO held, enable rising through 1 kohm with a
 1 ns edge from the powered-down operating point). The bench wakes the front
 end once in full power and once in low power. The window source's level is
 the mean of vcm_fast over the 35 ns before the close, less vcm at the
@@ -419,27 +429,27 @@ the pins are read.
 ======================================  ==============  ======  ======  =======  =======
 Figure                                  Limit           tt      ss_hot  ss_cold  ff_cold
 ======================================  ==============  ======  ======  =======  =======
-Window length (us)                                      0.802   0.699   0.854    0.892
-Window close after enable (us)          before 1.0      0.804   0.701   0.857    0.894
-Settle switch on-resistance (ohm)                       71.7    151.3   137.3    38.0
-Window source less divider (mV)                         -0.40   -0.92   -0.99    -0.34
-vrfb before the close, less (mV)                        -11.9   -12.2   -6.5     -12.3
-Step at close, if_ip and if_qp (mV)                     -0.13   -0.44   -0.37    0.07
-Step at close, if_in and if_qn (mV)                     -0.13   -0.44   -0.37    0.07
-Largest pin error 2.0 us after (mV)     at most 5       1.27    2.31    1.84     0.73
-Standby current, enable low (uA)        at most 0.5     0.0293  0.0549  0.0005   0.0293
-Supply power over the window (mW)       at most 4.9 tt  3.91    4.51    3.58     3.40
-Supply power after the window (mW)                      3.396   4.459   3.047    2.650
-Low power: window source less (mV)                      -0.15   -0.64   -0.89    -0.06
-Low power: vrfb before the close (mV)                   -11.9   -12.1   -6.5     -12.4
-Low power: pin error 2.0 us (mV)        at most 5       0.43    1.16    1.32     0.11
-Low power: power over the window (mW)                   2.65    2.97    2.47     2.38
-Low power: power after the window (mW)  at most 2.0 tt  1.855   2.439   1.667    1.448
+Window length (us)                                      0.858   0.770   0.974    0.935
+Window close after enable (us)          before 1.0      0.861   0.773   0.977    0.937
+Settle switch on-resistance (ohm)                       71.5    151.6   137.4    38.0
+Window source less divider (mV)                         -0.41   -1.01   -1.13    -0.34
+vrfb before the close, less (mV)                        -11.5   -11.7   -5.0     -12.5
+Step at close, if_ip and if_qp (mV)                     -1.12   -0.41   -0.82    -0.67
+Step at close, if_in and if_qn (mV)                     -1.11   -0.41   -0.81    -0.66
+Largest pin error 2.0 us after (mV)     at most 5       1.65    2.89    2.43     0.99
+Standby current, enable low (uA)        at most 0.5     0.0296  0.0548  0.0008   0.0296
+Supply power over the window (mW)       at most 4.9 tt  3.77    4.08    3.35     3.43
+Supply power after the window (mW)                      3.407   4.365   2.968    2.786
+Low power: window source less (mV)                      -0.13   -0.66   -1.04    -0.02
+Low power: vrfb before the close (mV)                   -11.5   -11.6   -5.0     -12.6
+Low power: pin error 2.0 us (mV)        at most 5       0.80    1.70    2.01     0.31
+Low power: power over the window (mW)                   2.58    2.73    2.35     2.40
+Low power: power after the window (mW)  at most 2.0 tt  1.861   2.383   1.619    1.525
 ======================================  ==============  ======  ======  =======  =======
 
 The window source's level is read while the pins still draw their last
 settling current, so part of it is that current's drop. The pin error has
-its least margin at ss_hot (2.69 mV), where the window is shortest. The
+its least margin at ss_hot (2.11 mV), where the window is shortest. The
 supply power over the window is its average from the window's opening,
 when the rest of the front end is still starting. With the window held
 closed (fault settle_removed) the pins sit 74 to 142 mV from their level
@@ -447,21 +457,25 @@ closed (fault settle_removed) the pins sit 74 to 142 mV from their level
 
 The row wake_settle_mc repeats the full-power wake-up over 20 fixed-seed
 mismatch samples at tt (the wake_mc bench, signoff's seeds 1 to 20, each a
-fresh draw of the kit's mismatch). The worst pin error is 1.87 mV (seed 7),
-against 5 mV, and the worst differential IF offset 2.0 us after enable is
-0.22 mV (seed 15). Each sample is in the design notes, section 4.12. The
+fresh draw of the kit's mismatch). With every block extracted and the
+26 um timer, the worst pin error is 3.95 mV (seed 8) against 5 mV, and
+the worst differential IF offset 2.0 us after enable is 0.33 mV (seed 7)
+(``signoff sim signoff/kanrix.toml wake_mc --corner tt``). It was 1.87 mV
+(seed 7) with the core alone drawn, and the samples of the third release's
+netlists are in the design notes, section 4.12. The
 picture below shows the pins at tt with and without the window (`make
-wake_plot`, extracted core, full power).
+wake_plot`, full power, on the third release's netlists with the core alone
+extracted, not run again).
 
 .. image:: wake.png
 
 After enable rises with RF and LO running, the high-gain gain 1.0 us after
-the edge lies 0.048 dB from its enabled value, and the IF common mode lies
-0.7 mV from its settled level at the fit window (enable bench of the same
-run, tt, extracted core). Both were 0.010 dB and 0.2 mV with the 100 uA
-replica, which settled the last millivolts of vrfb faster after the window.
-The enabled supply power at tt is 3.40 mW with the LO running (conversion
-bench of the same run).
+the edge lies 0.056 dB from its enabled value, and the IF common mode lies
+0.30 mV from its settled level at the fit window (enable bench at tt on the
+final netlists, every block extracted). With the core alone extracted and
+the 100 uA replica they were 0.010 dB and 0.2 mV. The enabled supply power
+at tt is 3.41 mW with the LO running (conversion bench of the sign-off run
+of section 4.1).
 
 6.4 Mode changes
 ----------------
@@ -472,9 +486,10 @@ low gain at 2.27 us, and fits the IF 0.5 to 0.7 us after each change, so
 that no fit reaches the next change. Its reference gains come from runs
 that start in each mode from the enabled operating point. After each change
 the gain lies within 0.028 dB of its settled value (ff_cold), and vrfb
-falls by at most 3.7 mV (ff_cold) in the 0.75 us after the change, against
+falls by at most 3.8 mV (ff_cold) in the 0.75 us after the change, against
 2.6 mV with the 100 uA replica, because the 25 uA replica alone holds vrfb
-after the window. At the change to mid gain vrfb rises by at most 0.44 mV.
+after the window. At the change to mid gain vrfb rises by at most 0.46 mV
+(mode bench on the final netlists, every block extracted).
 Without the bleed resistor vrfb fell by 232 to 258 mV and the mixer tail
 node by up to 152 mV at the change to low gain, which stopped the mixers for
 about 0.1 us (design notes, section 2.4).

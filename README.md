@@ -63,69 +63,75 @@ CMOS levels, driven in every bench through 1 kohm with 1 ns edges.
 ## Results
 
 The table below holds the worst figure of every row over the corners tt,
-ss_hot, ss_cold and ff_cold, from one `signoff run signoff/kanrix.toml` on
-the third release's netlists (SIGNOFF PASS). Every bench simulates the core
-(both mixers and the gain switch) from its extracted layout, and the LNA,
-bias and high-pass from their schematics with junction areas and estimated
-wire loads. Model rows come from the model and passband benches, whose
-block runs use the same netlists. A row with a window gives its range.
+ss_hot, ss_cold and ff_cold, with the core, the LNA, the bias and the
+high-pass all extracted, from one `signoff run signoff/kanrix.toml` on the
+netlists of commit d2156f7 (SIGNOFF PASS, 35 of 35 rows, 6 of 6 faults).
+The one-shot's timer was then shortened from 27 to 26 um (datasheet,
+section 6.3), and the rows marked "final timer" come from `signoff sim
+signoff/kanrix.toml BENCH` on the final netlists for the wake, wake_mc,
+enable and mode benches. The rows of the four block configurations come
+from `signoff run signoff/BLOCK.toml` on the final netlists, each with its
+block alone extracted. Model rows come from the model and passband
+benches, whose block runs use the same extracted netlists. A row with a
+window gives its range.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Conversion gain, high-gain mode, -60 dBm | at least 13 dB | 24.90 dB | ff_cold | extracted core |
-| Gain step between high and low gain | at least 12 dB | 17.71 dB | ss_hot | extracted core |
-| Gain step on the core alone (signoff/core.toml) | at least 12 dB | 17.71 dB | ss_hot | extracted core |
-| Low-gain compression, -34 against -50 dBm | within 1 dB | 0.008 dB | ff_cold | extracted core |
-| S11 over 2.400 to 2.4835 GHz, three modes | at most -9 dB | -17.47 dB | ss_hot | extracted core |
-| LNA noise figure into the mixer load | at most 6 dB | 4.34 dB | ss_hot | extracted core |
-| Supply power, high-gain mode | at most 4.9 mW | 3.40 mW | tt | extracted core |
-| I/Q gain imbalance, 40 mismatch samples | within 0.6 dB | 0.151 dB | tt, sample 13 | model from the extracted core |
-| Phase by which Q leads I | 85 to 95 deg | 89.70 deg | ff_cold | extracted core |
-| Gain 1 us after enable less its enabled value | within 1 dB | -0.048 dB | tt | extracted core |
-| Start-up current ratio | 0.95 to 1.05 | 1.000 | every corner | extracted core |
-| Model gain less the transistors' | within 1 dB | 0.49 dB | ff_cold | model and extracted core |
-| Low-gain IIP3 (stretch) | at least -26 dBm | -6.6 dBm | ff_cold | model |
-| Front-end DSB noise figure at 1 MHz IF (stretch) | at most 10 dB | 6.5 dB, an estimate from .noise | ss_hot | model |
-| LNA port resistance, 0.1 to 20 GHz (project row) | at least 0 ohm | 0.63 ohm | ff_cold | extracted core |
-| Mixer tail Vds less Vdsat (project row) | at least 50 mV | 79.9 mV | ss_cold | extracted core |
-| Mixer stack Vds less Vdsat (project row) | at least 50 mV | 135.0 mV | ss_cold | extracted core |
-| Gain 0.5 us after each mode change less its settled value (project row) | within 1 dB | 0.028 dB | ff_cold | extracted core |
-| Fall of vrfb after each mode change (project row) | at most 100 mV | 3.7 mV | ff_cold | extracted core |
-| IF pole (project row) | at least 60 MHz | 88.4 MHz | ff_cold | model (passband bench) |
-| High-pass corner with the kit's coefficient of R_hp (project row) | at most 25 kHz | 19.9 kHz | ss_hot | model (passband bench) |
-| High-gain less mid-gain conversion gain (project row) | 5 to 10 dB | 6.63 to 7.07 dB | ss_hot, ss_cold | extracted core |
-| High-gain less mid-gain gain, port to rf (project row) | 4 to 11 dB | 6.71 to 7.23 dB | ss_hot, ff_cold | extracted core |
-| Mid-gain compression, -30 against -50 dBm (project row) | within 1 dB | -0.63 dB | ss_cold | extracted core |
-| High-gain less low-gain gain, port to rf (project row) | at least 12 dB | 17.84 dB | ss_hot | extracted core |
-| Largest IF pin error 2.0 us after enable (project row) | at most 5 mV | 2.31 mV | ss_hot | extracted core |
-| Largest IF pin error 2.0 us after enable, 20 mismatch samples (project row) | at most 5 mV | 1.87 mV | tt, sample 7 | extracted core |
-| Supply current with enable low (project row) | at most 0.5 uA | 0.055 uA | ss_hot | extracted core |
-| Supply power over the settle window (project row) | at most 4.9 mW | 3.91 mW | tt | extracted core |
-| Low power: conversion gain, high gain (project row) | at least 13 dB | 15.68 dB | ff_cold | extracted core |
-| Low power: high less low gain, port to rf (project row) | at least 12 dB | 17.79 dB | ss_hot | extracted core |
-| Low power: low-gain compression, -34 against -50 dBm (project row) | within 1 dB | 0.016 dB | ff_cold | extracted core |
-| Low power: S11, three modes (project row) | at most -9 dB | -14.87 dB | ss_hot | extracted core |
-| Low power: LNA noise figure (project row) | at most 6 dB | 5.33 dB | ss_hot | extracted core |
-| Low power: mixer tail Vds less Vdsat (project row) | at least 50 mV | 134.1 mV | ss_cold | extracted core |
-| Low power: mixer stack Vds less Vdsat (project row) | at least 50 mV | 177.7 mV | ss_cold | extracted core |
-| Low power: largest IF pin error 2.0 us after enable (project row) | at most 5 mV | 1.32 mV | ss_cold | extracted core |
-| Low power: supply power, high gain, RF and LO held (project row) | at most 2.0 mW | 1.85 mW | tt | extracted core |
+| Conversion gain, high-gain mode, -60 dBm | at least 13 dB | 24.51 dB | ff_cold | every block extracted |
+| Conversion gain, high-pass alone (signoff/highpass.toml) | at least 13 dB | 23.16 dB | ff_cold | high-pass alone extracted |
+| Gain step between high and low gain | at least 12 dB | 17.67 dB | ss_hot | every block extracted |
+| Gain step on the core alone (signoff/core.toml) | at least 12 dB | 17.73 dB | ss_hot | core alone extracted |
+| Low-gain compression, -34 against -50 dBm | within 1 dB | 0.009 dB | ff_cold | every block extracted |
+| S11 over 2.400 to 2.4835 GHz, three modes | at most -9 dB | -15.28 dB | ff_cold | every block extracted |
+| LNA noise figure into the mixer load | at most 6 dB | 4.57 dB | ss_hot | every block extracted |
+| LNA noise figure, LNA alone (signoff/lna.toml) | at most 6 dB | 4.55 dB | ss_hot | LNA alone extracted |
+| Supply power, high-gain mode | at most 4.9 mW | 3.41 mW | tt | every block extracted |
+| I/Q gain imbalance, 40 mismatch samples | within 0.6 dB | -0.262 dB | tt, sample 24 | model from the extracted core, every block extracted |
+| Phase by which Q leads I | 85 to 95 deg | 89.70 deg | ff_cold | every block extracted |
+| Gain 1 us after enable less its enabled value | within 1 dB | -0.056 dB | tt | every block extracted, final timer |
+| Start-up current ratio, here and on the bias alone (signoff/bias.toml) | 0.95 to 1.05 | 1.000 | every corner | every block extracted, and the bias alone |
+| Model gain less the transistors' | within 1 dB | 0.59 dB | ff_cold | model, every block extracted |
+| Low-gain IIP3 (stretch) | at least -26 dBm | -5.0 dBm | ff_cold | model, every block extracted |
+| Front-end DSB noise figure at 1 MHz IF (stretch) | at most 10 dB | 6.8 dB, an estimate from .noise | ss_hot | model, every block extracted |
+| LNA port resistance, 0.1 to 20 GHz (project row) | at least 0 ohm | 0.33 ohm | ff_cold | every block extracted |
+| Mixer tail Vds less Vdsat (project row) | at least 50 mV | 78.2 mV | ss_cold | every block extracted |
+| Mixer stack Vds less Vdsat (project row) | at least 50 mV | 132.8 mV | ss_cold | every block extracted |
+| Gain 0.5 us after each mode change less its settled value (project row) | within 1 dB | 0.028 dB | ff_cold | every block extracted, final timer |
+| Fall of vrfb after each mode change (project row) | at most 100 mV | 3.8 mV | ff_cold | every block extracted, final timer |
+| IF pole (project row) | at least 60 MHz | 75.6 MHz | ff_cold | model (passband bench), every block extracted |
+| High-pass corner with the kit's coefficient of R_hp (project row) | at most 25 kHz | 19.1 kHz | ss_hot | model (passband bench), every block extracted |
+| High-gain less mid-gain conversion gain (project row) | 5 to 10 dB | 6.61 to 7.05 dB | ss_hot, ss_cold | every block extracted |
+| High-gain less mid-gain gain, port to rf (project row) | 4 to 11 dB | 6.72 to 7.21 dB | ss_hot, ff_cold | every block extracted |
+| Mid-gain compression, -30 against -50 dBm (project row) | within 1 dB | -0.61 dB | ff_cold | every block extracted |
+| High-gain less low-gain gain, port to rf (project row) | at least 12 dB | 17.85 dB | ss_hot | every block extracted |
+| Largest IF pin error 2.0 us after enable (project row) | at most 5 mV | 2.89 mV | ss_hot | every block extracted, final timer |
+| Largest IF pin error 2.0 us after enable, 20 mismatch samples (project row) | at most 5 mV | 3.95 mV | tt, sample 8 | every block extracted, final timer |
+| Supply current with enable low (project row) | at most 0.5 uA | 0.055 uA | ss_hot | every block extracted, final timer |
+| Supply power over the settle window (project row) | at most 4.9 mW | 3.77 mW | tt | every block extracted, final timer |
+| Low power: conversion gain, high gain (project row) | at least 13 dB | 15.25 dB | ff_cold | every block extracted |
+| Low power: high less low gain, port to rf (project row) | at least 12 dB | 17.83 dB | ss_hot | every block extracted |
+| Low power: low-gain compression, -34 against -50 dBm (project row) | within 1 dB | 0.020 dB | ff_cold | every block extracted |
+| Low power: S11, three modes (project row) | at most -9 dB | -14.46 dB | ff_cold | every block extracted |
+| Low power: LNA noise figure (project row) | at most 6 dB | 5.67 dB | ss_hot | every block extracted |
+| Low power: mixer tail Vds less Vdsat (project row) | at least 50 mV | 132.2 mV | ss_cold | every block extracted |
+| Low power: mixer stack Vds less Vdsat (project row) | at least 50 mV | 175.5 mV | ss_cold | every block extracted |
+| Low power: largest IF pin error 2.0 us after enable (project row) | at most 5 mV | 2.01 mV | ss_cold | every block extracted, final timer |
+| Low power: supply power, high gain, RF and LO held (project row) | at most 2.0 mW | 1.86 mW | tt | every block extracted, final timer |
 
 On commit 3362c42, a clean clone with an empty HOME ran `.ci/run` green in
 11 min 18 s of wall time and 49.1 CPU minutes on 8 cores, with SIGNOFF PASS
 on kanrix (35 of 35 rows, 6 of 6 faults) and core, and every figure above
 as printed there. The later commits change comments and documents alone.
 
-Every row is met. signoff/pending, which `make test` prints, lists the parts
-that are not built yet: the layouts and LEFs of the LNA, the bias and the
-high-pass, the core's LEF, the four faults that move into both views once
-those blocks are drawn, and the model of the mid-gain and low-power modes.
-`signoff run signoff/core.toml` also passes DRC (the kit's KLayout deck and
-Magic's full rules) and LVS of the core. The datasheet (Kanrix 2.4 GHz
-direct-conversion front end, sections 4 to 7 and 11) gives the figures at
-each corner, on the schematic and with the core extracted, the six
-operating points of the two power modes, and the model beside the
-transistors.
+Every row is met. signoff/pending, which `make test` prints, lists the one
+part that is not built yet, the model of the mid-gain and low-power modes.
+`signoff run` on signoff/core.toml, lna.toml, bias.toml and highpass.toml
+also passes DRC (the kit's KLayout deck and Magic's full rules), LVS, the
+LEF check and each block's own row with that block alone extracted. The
+datasheet (Kanrix 2.4 GHz direct-conversion front end, sections 4 to 7, 11
+and 13) gives the figures at each corner, on the schematic and with every
+block extracted, the six operating points of the two power modes, the
+model beside the transistors, and the layouts.
 
 ## Tools
 
