@@ -1249,13 +1249,16 @@ quad_gate_swapped  one finger of a switching-quad device is    lvs of the core
 
 Each block's shortest bench (conversion, compression, match, noise,
 stability, startup and headroom) was run once at five crossing corners by
-``make crossings``, on the schematic of the first cut and again with the
-core extracted. Every row was met at every crossing in both runs. The least
-figures of the extracted run are a conversion gain of 23.95 dB and a noise
-figure of 4.76 dB (ff at 1.62 V and 105 C with res and cap high), a step of
-19.00 dB (the same with res and cap low), and a tail margin of 78 mV (ss at
--40 C with res and cap high). The figures are in the crossing-run record (Kanrix
-crossing-corner runs, sections 2 and 3).
+``make crossings``, on the schematic of the first cut, with the core
+extracted, and with every block extracted on the final netlists. In the
+last run every row was met at every crossing but lp_nf, which reaches
+6.25 dB against 6 dB at ff, 1.62 V and 105 C with res and cap high, where
+the bias gives its least LNA current. It is listed in signoff/pending. The
+least full-power figures of that run are a conversion gain of 23.39 dB and
+a noise figure of 4.94 dB (the same crossing), a step of 18.88 dB (ff at
+1.62 V and 105 C with res and cap low), a low-power gain of 13.97 dB and a
+tail margin of 75 mV (ss at -40 C with res and cap high). The figures are
+in the crossing-run record (Kanrix crossing-corner runs, sections 2 to 4).
 
 14.4 Tests
 ----------
@@ -1278,9 +1281,12 @@ simulates. It therefore has no RTL bench and no OpenROAD flow.
 
 Every row of the specification and every project row is met at every
 corner, in both power modes, with every block but the coils drawn and
-extracted. The model covers full power alone, so model_agreement is held in
+extracted. Outside the sign-off corners, lp_nf misses by 0.25 dB at one
+crossing (section 14.3), which signoff/pending lists with a mend not yet
+tried. The model covers full power alone, so model_agreement is held in
 high gain at full power and ``make model_check`` does not compare the
-mid-gain and low-power operating points. signoff/pending lists this part.
+mid-gain and low-power operating points, and signoff/pending lists this
+part too.
 The DSB noise figure is an estimate from .noise (section 11.2), and the
 model's compression curves leave out M1's input capacitance and Msw's on
 resistance (section 11.4). The extraction holds capacitance only, so M1's

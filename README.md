@@ -123,8 +123,12 @@ On commit 3362c42, a clean clone with an empty HOME ran `.ci/run` green in
 on kanrix (35 of 35 rows, 6 of 6 faults) and core, and every figure above
 as printed there. The later commits change comments and documents alone.
 
-Every row is met. signoff/pending, which `make test` prints, lists the one
-part that is not built yet, the model of the mid-gain and low-power modes.
+Every row is met at the four sign-off corners. signoff/pending, which `make
+test` prints, lists the part that is not built yet (the model of the
+mid-gain and low-power modes) and one figure missed outside them: at the
+crossing of ff at 1.62 V and 105 C with res and cap high, the low-power
+noise figure reaches 6.25 dB against 6 dB (`make crossings`, datasheet
+section 14.3).
 `signoff run` on signoff/core.toml, lna.toml, bias.toml and highpass.toml
 also passes DRC (the kit's KLayout deck and Magic's full rules), LVS, the
 LEF check and each block's own row with that block alone extracted. The
