@@ -19,6 +19,7 @@ ed  dd  0  d  0  1
 eg  gg  0  g  0  1
 es  ss  0  s  0  1
 xm  dd  gg  ss  0  sky130_fd_pr__nfet_01v8  w={w} l={l} nf={nf}
++   ad={0.145*w} as={0.145*w} pd={w+0.58*nf} ps={w+0.58*nf}
 .ends shadow_nfet
 
 .subckt shadow_pfet d g s b w=1 l=0.15 nf=1
@@ -27,6 +28,7 @@ eg  gg  0  g  0  1
 es  ss  0  s  0  1
 eb  bb  0  b  0  1
 xm  dd  gg  ss  bb  sky130_fd_pr__pfet_01v8  w={w} l={l} nf={nf}
++   ad={0.145*w} as={0.145*w} pd={w+0.58*nf} ps={w+0.58*nf}
 .ends shadow_pfet
 
 xsh_i_tail     xdut.xcore.xmix_i_tail     xdut.vbn_mix               0                          shadow_nfet w=64 l=0.5 nf=16

@@ -32,7 +32,11 @@ A one-finger mirror device against 64 fingers of M1 gave 17% more current
 than the finger ratio, because the kit model's width dependence differs
 between a single finger and a wide multi-finger device. The finger count
 of M1 was set by simulation (58 fingers for 1.3 mA from 20 uA), and the
-current then holds within 1.6% across the corners.
+current then holds within 1.6% across the corners. Those runs were made
+outside signoff's start-up file. Under it, with the LNA drawn, the
+extracted M1 carries 1.041 mA at tt from 18.0 uA in Mb (57.8 to 1), as the
+schematic does, and the difference between the two views is about 2% at
+ss_hot (section 7).
 
 1.4 Noise temperature of the source resistor
 --------------------------------------------
