@@ -1194,9 +1194,9 @@ because its 223 transistor fingers, 69 resistors and 712 wiring capacitors
 are evaluated at every time step. ``signoff run signoff/kanrix.toml`` with every block drawn took 101 CPU
 minutes and 17.7 minutes of wall time on 8 cores, of which the mode bench
 took 38 CPU minutes. The core's and the high-pass's own configurations run
-only the high- and low-gain runs of the conversion bench
-(benches/conversion_step.sp), which hold their rows, and took 4.4 and 2.7
-CPU minutes. The mode bench at each corner is the longest single run and
+only the conversion runs that hold their rows, the high- and low-gain runs
+for the core (benches/conversion_step.sp) and the high-gain run for the
+high-pass (benches/conversion_hg.sp), and took 4.4 and 1.6 CPU minutes. The mode bench at each corner is the longest single run and
 sets the wall time of the sign-off run, so ``make signoff`` runs
 signoff/kanrix.toml beside the four block configurations. The whole CI
 time on a clean clone is given in the README.

@@ -6,6 +6,7 @@
 
     python3 scripts/fit.py conversion DIR
     python3 scripts/fit.py step DIR
+    python3 scripts/fit.py gain DIR
     python3 scripts/fit.py compression DIR
     python3 scripts/fit.py enable DIR
     python3 scripts/fit.py mode DIR
@@ -178,6 +179,19 @@ def worst_in_window(values, low, high):
 def window(wave):
     start = wave["time"][0] + SETTLE_S
     return start, start + WINDOW_S
+
+
+def gain(folder):
+    """High-gain run alone: gains, quadrature and power."""
+    high = read_wave(os.path.join(folder, "conversion_hg.txt"))
+    gains_high, lead, rf_amplitude = channel_gains(high, *window(high))
+    figures = {f"gain_hg_{name}_db": db(gains_high[name]) for name in ("i", "q")}
+    figures["gain_hg_db"] = min(figures["gain_hg_i_db"], figures["gain_hg_q_db"])
+    figures["iq_phase_deg"] = lead
+    figures["iq_gain_error_db"] = figures["gain_hg_q_db"] - figures["gain_hg_i_db"]
+    figures["rf_port_mv"] = 1e3 * rf_amplitude
+    figures["power_mw"] = supply_power(high, supply_voltage())
+    return figures
 
 
 def step(folder):
@@ -380,7 +394,7 @@ def if_response(folder):
     return figures
 
 
-BENCHES = {"conversion": conversion, "step": step, "compression": compression, "enable": enable, "mode": mode,
+BENCHES = {"conversion": conversion, "step": step, "gain": gain, "compression": compression, "enable": enable, "mode": mode,
            "sweep": sweep, "if_response": if_response, "low_power": low_power}
 
 

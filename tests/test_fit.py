@@ -183,6 +183,38 @@ def test_step_matches_conversion(tmp_path, gains):
         assert full[name] == value
 
 
+@pytest.mark.parametrize("gains", [(10.0, 5.0, 1.0, 2.0), (5.0, 10.0, 2.0, 1.0)])
+def test_gain_matches_conversion(tmp_path, gains):
+    conversion_case(tmp_path, *gains)
+    gain = figures(run("gain", tmp_path).stdout)
+    full = figures(run("conversion", tmp_path).stdout)
+    assert gain["gain_hg_db"] == pytest.approx(20 * math.log10(5.0), abs=0.02)
+    assert "step_db" not in gain
+    for name, value in gain.items():
+        assert full[name] == value
+
+
+def test_gain_needs_only_the_high_gain_run(tmp_path):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
+    for name in ("conversion_lg.txt", "conversion_mg.txt", "conversion_lp.txt"):
+        (tmp_path / name).unlink()
+    values = figures(run("gain", tmp_path).stdout)
+    assert values["gain_hg_db"] == pytest.approx(20.0, abs=0.02)
+
+
+@pytest.mark.parametrize("garble", [False, True])
+def test_gain_without_a_good_run_fails(tmp_path, garble):
+    conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
+    target = tmp_path / "conversion_hg.txt"
+    if garble:
+        shutil.copy(os.path.join(CASES, "garbled_wave.txt"), target)
+    else:
+        target.unlink()
+    result = run("gain", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 def test_step_needs_no_mid_gain_run(tmp_path):
     conversion_case(tmp_path, 10.0, 10.0, 1.0, 1.0)
     (tmp_path / "conversion_mg.txt").unlink()
