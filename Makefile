@@ -56,7 +56,7 @@ steps: build
 	mkdir -p $(STEPS)/fine/build
 	cp -r circuits benches scripts model signoff $(STEPS)/fine/
 	cp -r build/gds $(STEPS)/fine/build/
-	sed -i -E 's/^( *tran) [0-9]+p ([^ ]+ [^ ]+) [0-9]+p/\1 10p \2 10p/' \
+	sed -i -E 's/^( *tran) [0-9.]+p ([^ ]+ [^ ]+) [0-9.]+p/\1 10p \2 10p/' \
 		$(STEPS)/fine/benches/*.sp $(STEPS)/fine/model/decks.py
 	@for bench in $(STEP_BENCHES); do \
 		( $(SIGNOFF) sim signoff/kanrix.toml $$bench --corner tt --out $(STEPS)/chosen/$$bench \

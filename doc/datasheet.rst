@@ -95,7 +95,7 @@ every row met and every fault caught). The one-shot's timer was then
 shortened from 27 to 26 um (design notes, section 8.6), and the rows that
 it moves (the wake, wake_mc, enable and mode benches) are given from
 ``signoff sim signoff/kanrix.toml BENCH`` at each corner on the final
-netlists. Conversion gain is the
+netlists, the mode bench at its final 31.25 ps step. Conversion gain is the
 fitted differential IF amplitude over the fitted RF amplitude at the port,
 with a 2.441 GHz tone at -60 dBm and the LO at 2.421 GHz (20 MHz IF),
 fitted over 200 ns after 50 ns of settling. Gains and steps are the worse
@@ -127,7 +127,7 @@ LNA reference current (uA)                             18.1    26.0    18.3     
 Least LNA port resistance (ohm)        at least 0      0.36    0.40    0.43     0.33
 Mixer tail, Vds less Vdsat (mV)        at least 50     104.6   101.5   78.2     108.0
 Mixer stack, Vds less Vdsat (mV)       at least 50     169.7   133.7   132.8    193.2
-Gain after a mode change, less (dB)    within 1        0.009   0.005   0.006    0.028
+Gain after a mode change, less (dB)    within 1        0.009   0.006   0.007    0.029
 Fall of vrfb at a mode change (mV)     at most 100     1.9     1.1     0.8      3.8
 Gain 1 us after enable, less (dB)      within 1        -0.056
 Largest IF pin error 2 us after (mV)   at most 5       1.65    2.89    2.43     0.99
@@ -485,7 +485,7 @@ with RF and LO held until 1.4 us. It changes to mid gain at 1.52 us and to
 low gain at 2.27 us, and fits the IF 0.5 to 0.7 us after each change, so
 that no fit reaches the next change. Its reference gains come from runs
 that start in each mode from the enabled operating point. After each change
-the gain lies within 0.028 dB of its settled value (ff_cold), and vrfb
+the gain lies within 0.029 dB of its settled value (ff_cold), and vrfb
 falls by at most 3.8 mV (ff_cold) in the 0.75 us after the change, against
 2.6 mV with the 100 uA replica, because the 25 uA replica alone holds vrfb
 after the window. At the change to mid gain vrfb rises by at most 0.46 mV
@@ -1162,7 +1162,9 @@ drawn, and with every block drawn. The runs of one column shared the 8
 cores with up to eight others, which moves a figure by about 10%. Each
 transient's step was chosen against a 10 ps run (design notes, section
 4.8), and every transient bench sets its saves again after each reset,
-which drops them.
+which drops them. The mode bench ran at 25 ps in every column. It now runs
+at 31.25 ps, which took 433 CPU seconds at tt with every block drawn and
+holds its figures within 0.001 dB and 0.004 mV of a 10 ps run.
 
 ===========  ==========================================  ====  =====  =====  =========  =====
 Bench        Analysis                                    Core  + LNA  + bias  + high-   All
@@ -1175,7 +1177,7 @@ noise        .noise at 2.44 GHz, six operating points    4     5      7      6  
 stability    AC, 0.1 to 20 GHz, two ports                3     4      6      5          9
 startup      two 10 us transients, LO and RF held        5     7      9      8          14
 headroom     two 20 ns transients, LO running, 10 ps     10    14     18     15         27
-mode         two 250 ns and one 3.02 us transient, 25 ps 202   295    410    251        565
+mode         two 250 ns and one 3.02 us transient        202   295    410    251        565
 enable       250 ns and 1.25 us transients, 25 ps        98    138    203    123        309
 wake         two operating points, two 2.32 us, 1 ns     9     13     16     12         27
 wake_mc      a 2.04 us transient, 20 samples             88    99     141    89         190
@@ -1193,7 +1195,7 @@ core alone extracted. The bias costs the most although it holds no RF,
 because its 223 transistor fingers, 69 resistors and 712 wiring capacitors
 are evaluated at every time step. ``signoff run signoff/kanrix.toml`` with every block drawn took 101 CPU
 minutes and 17.7 minutes of wall time on 8 cores, of which the mode bench
-took 38 CPU minutes. The core's and the high-pass's own configurations run
+took 38 CPU minutes at 25 ps. The core's and the high-pass's own configurations run
 only the conversion runs that hold their rows, the high- and low-gain runs
 for the core (benches/conversion_step.sp) and the high-gain run for the
 high-pass (benches/conversion_hg.sp), and took 4.4 and 1.6 CPU minutes. The mode bench at each corner is the longest single run and

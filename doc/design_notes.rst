@@ -342,9 +342,27 @@ model        gain_error_db    0.2825     0.3062 (15 ps)
 The largest difference is 0.041 dB, on the high-gain conversion gain.
 
 The steps kept are 18 ps for the conversion bench, 25 ps for the
-compression, enable and mode benches, 15 ps for the two transients of the
+compression, enable and mode benches (the mode bench 31.25 ps since every
+block was drawn, below), 15 ps for the two transients of the
 model bench and 1 ns for the wake bench, which holds the RF and the LO
 (section 4.7). The headroom bench (20 ns) keeps 10 ps.
+
+With every block drawn, the mode bench took 38 of the 121 CPU minutes of a
+clean-clone CI, so its step was chosen again on the final netlists, at tt
+with every block extracted (``signoff sim signoff/kanrix.toml mode --corner
+tt`` on copies of the deck at each step). A step must divide 250 ns, or the
+reference runs' linearized waves end short of their fit window, which the
+36 ps run showed.
+
+=============  =========  =========  =========  =========
+Figure         10 ps      25 ps      31.25 ps   45 ps
+=============  =========  =========  =========  =========
+mode_delta_db  0.0085     0.0090     0.0092     0.2521
+vrfb_dip_mv    1.9412     1.9395     1.9373     1.9385
+CPU s          1147       547        433        335
+=============  =========  =========  =========  =========
+
+The bench runs at 31.25 ps, 0.0007 dB and 0.004 mV from the 10 ps run.
 
 The mode bench holds the RF and the LO at their t = 0 levels until 1.4 us
 (the stimulus parameter t_signal), because the settling after enable needs

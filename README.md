@@ -69,7 +69,7 @@ netlists of commit d2156f7 (SIGNOFF PASS, 35 of 35 rows, 6 of 6 faults).
 The one-shot's timer was then shortened from 27 to 26 um (datasheet,
 section 6.3), and the rows marked "final timer" come from `signoff sim
 signoff/kanrix.toml BENCH` on the final netlists for the wake, wake_mc,
-enable and mode benches. The rows of the four block configurations come
+enable and mode benches (the mode bench at its final 31.25 ps step). The rows of the four block configurations come
 from `signoff run signoff/BLOCK.toml` on the final netlists, each with its
 block alone extracted. Model rows come from the model and passband
 benches, whose block runs use the same extracted netlists. A row with a
@@ -96,7 +96,7 @@ window gives its range.
 | LNA port resistance, 0.1 to 20 GHz (project row) | at least 0 ohm | 0.33 ohm | ff_cold | every block extracted |
 | Mixer tail Vds less Vdsat (project row) | at least 50 mV | 78.2 mV | ss_cold | every block extracted |
 | Mixer stack Vds less Vdsat (project row) | at least 50 mV | 132.8 mV | ss_cold | every block extracted |
-| Gain 0.5 us after each mode change less its settled value (project row) | within 1 dB | 0.028 dB | ff_cold | every block extracted, final timer |
+| Gain 0.5 us after each mode change less its settled value (project row) | within 1 dB | 0.029 dB | ff_cold | every block extracted, final timer |
 | Fall of vrfb after each mode change (project row) | at most 100 mV | 3.8 mV | ff_cold | every block extracted, final timer |
 | IF pole (project row) | at least 60 MHz | 75.6 MHz | ff_cold | model (passband bench), every block extracted |
 | High-pass corner with the kit's coefficient of R_hp (project row) | at most 25 kHz | 19.1 kHz | ss_hot | model (passband bench), every block extracted |
