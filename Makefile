@@ -31,8 +31,8 @@ layout: $(BLOCKS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/kit.py layout/mixer.py
 	$(PYTHON) layout/$*.py build/gds/$*.gds
 
-# lna.py takes pieces of core.py
-build/gds/lna.gds: layout/core.py
+# lna.py and highpass.py take pieces of core.py
+build/gds/lna.gds build/gds/highpass.gds: layout/core.py
 
 # -----------------------------------------------------------------------------
 # Every bench at the typical corner

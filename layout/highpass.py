@@ -11,6 +11,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
+from core import centre, contact, metal  # noqa: E402
 from mixer import tap_strip  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -101,21 +102,6 @@ class Placed:
         boxes = self.shapes(layer)
         return (min(box[0] for box in boxes), min(box[1] for box in boxes),
                 max(box[2] for box in boxes), max(box[3] for box in boxes))
-
-
-def metal(cell, layer, box):
-    kit.rect(cell, layer, *box)
-
-
-def contact(cell, lower, upper, box):
-    """Both metals over one box, with the cuts between them."""
-    kit.rect(cell, lower, *box)
-    kit.rect(cell, upper, *box)
-    kit.cut_array(cell, lower, upper, *box)
-
-
-def centre(box):
-    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
 
 # =============================================================================
