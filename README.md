@@ -118,10 +118,11 @@ window gives its range.
 | Low power: largest IF pin error 2.0 us after enable (project row) | at most 5 mV | 2.01 mV | ss_cold | every block extracted, final timer |
 | Low power: supply power, high gain, RF and LO held (project row) | at most 2.0 mW | 1.86 mW | tt | every block extracted, final timer |
 
-On commit 3362c42, a clean clone with an empty HOME ran `.ci/run` green in
-11 min 18 s of wall time and 49.1 CPU minutes on 8 cores, with SIGNOFF PASS
-on kanrix (35 of 35 rows, 6 of 6 faults) and core, and every figure above
-as printed there. The later commits change comments and documents alone.
+On commit 2106c0e, a clean clone with an empty HOME ran `.ci/run` green in
+18 min 53 s of wall time and 98.4 CPU minutes on 8 cores (5822 s user and
+79 s system), with SIGNOFF PASS on kanrix (35 of 35 rows, 6 of 6 faults),
+core, lna, bias and highpass. Every figure above equals the one printed
+there. The later commits change documents alone.
 
 Every row is met at the four sign-off corners. signoff/pending, which `make
 test` prints, lists the part that is not built yet (the model of the
