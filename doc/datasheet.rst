@@ -17,9 +17,11 @@ mixer RF gates shunts the LNA load through a MIM capacitor, so the gain and
 the swing at the RF pairs drop together in one step. In mid-gain mode a
 mostly resistive branch shunts the same node for a step near 7 dB. A
 constant-gm beta-multiplier with start-up biases every block, and the
-enable pin powers everything down to tens of nA. At enable a one-shot opens
-a settle window, during which each IF pin is joined to a low-resistance
-copy of the output common-mode divider, so the pins settle within 2 us.
+enable pin powers everything down, to tens of nA at the sign-off corners of
+section 3. With fast silicon at 105 C the standby current rises above the
+0.5 uA of the standby row (section 6.1). At enable a one-shot opens a
+settle window, during which each IF pin is joined to a low-resistance copy
+of the output common-mode divider, so the pins settle within 2 us.
 
 A low-power mode halves the LNA and mixer currents for a short, strong
 link. It lives in the bias alone, where the LNA reference and the mixers'
@@ -146,12 +148,14 @@ Pin error, 20 mismatch samples (mV)    at most 5       3.95
 Model gain less transistors (dB)       within 1        0.42    0.24    0.34     0.59
 IF pole, model (MHz)                   at least 60     84.0    94.2    101.2    75.6
 High-pass corner, model (kHz)          at most 25      12.1    19.1    13.7     8.0
-Low-gain IIP3, model (dBm)             stretch, -26    4.6     -4.3    3.5      -5.0
+Low-gain IIP3, DC-curve model (dBm)    stretch, -26    4.6     -4.3    3.5      -5.0
 DSB noise figure, model estimate (dB)  stretch, 10     6.2     6.8     5.1      5.3
 =====================================  ==============  ======  ======  =======  =======
 
 The last five rows are figures of the model (section 11), fed by block runs
-with every block extracted. Rows marked low power hold the same figures with
+with every block extracted. The low-gain IIP3 is the model's estimate from
+DC curves, which a two-tone run of the transistors at tt does not bear out
+(section 11.3). Rows marked low power hold the same figures with
 low_power high (section 7). Supply power, the power over the settle window,
 the low-power supply power, the mismatch run of the pin error and the gain
 after enable are rows at tt alone, and the other corners are printed for
@@ -362,6 +366,15 @@ drop the same and vcm stays at the resistor ratio when enabled. In
 power-down a keeper of two diode-connected pfets (about 15 nA at tt) holds
 vcm and the pins near vdd/2, so that the settle window only has to remove
 the mixers' step. A second keeper holds vcm_fast likewise.
+
+At the sign-off corners the supply current with enable low is at most
+0.055 uA, at ss_hot (section 6.3). With fast silicon at 105 C it rises
+above the 0.5 uA of the standby row, because the devices that stay powered
+leak below threshold there. They are the keepers of vcm and vcm_fast, the
+one-shot's source inverter, the window gate and the mode and enable
+buffers. The wake bench, which gives the standby row, runs at the sign-off
+corners alone and not at the crossings of section 14.3, so no figure is
+given for that case, and signoff/pending lists it.
 
 6.2 Settle window
 -----------------
@@ -821,7 +834,7 @@ High-pass corner (kHz)                12.1    19.1    13.7     8.0
 Noise figure, port to rf (dB)         3.92    4.58    3.15     3.22
 DSB noise figure, estimate (dB)       6.19    6.84    5.14     5.31
 IIP3, high gain (dBm)                 -22.3   -21.2   -22.8    -22.1
-IIP3, low gain (dBm)                  4.6     -4.3    3.5      -5.0
+IIP3, low gain, DC estimate (dBm)     4.6     -4.3    3.5      -5.0
 P1dB, high gain, model (dBm)          -33.5   -31.8   -34.1    -35.6
 P1dB, high gain, transistors (dBm)    -34.2   -33.2   -35.2    -35.0
 P1dB, low gain, model (dBm)           -11.8   -14.2   -13.1    -10.5
@@ -840,10 +853,13 @@ mixer output at the IF. The IF pole at ff_cold fell from 93.4 to 88.3 MHz.
 With the high-pass drawn, C_IF rises by another 182 to 186 fF, most of it
 the bottom plates of C_hp (170 fF a pin), and the IF pole at ff_cold falls
 to 75.6 MHz.
-The transistors' compression points are those of section 5.3. In low-gain
-mode M1's third-order term is expansive at three corners and partly cancels
-the RF pair's, which is why the low-gain IIP3 lies as much as 17 dB above
-the compression point there. The I/Q gain error of the model is zero at
+The transistors' compression points are those of section 5.3. The
+low-gain IIP3 is the model's estimate from the DC curves of M1 and the RF
+pair, which leave out M1's nonlinear input capacitance and Msw's on
+resistance (section 11.4). A two-tone run of the transistors at tt does not
+bear it out and gives a low-gain IIP3 several dB below the model's 4.6 dBm.
+That run is not among the project's benches, so no transistor figure is
+quoted. The I/Q gain error of the model is zero at
 every corner without mismatch, and its spread is the iq_model row of
 section 10.
 
@@ -1285,18 +1301,19 @@ Every row of the specification and every project row is met at every
 corner, in both power modes, with every block but the coils drawn and
 extracted. Outside the sign-off corners, lp_nf misses by 0.25 dB at one
 crossing (section 14.3), which signoff/pending lists with a mend not yet
-tried. The model covers full power alone, so model_agreement is held in
-high gain at full power and ``make model_check`` does not compare the
-mid-gain and low-power operating points, and signoff/pending lists this
-part too.
+tried, and with fast silicon at 105 C the standby current rises above
+0.5 uA (section 6.1), which it lists too. The model covers full power alone, so
+model_agreement is held in high gain at full power and ``make model_check``
+does not compare the mid-gain and low-power operating points, and
+signoff/pending lists this part too.
 The DSB noise figure is an estimate from .noise (section 11.2), and the
-model's compression curves leave out M1's input capacitance and Msw's on
-resistance (section 11.4). The extraction holds capacitance only, so M1's
-gate resistance and the source route's inductance are hand estimates
-(section 13.2), and the high-pass corner counts Magic's excess plate
-capacitance (section 13.4). The window source and the vcm divider are
-sized for their mismatch, which is simulated in the wake_mc bench at tt
-and in full power only.
+model's compression curves and low-gain IIP3 leave out M1's input
+capacitance and Msw's on resistance (sections 11.3 and 11.4). The
+extraction holds capacitance only, so M1's gate resistance and the source
+route's inductance are hand estimates (section 13.2), and the high-pass
+corner counts Magic's excess plate capacitance (section 13.4). The window
+source and the vcm divider are sized for their mismatch, which is simulated
+in the wake_mc bench at tt and in full power only.
 
 The long runs outside CI were not repeated with the LNA, the bias and the
 high-pass drawn: ``make sweep``, ``make if_response``, ``make

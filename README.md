@@ -17,10 +17,12 @@ enable does not disturb the mixer bias. A second pin, mid_gain, switches a
 mostly resistive branch (a MIM unit, 175 ohm of poly and a small lvt switch)
 across the same node for a mid-gain mode about 7 dB below high gain.
 
-For a duty-cycled radio the front end powers down to tens of nA with enable
-low, and a one-shot in the bias opens a settle window at enable, during which
-each IF pin is joined to a low-resistance copy of the common-mode divider, so
-the pins settle within 2 us instead of the high-pass time constant.
+For a duty-cycled radio the front end powers down with enable low, to tens
+of nA at the four sign-off corners. With fast silicon at 105 C its standby
+current rises above the 0.5 uA of the standby row (datasheet, section 6.1).
+At enable a one-shot in the bias opens a settle window, during which each IF
+pin is joined to a low-resistance copy of the common-mode divider, so the
+pins settle within 2 us instead of the high-pass time constant.
 
 Every block but the coils is drawn by a short gdstk script from the kit's
 own device cells and rows drawn from its rules: the core (both mixers, the
@@ -91,7 +93,7 @@ window gives its range.
 | Gain 1 us after enable less its enabled value | within 1 dB | -0.056 dB | tt | every block extracted, final timer |
 | Start-up current ratio, here and on the bias alone (signoff/bias.toml) | 0.95 to 1.05 | 1.000 | every corner | every block extracted, and the bias alone |
 | Model gain less the transistors' | within 1 dB | 0.59 dB | ff_cold | model, every block extracted |
-| Low-gain IIP3 (stretch) | at least -26 dBm | -5.0 dBm | ff_cold | model, every block extracted |
+| Low-gain IIP3 (stretch), the model's DC-curve estimate | at least -26 dBm | -5.0 dBm | ff_cold | model, every block extracted, not borne out by the transistors (below) |
 | Front-end DSB noise figure at 1 MHz IF (stretch) | at most 10 dB | 6.8 dB, an estimate from .noise | ss_hot | model, every block extracted |
 | LNA port resistance, 0.1 to 20 GHz (project row) | at least 0 ohm | 0.33 ohm | ff_cold | every block extracted |
 | Mixer tail Vds less Vdsat (project row) | at least 50 mV | 78.2 mV | ss_cold | every block extracted |
@@ -122,14 +124,21 @@ On commit 2106c0e, a clean clone with an empty HOME ran `.ci/run` green in
 18 min 53 s of wall time and 98.4 CPU minutes on 8 cores (5822 s user and
 79 s system), with SIGNOFF PASS on kanrix (35 of 35 rows, 6 of 6 faults),
 core, lna, bias and highpass. Every figure above equals the one printed
-there. The later commits change documents alone.
+there. The later commits change documents and the pending list alone.
+
+The low-gain IIP3 is the model's estimate from the DC curves of M1 and the
+RF pair, which a two-tone run of the transistors does not bear out. At tt
+that run gives a low-gain IIP3 several dB below the model's 4.6 dBm
+(datasheet, section 11.3). It is not among the project's benches, so no
+transistor figure is quoted.
 
 Every row is met at the four sign-off corners. signoff/pending, which `make
 test` prints, lists the part that is not built yet (the model of the
-mid-gain and low-power modes) and one figure missed outside them: at the
+mid-gain and low-power modes) and two figures missed outside them. At the
 crossing of ff at 1.62 V and 105 C with res and cap high, the low-power
 noise figure reaches 6.25 dB against 6 dB (`make crossings`, datasheet
-section 14.3).
+section 14.3). With fast silicon at 105 C the standby current rises above
+0.5 uA, a case that no bench of the project runs (datasheet section 6.1).
 `signoff run` on signoff/core.toml, lna.toml, bias.toml and highpass.toml
 also passes DRC (the kit's KLayout deck and Magic's full rules), LVS, the
 LEF check and each block's own row with that block alone extracted. The
