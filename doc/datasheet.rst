@@ -1305,7 +1305,9 @@ tried, and with fast silicon at 105 C the standby current rises above
 0.5 uA (section 6.1), which it lists too. The model covers full power alone, so
 model_agreement is held in high gain at full power and ``make model_check``
 does not compare the mid-gain and low-power operating points, and
-signoff/pending lists this part too.
+signoff/pending lists this part too. The drawn macro of the whole front end
+less its coils, with its LEF and symbol, is not built yet, and
+signoff/pending lists it.
 The DSB noise figure is an estimate from .noise (section 11.2), and the
 model's compression curves and low-gain IIP3 leave out M1's input
 capacitance and Msw's on resistance (sections 11.3 and 11.4). The

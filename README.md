@@ -133,8 +133,9 @@ that run gives a low-gain IIP3 several dB below the model's 4.6 dBm
 transistor figure is quoted.
 
 Every row is met at the four sign-off corners. signoff/pending, which `make
-test` prints, lists the part that is not built yet (the model of the
-mid-gain and low-power modes) and two figures missed outside them. At the
+test` prints, lists the parts that are not built yet (the model of the
+mid-gain and low-power modes, and the drawn macro of the whole front end
+less its coils) and two figures missed outside them. At the
 crossing of ff at 1.62 V and 105 C with res and cap high, the low-power
 noise figure reaches 6.25 dB against 6 dB (`make crossings`, datasheet
 section 14.3). With fast silicon at 105 C the standby current rises above
@@ -197,6 +198,6 @@ with `make layout_plots` a picture of each drawn block
 | layout/ | core.py (the drawn core), mixer.py (the mixer cell), lna.py, bias.py and highpass.py (the other drawn blocks), kit.py (layers, cuts, the kit's device cells and the LEF writer) |
 | model/ | frontend.py (the front-end model), frontend_bench.py, decks.py and blocks.py (the model command bench, its block runs and their readers), passband_bench.py (the passband command bench), iq.py (the I/Q part of the model) and iq_bench.py (the iq_model command bench) |
 | scripts/ | fit.py (IF fits), gmid.py (gm/ID tables), iq_check.py, model_check.py, plots.py |
-| signoff/ | kanrix.limits.toml, core.limits.toml, lna.limits.toml, bias.limits.toml and highpass.limits.toml (copies of the locked limits), kanrix.toml, core.toml, lna.toml, bias.toml, highpass.toml, pending |
+| signoff/ | kanrix.limits.toml, core.limits.toml, lna.limits.toml, bias.limits.toml, highpass.limits.toml and kanrix_macro.limits.toml (copies of the locked limits), kanrix.toml, core.toml, lna.toml, bias.toml, highpass.toml, pending |
 | tests/ | tests of the measurements, the model and bench wiring, cases/, faults/ |
 | doc/ | datasheet, design review table, design notes, crossing runs, plots |
