@@ -124,7 +124,15 @@ On commit 2106c0e, a clean clone with an empty HOME ran `.ci/run` green in
 18 min 53 s of wall time and 98.4 CPU minutes on 8 cores (5822 s user and
 79 s system), with SIGNOFF PASS on kanrix (35 of 35 rows, 6 of 6 faults),
 core, lna, bias and highpass. Every figure above equals the one printed
-there. The later commits change documents and the pending list alone.
+there. On commit 9bd4e69 the same run, with the locked limits beside the
+clone, was green on a slower 8-core host in 1 h 10 min of wall time and
+392.4 CPU minutes (23396 s user and 151 s system), with every figure above
+printed again to its last digit. That is over the CI budget of 120 CPU
+minutes and 30 minutes of wall time. There conversion and compression took
+25 to 28 minutes a run and mode about 36, so signoff/kanrix.toml allows
+the four longest benches 90 minutes a run instead of signoff's 30. The
+commits after 2106c0e change documents, the pending list, the copy of the
+macro's locked limits and those time-outs alone.
 
 The low-gain IIP3 is the model's estimate from the DC curves of M1 and the
 RF pair, which a two-tone run of the transistors does not bear out. At tt
