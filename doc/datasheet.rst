@@ -369,12 +369,13 @@ the mixers' step. A second keeper holds vcm_fast likewise.
 
 At the sign-off corners the supply current with enable low is at most
 0.055 uA, at ss_hot (section 6.3). With fast silicon at 105 C it rises
-above the 0.5 uA of the standby row, because the devices that stay powered
-leak below threshold there. They are the keepers of vcm and vcm_fast, the
-one-shot's source inverter, the window gate and the mode and enable
-buffers. The wake bench, which gives the standby row, runs at the sign-off
-corners alone and not at the crossings of section 14.3, so no figure is
-given for that case, and signoff/pending lists it.
+above the 0.5 uA of the standby row. This was seen in an operating point
+of the whole front end that is not among the project's benches, in which
+the devices that stay powered leak below threshold: the keepers of vcm and
+vcm_fast, the one-shot's source inverter, the window gate and the mode and
+enable buffers. The wake bench, which gives the standby row, runs at the
+sign-off corners alone and not at the crossings of section 14.3, so no
+figure is given for that case, and signoff/pending lists it.
 
 6.2 Settle window
 -----------------
@@ -1302,11 +1303,11 @@ corner, in both power modes, with every block but the coils drawn and
 extracted. Outside the sign-off corners, lp_nf misses by 0.25 dB at one
 crossing (section 14.3), which signoff/pending lists with a mend not yet
 tried, and with fast silicon at 105 C the standby current rises above
-0.5 uA (section 6.1), which it lists too. The model covers full power alone, so
-model_agreement is held in high gain at full power and ``make model_check``
-does not compare the mid-gain and low-power operating points, and
-signoff/pending lists this part too. The drawn macro of the whole front end
-less its coils, with its LEF and symbol, is not built yet, and
+0.5 uA (section 6.1), which it lists too. The model covers full power
+alone, so model_agreement is held in high gain at full power and ``make
+model_check`` does not compare the mid-gain and low-power operating points,
+and signoff/pending lists this part too. The drawn macro of the whole front
+end less its coils, with its LEF and symbol, is not built yet, and
 signoff/pending lists it.
 The DSB noise figure is an estimate from .noise (section 11.2), and the
 model's compression curves and low-gain IIP3 leave out M1's input

@@ -132,7 +132,8 @@ minutes and 30 minutes of wall time. There conversion and compression took
 25 to 28 minutes a run and mode about 36, so signoff/kanrix.toml allows
 the four longest benches 90 minutes a run instead of signoff's 30. The
 commits after 2106c0e change documents, the pending list, the copy of the
-macro's locked limits and those time-outs alone.
+macro's locked limits and those time-outs alone, and remove the empty file
+r2d.txt.
 
 The low-gain IIP3 is the model's estimate from the DC curves of M1 and the
 RF pair, which a two-tone run of the transistors does not bear out. At tt
